@@ -66,6 +66,7 @@ meas tran feed_b avg ifeed from=29n to=30n
 meas tran sink_end avg isink from=25n to=30n
 meas tran vb_end avg v(vb) from=25n to=30n
 meas tran vti_end avg v(vti) from=25n to=30n
+meas tran vti_low min v(vti) from=5n to=25n
 meas tran run_on avg v(run_n) from=25n to=30n
 meas tran run_off avg v(run_n) from=55n to=60n
 meas tran kick_end avg ikick from=25n to=30n
@@ -86,6 +87,8 @@ if drift < 0.003
   echo "sink_ua = $&sink_ua"
   echo "vb_v = $&vb_end"
   echo "vti_v = $&vti_end"
+  let vti_dip_mv = (vti_end - vti_low) * 1e3
+  echo "vti_dip_mv = $&vti_dip_mv"
   echo "run_n_on_v = $&run_on"
   echo "core_branch_ua = $&core_ua"
   echo "kick_ua = $&kick_ua"
@@ -122,7 +125,7 @@ alterparam vfrom=0
 alterparam tramp=10u
 alterparam pdhi=0
 reset
-tran 2n 14u
+tran 1n 14u
 meas tran ramp_slow avg i(vfeed) from=13u to=14u
 let ramp_slow_ua = ramp_slow * 1e6
 echo "ramp_slow_feed_ua = $&ramp_slow_ua"

@@ -70,8 +70,9 @@ xmnd ngate ngate vss vss sg13_hv_nmos w=22.4u l=1u ng=14 as=4.736p ad=4.256p ps=
 xmno vti_sink ngate vss vss sg13_hv_nmos w=24u l=1u ng=15 as=4.8p ad=4.8p ps=31.6u pd=31.6u $ 15 units, 250 uA, 1 um long for the 0.5 V more Vds than the diode sees
 
 * power-down clamps
+* The sink mirror waits for run_n, so the sink starts together with the VTI switch of the input termination.
 xmpu pgate pd_n vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds the PMOS gates at vcc
-xmng ngate pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the NMOS gates at vss
+xmng ngate run_n vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds the NMOS gates at vss until the core runs, against the copy current of the start-up
 xmcl c4 pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps the Q4 collectors from floating while the cascode is open
 
 * start-up device

@@ -60,10 +60,9 @@ The output swing is an output current times an rppd termination, so each output 
 fall with the rppd coefficient (170 ppm/K) to keep the product flat. The core branch carries
 more PTAT current than that needs. With a larger VBE share, the unstable point of the core moves
 up to its running point and the core no longer starts reliably, so the outputs take part of the
-PTAT current out again instead. Q5 (three replicas of
-Q1) pulls three times I\ :sub:`C` out of the seven-unit feed, and Q6 (one replica) pulls
-I\ :sub:`C` out of the 7/3-unit copy that drives the NMOS sink mirror. Both outputs are
-proportional to
+PTAT current out again instead. Q5 (three replicas of Q1) pulls three times I\ :sub:`C` out of
+the seven-unit feed, and Q6 (one replica) pulls I\ :sub:`C` out of the 7/3-unit copy that drives
+the NMOS sink mirror. Both outputs are proportional to
 
 .. math::
 
@@ -83,13 +82,22 @@ current because R2 takes all the current of A until A reaches one VBE. The start
 ``xmpr`` copies about half a unit into an 87 kohm rhigh resistor. When its node ``sense``
 passes the inverter threshold, ``start`` falls and run_n goes low. Through the RC of the
 detector and three gates this happens about 0.6 ns after the currents pass their final value,
-so the core always settles from above, where it cannot collapse. The core starts at every
-corner with a start-up device of half the drawn width, and still settles with 2.5 times it.
+so the core always settles from above, where it cannot collapse.
 
-With pd high, pd_n turns off the cascode, ``xmpu`` pulls pgate to vcc, ``xmng`` pulls the NMOS
-gate line to vss and ``xmcl`` holds the Q4 collectors at vss. A and B fall to vss through R2,
+The NMOS gate line of the sink is held at vss by ``xmng`` for as long as run_n is high. The
+sink therefore starts together with the VTI switch of the input termination, which run_n
+closes, and VTI neither rises toward vcc nor dips during a wake.
+
+With pd high, pd_n turns off the cascode, ``xmpu`` pulls pgate to vcc, run_n holds the NMOS
+gate line at vss and ``xmcl`` holds the Q4 collectors at vss. A and B fall to vss through R2,
 so no HBT keeps its collector near vcc with its emitter at vss, and every static CMOS gate
 sits at a rail. The cell then draws only leakage.
+
+Below about 1.35 V the core cannot hold itself, because the gate line no longer leaves room
+for the cascode and Q4. During a slow supply ramp with pd low, the start-up device then kicks
+the core every 40 ns or so, and the core collapses again each time, until the supply passes
+that level. This does no harm, but ngspice can stall on it in the HBT self-heating. The slow
+ramp in bias_dc therefore runs with a time step of at most 1 ns.
 
 Stability
 ---------
@@ -122,8 +130,8 @@ Sizes
      - Reason
    * - PMOS unit
      - 11.4/0.5 um, 6 fingers
-     - about 120 uA at 0.35 V of overdrive; the feed keeps 0.35 V out of triode with VB at 1.0 V,
-       1.71 V and 0 C
+     - about 120 uA at 0.35 V of overdrive, which leaves the feed 0.35 V out of triode with VB at
+       1.0 V, 1.71 V and 0 C
    * - R1, R2, R\ :sub:`E`
      - rppd 1 um wide, 2.0, 10.2 and 0.57 kohm
      - flat feed times rppd at tt, I\ :sub:`C` about 40 uA
@@ -135,10 +143,13 @@ Sizes
      - Q4 keeps 0.45 V of Vce at slow_cold
    * - xmkick
      - 6/0.5 um
-     - start at half and at 2.5 times this width at every corner
+     - the core also starts at every corner with 3 and with 16 um
    * - NMOS sink unit
      - 1.6/1 um, 14 in the diode and 15 at the output
-     - 1 um length for the 0.4 V more Vds at the output
+     - 1 um long for the 0.5 V more Vds at the output
+   * - xmng
+     - 4/0.45 um
+     - holds the NMOS gate line low against the copy current that flows while the start-up device is on
    * - xcg
      - cap_cmim 16 x 16 um
      - peaking of the Q2 break below 1.5 dB
@@ -148,9 +159,10 @@ Results
 
 All figures come from the schematic. The first table is from ``signoff sim
 signoff/cocpam.toml bias_dc --corner CORNER`` and the second from the loops bench at the same
-corners. In bias_dc the cell wakes at 5 ns from a pd edge of 50 ps, runs, and is powered down
-again at 30 ns. It also starts from a 10 us and a 10 ns supply ramp with pd low, and wakes
-again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
+corners, run as the command bench described above. In bias_dc the cell wakes at 5 ns from a pd
+edge of 50 ps, runs, and is powered down again at 30 ns. It also starts from a 10 us and a
+10 ns supply ramp with pd low, and wakes again at 0, 27, 55, 80 and 105 C for the temperature
+coefficient.
 
 .. list-table:: bias_dc, schematic
    :header-rows: 1
@@ -168,7 +180,7 @@ again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
      - 763.7
    * - sink_ua
      - 254.9
-     - 231.5
+     - 231.6
      - 223.1
      - 277.1
    * - vb_v
@@ -176,6 +188,11 @@ again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
      - 0.944
      - 0.849
      - 0.833
+   * - vti_v, vti_dip_mv (largest dip during the wake)
+     - 1.519, 0.10
+     - 1.429, 0.05
+     - 1.430, 0.07
+     - 1.610, 0.20
    * - run_n_on_v, run_n_pd_v
      - 0.000, 1.800
      - 0.000, 1.710
@@ -192,23 +209,23 @@ again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
      - 4e-6
      - 5e-5
    * - wake_ns (feed within 1% of final)
-     - 2.65
-     - 3.14
-     - 3.10
-     - 2.35
+     - 2.81
+     - 3.24
+     - 3.45
+     - 2.49
    * - ipd_ua (bias supply in power-down)
-     - 0.040
-     - 0.036
-     - 0.050
-     - 0.062
+     - 0.032
+     - 0.030
+     - 0.044
+     - 0.049
    * - feed_pd_ua, sink_pd_ua
-     - 0.040, -0.007
-     - 0.041, -0.004
-     - 0.060, -0.005
-     - 0.049, -0.013
+     - 0.040, -0.001
+     - 0.041, -0.000
+     - 0.060, -0.000
+     - 0.049, -0.005
    * - vce_max_v (pd, wake, run, pd)
      - 1.01
-     - 1.07
+     - 1.04
      - 1.05
      - 1.19
    * - ramp_slow_feed_ua, ramp_fast_feed_ua
@@ -217,12 +234,12 @@ again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
      - 633.3, 633.4
      - 763.4, 763.5
    * - vce_ramp_v (10 ns ramp)
+     - 1.01
      - 1.04
-     - 1.10
-     - 1.06
+     - 1.05
      - 0.98
    * - feed_r_spread_pct (0 to 105 C)
-     - 0.06
+     - 0.05
      - 0.58
      - 0.58
      - 0.28
@@ -263,5 +280,6 @@ below 1e-4 % of the core branch current.
 
 The wake was also run once outside the benches at eight crossings of process, supply,
 temperature and resistor corner, among them ff at 1.71 V and 105 C and ss at 1.89 V and 0 C.
-The feed settled within 2.2 to 3.3 ns in each. No mismatch run and no extracted run of the cell
-has been made.
+The feed settled within 2.3 to 3.6 ns in each. The core also started at all four corners with
+start-up devices of 3 and 16 um instead of 6 um. No mismatch run and no extracted run of the
+cell has been made.
