@@ -6,8 +6,9 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STREAMS = tests/cases/stream_20g.inc tests/cases/stream_25g.inc \
           tests/cases/stream_vce.inc tests/cases/stream_trim.inc
 EYE_DIR = build/signoff/cocpam.sim.eye20/spec/eye20/tt
+DEPS = build/python-deps.stamp
 
-.PHONY: all lock eye test pytest signoff clean
+.PHONY: all lock eye test pytest signoff crossings clean
 
 all: $(STREAMS) lock
 
@@ -21,26 +22,37 @@ tests/cases/stream_vce.inc: scripts/prbs.py
 tests/cases/stream_trim.inc: scripts/prbs.py
 	$(PYTHON) scripts/prbs.py --baud 20e9 --hold 6e-9 --periods 1 --name stream_trim --out $@
 
+# Python packages of the measurements, tests and plots
+$(DEPS): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(dir $@) && touch $@
+
 # locked limits against the project's copy
 lock:
 	$(SIGNOFF) lock
 
 # main job, the 20 GBaud eye at the typical corner
-eye: $(STREAMS)
+eye: $(STREAMS) $(DEPS)
 	$(SIGNOFF) sim signoff/cocpam.toml eye20 --corner tt
 	SIGNOFF_DIR=$(EYE_DIR) $(PYTHON) scripts/eye.py --data eye20.dat --baud 20e9 --hold 20e-9 \
 	    --png doc/eye20_tt.png --label "schematic, tt"
 
 test: pytest signoff
 
-pytest:
+pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all $(DEPS)
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# crossings of process, supply, temperature and passives, outside continuous integration
+crossings: all $(DEPS)
+	@mkdir -p build
+	$(SIGNOFF) sim crossings/cocpam.toml bias_dc ac s22 eye20 --out build/crossings > build/crossings.log 2>&1; \
+	    status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build
