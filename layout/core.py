@@ -120,7 +120,7 @@ def drain_strap(stripes, y):
     for x in stripes[1::2]:
         box(M1, x - 0.145, y - 0.2, x + 0.145, y + 0.2)
         square(V1, x, y, 0.095)
-    box(M2, stripes[1] - 0.2, y - 0.2, stripes[-2] + 0.2, y + 0.2)
+    box(M2, stripes[1::2][0] - 0.2, y - 0.2, stripes[1::2][-1] + 0.2, y + 0.2)
 
 
 # Unit array, one row, symmetric about its centre
@@ -220,6 +220,165 @@ for net, y in TOP_RAILS.items():
     box(M3, LEFT, y - 0.5, RIGHT, y + 0.5)
 for net, y in GATE_RAIL.items():
     box(M3, LEFT, y - 0.3, RIGHT, y + 0.3)
+
+# Gate logic, one row under the gate rails
+TRACKS = ["vcc", "vss", "pd"] + ["%s%d" % (name, k) for name in ("c", "cb", "ga", "g") for k in range(4)] + ["en"]
+TRACK = {net: -18.0 - 1.1 * k for k, net in enumerate(TRACKS)}
+LOGIC_TOP = -43.0
+EXIT = -41.2
+
+
+def track_y(net):
+    return TRACK[net.split("_")[0]] if net.split("_")[0] in TRACK else TRACK[net]
+
+
+def rise(x, y, net):
+    box(M2, x - 0.2, y, x + 0.2, track_y(net) + 0.2)
+    via2(x, track_y(net))
+
+
+def logic_device(kind, x, w, ng, source, gate, drain):
+    finger = w / ng
+    y = LOGIC_TOP - finger
+    body = mos(kind + "mos", x, y, w, ng)
+    width = body["width"]
+    stripes = body["stripes"]
+
+    # source strap and exit on the left
+    for sx in stripes[0::2]:
+        box(M1, sx - 0.08, y - 0.7, sx + 0.08, y + 0.1)
+    box(M1, x - 1.15, y - 1.0, stripes[0::2][-1] + 0.08, y - 0.6)
+    box(M1, x - 1.15, y - 1.0, x - 0.85, EXIT + 0.2)
+    via1(x - 1.0, EXIT)
+    rise(x - 1.0, EXIT, source)
+
+    # drain strap and exit on the right
+    mid = y + finger / 2
+    drain_strap(stripes, mid)
+    box(M2, stripes[1], mid - 0.2, x + width + 1.2, mid + 0.2)
+    box(M2, x + width + 0.8, mid - 0.2, x + width + 1.2, EXIT)
+    rise(x + width + 1.0, EXIT, drain)
+
+    # gate exit in the middle
+    gx = x + width / 2
+    gate_contact(gx, LOGIC_TOP + 0.9, x + 0.34, body["poly_right"])
+    rise(gx, LOGIC_TOP + 0.9, gate)
+
+    # body tie on the left
+    tie_y = y + finger / 2
+    place(pcell("ntap1" if kind == "p" else "ptap1", w="1u", l="1u"), x - 2.8, tie_y - 0.5)
+    via1(x - 2.3, tie_y)
+    rise(x - 2.3, tie_y, "vcc" if kind == "p" else "vss")
+    if kind == "p":
+        box(NWELL, x - 3.1, y - 0.62, x + width + 0.62, LOGIC_TOP + 0.62)
+    return x + width + 3.5 + 3.1
+
+
+def dac_logic(x):
+    devices = [("p", 24, 6, "vcc", "pd", "en"), ("n", 8, 2, "vss", "pd", "en")]
+    for k in range(4):
+        devices += [("p", 4, 1, "vcc", "c%d" % k, "cb%d" % k), ("n", 2, 1, "vss", "c%d" % k, "cb%d" % k),
+                    ("p", 16, 4, "vcc", "pd", "ga%d" % k), ("p", 16, 4, "ga%d" % k, "cb%d" % k, "g%d" % k),
+                    ("n", 6, 2, "vss", "pd", "g%d" % k), ("n", 6, 2, "vss", "cb%d" % k, "g%d" % k)]
+    for kind, w, ng, source, gate, drain in devices:
+        x = logic_device(kind, x, w, ng, source, gate, drain)
+    return x
+
+
+msb_end = dac_logic(0.0)
+lsb_start = RIGHT - (msb_end - 0.0)
+dac_logic(lsb_start)
+
+# jumpers from the logic tracks to the row rails
+WEST = [("en", "en_m")] + [("g%d" % k, "g%d_m" % k) for k in range(4)] + [("vcc", "vcc")]
+EAST = [("en", "en_l")] + [("g%d" % k, "g%d_l" % k) for k in range(4)]
+far_left = LEFT - 1.5 - 1.0 * (len(WEST) + 1)
+far_right = RIGHT + 1.5 + 1.0 * len(EAST)
+for k, (track, rail) in enumerate(WEST):
+    x = LEFT - 1.5 - 1.0 * k
+    box(M2, x - 0.2, TRACK[track], x + 0.2, GATE_RAIL[rail])
+    via2(x, TRACK[track])
+    via2(x, GATE_RAIL[rail])
+for k, (track, rail) in enumerate(EAST):
+    x = RIGHT + 1.5 + 1.0 * k
+    box(M2, x - 0.2, TRACK[track], x + 0.2, GATE_RAIL[rail])
+    via2(x, TRACK[track])
+    via2(x, GATE_RAIL[rail])
+box(M2, far_left - 0.2, TRACK["vss"], far_left + 0.2, TOP_RAILS["vss"])
+via2(far_left, TRACK["vss"])
+via1(far_left, 0.6)
+via2(far_left, TOP_RAILS["vss"])
+box(M1, far_left - 0.2, RAIL_VSS[0], LEFT, RAIL_VSS[1])
+
+# track and rail extents
+for net in ("vcc", "vss", "pd"):
+    box(M3, far_left - 0.3, TRACK[net] - 0.25, far_right + 0.3, TRACK[net] + 0.25)
+for net in TRACKS[3:]:
+    box(M3, far_left - 0.3, TRACK[net] - 0.25, msb_end, TRACK[net] + 0.25)
+    box(M3, lsb_start - 3.5, TRACK[net] - 0.25, far_right + 0.3, TRACK[net] + 0.25)
+for net, y in GATE_RAIL.items():
+    box(M3, far_left - 0.3, y - 0.3, far_right + 0.3, y + 0.3)
+box(M3, far_left - 0.3, TOP_RAILS["vss"] - 0.5, RIGHT, TOP_RAILS["vss"] + 0.5)
+
+# Gain cells above the row, one mirrored column a side
+PAIR_Y = [42.0 + 7.8 * k for k in range(4)]
+PORT_Y = PAIR_Y[-1] + 5.0
+
+
+def drop(x, y, rail):
+    via2(x, y)
+    via3(x, y)
+    box(M4, x - 0.2, y, x + 0.2, TOP_RAILS[rail])
+    via3(x, TOP_RAILS[rail])
+
+
+def pair_column(xc, cells, side, collector, base, tail):
+    for y in PAIR_Y[:cells]:
+        place(npn, xc, y)
+        box(M1, xc - side * 2.35, y - 1.26, xc - side * 0.9, y - 1.02)
+        via1(xc - side * 2.15, y - 1.14)
+        box(M1, xc + side * 0.9, y + 1.01, xc + side * 2.35, y + 1.25)
+        via1(xc + side * 2.15, y + 1.13)
+    box(M2, xc - 0.4, PAIR_Y[0] - 2.6, xc + 0.4, PAIR_Y[cells - 1])
+    drop(xc, PAIR_Y[0] - 2.6, tail)
+    bx, cx = xc - side * 2.15, xc + side * 2.15
+    box(M2, bx - 0.2, PAIR_Y[0] - 1.34, bx + 0.2, PORT_Y)
+    box(M2, cx - 0.2, PAIR_Y[0] + 0.93, cx + 0.2, PORT_Y)
+    label(M2, bx, PORT_Y - 0.3, base)
+    label(M2, cx, PORT_Y - 0.3, collector)
+
+
+def keeper(x, tail):
+    size = keeper_size()
+    cell = pcell("rhigh", w=size["w"], l=size["l"], b=size["b"])
+    place(cell, x, PAIR_Y[0] - 1.0)
+    heads = []
+    for shape in cell.begin_shapes_rec(ly.layer(*M1)):
+        heads.append(shape.shape().dbox.transformed(shape.dtrans()).center())
+    heads.sort(key=lambda point: point.x)
+    for head, rail in zip(heads, (tail, "vss")):
+        hx, hy = x + head.x, PAIR_Y[0] - 1.0 + head.y
+        via1(hx, hy)
+        drop(hx, hy, rail)
+
+
+def gain_cell(xc, cells, prefix, tail):
+    pair_column(xc - PITCH / 2, cells, 1, prefix + "_cn", prefix + "_bp", tail)
+    pair_column(xc + PITCH / 2, cells, -1, prefix + "_cp", prefix + "_bn", tail)
+    keeper(xc + PITCH + 4.0, tail)
+
+
+gain_cell(LEFT + (RIGHT - LEFT) * 0.25, 4, "msb", "tail_m")
+gain_cell(LEFT + (RIGHT - LEFT) * 0.75, 2, "lsb", "tail_l")
+
+# port labels
+for net in ("vb", "tail_m", "tail_l"):
+    label(M3, LEFT + 1.0, TOP_RAILS[net], net)
+for net in ("vcc", "vss", "pd"):
+    label(M3, far_left + 0.5, TRACK[net], net)
+for k in range(4):
+    label(M3, far_left + 0.5, TRACK["c%d" % k], "msb_code%d" % k)
+    label(M3, far_right - 0.5, TRACK["c%d" % k], "lsb_code%d" % k)
 
 ly.write(OUT)
 print("wrote", OUT)
