@@ -44,3 +44,12 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# drawn core, GDS into build/gds
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+.PHONY: layout
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/core.py
+
+signoff: layout

@@ -3,12 +3,12 @@
 + msb_code0 msb_code1 msb_code2 msb_code3 lsb_code0 lsb_code1 lsb_code2 lsb_code3 vcc vss
 
 * MSB path, twice the LSB transconductance
-xgm msb_cp msb_cn msb_bp msb_bn tail_m vss gain_cell nx=4
-xdm tail_m vb msb_code0 msb_code1 msb_code2 msb_code3 pd vcc vss tail_dac nx=2 wr=2.2u wsw=16.8u ngsw=4 ; unit of 2.1 LSB units, for the line's 48.7/51.3 split
+xgm msb_cp msb_cn msb_bp msb_bn tail_m vss gain_cell emitters=4
+xdm tail_m vb msb_code0 msb_code1 msb_code2 msb_code3 pd vcc vss tail_dac emitters=2 wr=2.2u wsw=16.8u ngsw=4 ; unit of 2.1 LSB units, for the line's 48.7/51.3 split
 
 * LSB path
-xgl lsb_cp lsb_cn lsb_bp lsb_bn tail_l vss gain_cell nx=2
-xdl tail_l vb lsb_code0 lsb_code1 lsb_code2 lsb_code3 pd vcc vss tail_dac nx=1 wr=1u wsw=8u ngsw=2 ; 87.5 uA unit
+xgl lsb_cp lsb_cn lsb_bp lsb_bn tail_l vss gain_cell emitters=2
+xdl tail_l vb lsb_code0 lsb_code1 lsb_code2 lsb_code3 pd vcc vss tail_dac emitters=1 wr=1u wsw=8u ngsw=2 ; 87.5 uA unit
 
 * reference units, diode connected, 87.5 uA each from the 0.7 mA feed
 * Their switches stay on, so VB falls to vss with the feed in power-down.
