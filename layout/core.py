@@ -93,8 +93,7 @@ def keeper_size():
 FINGER_PITCH = 0.83
 
 
-def mos(kind, x, y, w, ng, mirror_gate=False):
-    """Places a PCell with its left active edge at x and bottom at y."""
+def mos(kind, x, y, w, ng):
     finger = w / ng
     cell = pcell(kind + "HV", w="%gu" % w, l="0.45u", ng=str(ng))
     place(cell, x, y)
@@ -106,7 +105,7 @@ def mos(kind, x, y, w, ng, mirror_gate=False):
     for k in range(ng):
         left = x + 0.34 + k * FINGER_PITCH
         box(POLY, left, top_y, left + 0.45, top_y + 1.1)
-    return {"stripes": stripes, "width": width, "top": top_y, "poly_right": x + 0.79 + (ng - 1) * FINGER_PITCH}
+    return {"stripes": stripes, "width": width, "poly_right": x + 0.79 + (ng - 1) * FINGER_PITCH}
 
 
 def gate_contact(x, y, left, right):
@@ -146,8 +145,6 @@ def centroid_row():
 
 
 ROW = centroid_row()
-if os.environ.get("CORE_SMALL"):
-    ROW = ROW[:3] + ROW[-3:]
 
 # heights in the row
 RAIL_VSS = (0.0, 1.2)
