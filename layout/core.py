@@ -156,7 +156,7 @@ TOP_RAILS = {"vss": 30.0, "vb": 32.0, "tail_l": 34.0, "tail_m": 36.0}
 GATE_RAIL = {net: -2.0 - 1.4 * k for k, net in enumerate(GATE_NETS)}
 
 
-def unit(xc, gate):
+def unit(xc, gate, emitter):
     kind = "d" if gate == "dummy" else gate[-1] if gate != "vcc" else "r"
     spec = UNIT[kind]
     collector = {"m": "tail_m", "l": "tail_l", "r": "vb", "d": "vss"}[kind]
@@ -188,6 +188,7 @@ def unit(xc, gate):
     else:
         box(M2, xc - 0.2, mid, xc + 0.2, low)
         box(M2, xc - 0.2, high, xc + 0.2, HBT_Y[spec["hbts"] - 1])
+        label(M2, xc, high + 1.0, emitter)
 
     # single-emitter cells, stacked
     for y in HBT_Y[:spec["hbts"]]:
@@ -205,8 +206,22 @@ def unit(xc, gate):
     place(pcell("ptap1", w="1u", l="1u"), xc + 2.6, 0.1)
 
 
+# Emitter names as in the netlists, so that probes and LVS find each unit
+def emitter_names():
+    names = {}
+    for path, suffix in (("xdm", "_m"), ("xdl", "_l")):
+        names["en" + suffix] = ["%s/ef%02d" % (path, k + 1) for k in range(24)]
+        names["g0" + suffix] = [path + "/es0"]
+        for k, count in ((1, 2), (2, 4), (3, 8)):
+            names["g%d%s" % (k, suffix)] = ["%s/es%d%s" % (path, k, chr(97 + n)) for n in range(count)]
+    names["vcc"] = ["er%d" % (k + 1) for k in range(8)]
+    names["dummy"] = [None, None]
+    return names
+
+
+NAMES = emitter_names()
 for index, gate in enumerate(ROW):
-    unit(index * PITCH, gate)
+    unit(index * PITCH, gate, NAMES[gate].pop(0))
 
 LEFT = -PITCH / 2
 RIGHT = (len(ROW) - 0.5) * PITCH
