@@ -188,7 +188,8 @@ def unit(xc, gate, emitter):
     else:
         box(M2, xc - 0.2, mid, xc + 0.2, low)
         box(M2, xc - 0.2, high, xc + 0.2, HBT_Y[spec["hbts"] - 1])
-        label(M2, xc, high + 1.0, emitter)
+        if emitter:
+            label(M2, xc, high + 1.0, emitter)
 
     # single-emitter cells, stacked
     for y in HBT_Y[:spec["hbts"]]:
@@ -215,13 +216,12 @@ def emitter_names():
         for k, count in ((1, 2), (2, 4), (3, 8)):
             names["g%d%s" % (k, suffix)] = ["%s/es%d%s" % (path, k, chr(97 + n)) for n in range(count)]
     names["vcc"] = ["er%d" % (k + 1) for k in range(8)]
-    names["dummy"] = [None, None]
-    return names
+    return {gate: iter(names[gate]) for gate in names}
 
 
 NAMES = emitter_names()
 for index, gate in enumerate(ROW):
-    unit(index * PITCH, gate, NAMES[gate].pop(0))
+    unit(index * PITCH, gate, next(NAMES.get(gate, iter(())), None))
 
 LEFT = -PITCH / 2
 RIGHT = (len(ROW) - 0.5) * PITCH
