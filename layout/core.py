@@ -56,7 +56,7 @@ def label(layer, x, y, name):
 
 
 def place(cell, x, y, mirror=False):
-    trans = db.DCplxTrans(1, 0, mirror, x, y)
+    trans = db.DCplxTrans(1, 180, True, x, y) if mirror else db.DCplxTrans(x, y)
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
 
@@ -240,13 +240,9 @@ LOGIC_TOP = -43.0
 EXIT = -41.2
 
 
-def track_y(net):
-    return TRACK[net.split("_")[0]] if net.split("_")[0] in TRACK else TRACK[net]
-
-
 def rise(x, y, net):
-    box(M2, x - 0.2, y, x + 0.2, track_y(net) + 0.2)
-    via2(x, track_y(net))
+    box(M2, x - 0.2, y, x + 0.2, TRACK[net] + 0.2)
+    via2(x, TRACK[net])
 
 
 def logic_device(kind, x, w, ng, source, gate, drain):
@@ -346,7 +342,7 @@ def drop(x, y, rail):
 
 def pair_column(xc, cells, side, collector, base, tail):
     for y in PAIR_Y[:cells]:
-        place(npn, xc, y)
+        place(npn, xc, y, mirror=side < 0)
         box(M1, xc - side * 2.35, y - 1.26, xc - side * 0.9, y - 1.02)
         via1(xc - side * 2.15, y - 1.14)
         box(M1, xc + side * 0.9, y + 1.01, xc + side * 2.35, y + 1.25)
