@@ -45,6 +45,8 @@ xngb3 g3 cb3 vss vss sg13_hv_nmos w=6u l=0.45u ng=2 as=1.1p ad=1.1p ps=8u pd=8u
 * fixed units
 * The resistor drops 0.1 V for matching, the switch 0.03 V at full gate drive.
 * The emitter count and both widths scale with the unit current, so every unit has equal density.
+* The two emitters of an MSB unit share one mismatch draw through m, which overstates
+* its HBT mismatch by about 1.4 against the two drawn cells.
 xqf01 tail vb ef01 vss npn13G2 Nx=1 m={emitters} ; one emitter per 87.5 uA, drawn as parallel single-emitter cells
 xrf01 ef01 sf01 vss rppd w={wr} l=4u b=0 ; 0.1 V for matching
 xmf01 sf01 en vss vss sg13_hv_nmos w={wsw} l=0.45u ng={ngsw} as={asw} ad={asw} ps={psw} pd={psw}
