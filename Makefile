@@ -56,3 +56,12 @@ crossings: all $(DEPS)
 
 clean:
 	rm -rf build
+
+# drawn core, GDS into build/gds
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+.PHONY: layout
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/core.py
+
+signoff: layout

@@ -1,0 +1,392 @@
+# Driver core layout
+import os
+import re
+import sys
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+PYCELLS = os.path.join(KIT, "libs.tech", "klayout", "python")
+sys.path[:0] = [PYCELLS, os.path.join(PYCELLS, "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "gds", "core.gds")
+
+ACTIV, POLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+M1, V1, M2, V2, M3, V3, M4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
+PIN = {M2: (10, 2), M3: (30, 2)}
+TEXT = {M2: (10, 25), M3: (30, 25)}
+
+ly = db.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+top = ly.create_cell("core")
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(ly.layer(*layer)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(layer, x, y, half):
+    box(layer, x - half, y - half, x + half, y + half)
+
+
+def via1(x, y):
+    square(M1, x, y, 0.2)
+    square(V1, x, y, 0.095)
+    square(M2, x, y, 0.2)
+
+
+def via2(x, y):
+    square(M2, x, y, 0.2)
+    square(V2, x, y, 0.095)
+    square(M3, x, y, 0.2)
+
+
+def via3(x, y):
+    square(M3, x, y, 0.2)
+    square(V3, x, y, 0.095)
+    square(M4, x, y, 0.2)
+
+
+def label(layer, x, y, name):
+    square(PIN[layer], x, y, 0.2)
+    top.shapes(ly.layer(*TEXT[layer])).insert(db.DText(name, db.DTrans(x, y)))
+
+
+def place(cell, x, y, mirror=False):
+    trans = db.DCplxTrans(1, 180, True, x, y) if mirror else db.DCplxTrans(x, y)
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+
+# Kit cells, one PCell variant at a time
+pcells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = ly.create_cell(name, "SG13_dev", params)
+    return pcells[key]
+
+
+def fixed_npn():
+    kit = db.Layout()
+    kit.read(os.path.join(KIT, "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds"))
+    cell = ly.create_cell("npn13G2")
+    cell.copy_tree(kit.cell("npn13G2"))
+    return cell
+
+
+npn = fixed_npn()
+
+
+# Keeper size from the gain cell netlist
+def keeper_size():
+    text = open(os.path.join(ROOT, "design", "gain_cell.sp")).read()
+    line = re.search(r"^xrk .*$", text, re.M).group(0)
+    return {key: re.search(key + r"=(\S+)", line).group(1) for key in ("w", "l", "b")}
+
+
+# Transistor body with contacted gate, drain strap and source strap
+FINGER_PITCH = 0.83
+
+
+def mos(kind, x, y, w, ng):
+    finger = w / ng
+    cell = pcell(kind + "HV", w="%gu" % w, l="0.45u", ng=str(ng))
+    place(cell, x, y)
+    stripes = [x + 0.15 + k * FINGER_PITCH for k in range(ng + 1)]
+    width = ng * FINGER_PITCH + 0.3
+    top_y = y + finger
+
+    # gate fingers to a contacted bar above the active area
+    for k in range(ng):
+        left = x + 0.34 + k * FINGER_PITCH
+        box(POLY, left, top_y, left + 0.45, top_y + 1.1)
+    return {"stripes": stripes, "width": width, "poly_right": x + 0.79 + (ng - 1) * FINGER_PITCH}
+
+
+def gate_contact(x, y, left, right):
+    box(POLY, left, y - 0.2, right, y + 0.2)
+    square(POLY, x, y, 0.2)
+    square(CONT, x, y, 0.08)
+    via1(x, y)
+
+
+def drain_strap(stripes, y):
+    for x in stripes[1::2]:
+        box(M1, x - 0.145, y - 0.2, x + 0.145, y + 0.2)
+        square(V1, x, y, 0.095)
+    box(M2, stripes[1::2][0] - 0.2, y - 0.2, stripes[1::2][-1] + 0.2, y + 0.2)
+
+
+# Unit array, one row, symmetric about its centre
+PITCH = 7.4
+UNIT = {
+    "m": dict(hbts=2, wr=2.2, w=16.8, ng=4),
+    "l": dict(hbts=1, wr=1.0, w=8.0, ng=2),
+    "r": dict(hbts=1, wr=1.0, w=8.0, ng=2),
+    "d": dict(hbts=2, wr=2.2, w=16.8, ng=4),
+}
+GATE_NETS = ["en_m", "g0_m", "g1_m", "g2_m", "g3_m", "en_l", "g0_l", "g1_l", "g2_l", "g3_l", "vcc"]
+
+
+def centroid_row():
+    # spread each segment over one half, then mirror it
+    counts = {"en_m": 12, "en_l": 12, "g1_m": 1, "g1_l": 1, "g2_m": 2, "g2_l": 2,
+              "g3_m": 4, "g3_l": 4, "vcc": 4}
+    slots = []
+    for net, count in counts.items():
+        slots += [((k + 0.5) / count, net) for k in range(count)]
+    half = [net for _, net in sorted(slots)]
+    return ["dummy"] + half[::-1] + ["g0_m", "g0_l"] + half + ["dummy"]
+
+
+ROW = centroid_row()
+
+# heights in the row
+RAIL_VSS = (0.0, 1.2)
+SWITCH_Y = 1.8
+BAR_Y = 6.7
+RES_Y = 8.6
+HBT_Y = [17.0, 24.8]
+TOP_RAILS = {"vss": 30.0, "vb": 32.0, "tail_l": 34.0, "tail_m": 36.0}
+GATE_RAIL = {net: -2.0 - 1.4 * k for k, net in enumerate(GATE_NETS)}
+
+
+def unit(xc, gate, emitter):
+    kind = "d" if gate == "dummy" else gate[-1] if gate != "vcc" else "r"
+    spec = UNIT[kind]
+    collector = {"m": "tail_m", "l": "tail_l", "r": "vb", "d": "vss"}[kind]
+    base = "vss" if kind == "d" else "vb"
+
+    # emitter switch
+    width = spec["ng"] * FINGER_PITCH + 0.3
+    body = mos("nmos", xc - width / 2, SWITCH_Y, spec["w"], spec["ng"])
+    for x in body["stripes"][0::2]:
+        box(M1, x - 0.08, RAIL_VSS[1] - 0.1, x + 0.08, SWITCH_Y + 0.1)
+    mid = SWITCH_Y + spec["w"] / spec["ng"] / 2
+    drain_strap(body["stripes"], mid)
+    gate_contact(xc - 2.6, BAR_Y, xc - 2.8, body["poly_right"])
+    if kind == "d":
+        box(M2, xc - 2.8, BAR_Y, xc - 2.4, 0.4)
+        via1(xc - 2.6, 0.6)
+    else:
+        box(M2, xc - 2.8, BAR_Y, xc - 2.4, GATE_RAIL[gate] - 0.2)
+        via2(xc - 2.6, GATE_RAIL[gate])
+
+    # emitter resistor
+    place(pcell("rppd", w="%gu" % spec["wr"], l="4u", b="0"), xc - spec["wr"] / 2, RES_Y)
+    low, high = RES_Y - 0.28, RES_Y + 4.28
+    via1(xc, low)
+    via1(xc, high)
+    if kind == "d":
+        box(M2, xc - 0.2, 0.4, xc + 0.2, HBT_Y[-1])
+        via1(xc, 0.6)
+    else:
+        box(M2, xc - 0.2, mid, xc + 0.2, low)
+        box(M2, xc - 0.2, high, xc + 0.2, HBT_Y[spec["hbts"] - 1])
+        if emitter:
+            label(M2, xc, high + 1.0, emitter)
+
+    # single-emitter cells, stacked
+    for y in HBT_Y[:spec["hbts"]]:
+        place(npn, xc, y)
+        box(M1, xc - 2.35, y - 1.26, xc - 0.9, y - 1.02)
+        via1(xc - 2.15, y - 1.14)
+        box(M1, xc + 0.9, y + 1.01, xc + 2.35, y + 1.25)
+        via1(xc + 2.15, y + 1.13)
+    box(M2, xc - 2.35, HBT_Y[0] - 1.34, xc - 1.95, TOP_RAILS[base] + 0.2)
+    via2(xc - 2.15, TOP_RAILS[base])
+    box(M2, xc + 1.95, HBT_Y[0] + 0.93, xc + 2.35, TOP_RAILS[collector] + 0.2)
+    via2(xc + 2.15, TOP_RAILS[collector])
+
+    # substrate tie under the ground rail
+    place(pcell("ptap1", w="1u", l="1u"), xc + 2.6, 0.1)
+
+
+# Emitter names as in the netlists, so that probes and LVS find each unit
+def emitter_names():
+    names = {}
+    for path, suffix in (("xdm", "_m"), ("xdl", "_l")):
+        names["en" + suffix] = ["%s/ef%02d" % (path, k + 1) for k in range(24)]
+        names["g0" + suffix] = [path + "/es0"]
+        for k, count in ((1, 2), (2, 4), (3, 8)):
+            names["g%d%s" % (k, suffix)] = ["%s/es%d%s" % (path, k, chr(97 + n)) for n in range(count)]
+    names["vcc"] = ["er%d" % (k + 1) for k in range(8)]
+    return {gate: iter(names[gate]) for gate in names}
+
+
+NAMES = emitter_names()
+for index, gate in enumerate(ROW):
+    unit(index * PITCH, gate, next(NAMES.get(gate, iter(())), None))
+
+LEFT = -PITCH / 2
+RIGHT = (len(ROW) - 0.5) * PITCH
+
+# rails along the row
+box(M1, LEFT, RAIL_VSS[0], RIGHT, RAIL_VSS[1])
+for net, y in TOP_RAILS.items():
+    box(M3, LEFT, y - 0.5, RIGHT, y + 0.5)
+for net, y in GATE_RAIL.items():
+    box(M3, LEFT, y - 0.3, RIGHT, y + 0.3)
+
+# Gate logic, one row under the gate rails
+TRACKS = ["vcc", "vss", "pd"] + ["%s%d" % (name, k) for name in ("c", "cb", "ga", "g") for k in range(4)] + ["en"]
+TRACK = {net: -18.0 - 1.1 * k for k, net in enumerate(TRACKS)}
+LOGIC_TOP = -43.0
+EXIT = -41.2
+
+
+def rise(x, y, net):
+    box(M2, x - 0.2, y, x + 0.2, TRACK[net] + 0.2)
+    via2(x, TRACK[net])
+
+
+def logic_device(kind, x, w, ng, source, gate, drain):
+    finger = w / ng
+    y = LOGIC_TOP - finger
+    body = mos(kind + "mos", x, y, w, ng)
+    width = body["width"]
+    stripes = body["stripes"]
+
+    # source strap and exit on the left
+    for sx in stripes[0::2]:
+        box(M1, sx - 0.08, y - 0.7, sx + 0.08, y + 0.1)
+    box(M1, x - 1.15, y - 1.0, stripes[0::2][-1] + 0.08, y - 0.6)
+    box(M1, x - 1.15, y - 1.0, x - 0.85, EXIT + 0.2)
+    via1(x - 1.0, EXIT)
+    rise(x - 1.0, EXIT, source)
+
+    # drain strap and exit on the right
+    mid = y + finger / 2
+    drain_strap(stripes, mid)
+    box(M2, stripes[1], mid - 0.2, x + width + 1.2, mid + 0.2)
+    box(M2, x + width + 0.8, mid - 0.2, x + width + 1.2, EXIT)
+    rise(x + width + 1.0, EXIT, drain)
+
+    # gate exit in the middle
+    gx = x + width / 2
+    gate_contact(gx, LOGIC_TOP + 0.9, x + 0.34, body["poly_right"])
+    rise(gx, LOGIC_TOP + 0.9, gate)
+
+    # body tie on the left
+    tie_y = y + finger / 2
+    place(pcell("ntap1" if kind == "p" else "ptap1", w="1u", l="1u"), x - 2.8, tie_y - 0.5)
+    via1(x - 2.3, tie_y)
+    rise(x - 2.3, tie_y, "vcc" if kind == "p" else "vss")
+    if kind == "p":
+        box(NWELL, x - 3.1, y - 0.62, x + width + 0.62, LOGIC_TOP + 0.62)
+    return x + width + 3.5 + 3.1
+
+
+def dac_logic(x):
+    devices = [("p", 24, 6, "vcc", "pd", "en"), ("n", 8, 2, "vss", "pd", "en")]
+    for k in range(4):
+        devices += [("p", 4, 1, "vcc", "c%d" % k, "cb%d" % k), ("n", 2, 1, "vss", "c%d" % k, "cb%d" % k),
+                    ("p", 16, 4, "vcc", "pd", "ga%d" % k), ("p", 16, 4, "ga%d" % k, "cb%d" % k, "g%d" % k),
+                    ("n", 6, 2, "vss", "pd", "g%d" % k), ("n", 6, 2, "vss", "cb%d" % k, "g%d" % k)]
+    for kind, w, ng, source, gate, drain in devices:
+        x = logic_device(kind, x, w, ng, source, gate, drain)
+    return x
+
+
+msb_end = dac_logic(0.0)
+lsb_start = RIGHT - (msb_end - 0.0)
+dac_logic(lsb_start)
+
+# jumpers from the logic tracks to the row rails
+WEST = [("en", "en_m")] + [("g%d" % k, "g%d_m" % k) for k in range(4)] + [("vcc", "vcc")]
+EAST = [("en", "en_l")] + [("g%d" % k, "g%d_l" % k) for k in range(4)]
+far_left = LEFT - 1.5 - 1.0 * (len(WEST) + 1)
+far_right = RIGHT + 1.5 + 1.0 * len(EAST)
+for k, (track, rail) in enumerate(WEST):
+    x = LEFT - 1.5 - 1.0 * k
+    box(M2, x - 0.2, TRACK[track], x + 0.2, GATE_RAIL[rail])
+    via2(x, TRACK[track])
+    via2(x, GATE_RAIL[rail])
+for k, (track, rail) in enumerate(EAST):
+    x = RIGHT + 1.5 + 1.0 * k
+    box(M2, x - 0.2, TRACK[track], x + 0.2, GATE_RAIL[rail])
+    via2(x, TRACK[track])
+    via2(x, GATE_RAIL[rail])
+box(M2, far_left - 0.2, TRACK["vss"], far_left + 0.2, TOP_RAILS["vss"])
+via2(far_left, TRACK["vss"])
+via1(far_left, 0.6)
+via2(far_left, TOP_RAILS["vss"])
+box(M1, far_left - 0.2, RAIL_VSS[0], LEFT, RAIL_VSS[1])
+
+# track and rail extents
+for net in ("vcc", "vss", "pd"):
+    box(M3, far_left - 0.3, TRACK[net] - 0.25, far_right + 0.3, TRACK[net] + 0.25)
+for net in TRACKS[3:]:
+    box(M3, far_left - 0.3, TRACK[net] - 0.25, msb_end, TRACK[net] + 0.25)
+    box(M3, lsb_start - 3.5, TRACK[net] - 0.25, far_right + 0.3, TRACK[net] + 0.25)
+for net, y in GATE_RAIL.items():
+    box(M3, far_left - 0.3, y - 0.3, far_right + 0.3, y + 0.3)
+box(M3, far_left - 0.3, TOP_RAILS["vss"] - 0.5, RIGHT, TOP_RAILS["vss"] + 0.5)
+
+# Gain cells above the row, one mirrored column a side
+PAIR_Y = [42.0 + 7.8 * k for k in range(4)]
+PORT_Y = PAIR_Y[-1] + 5.0
+
+
+def drop(x, y, rail):
+    via2(x, y)
+    via3(x, y)
+    box(M4, x - 0.2, y, x + 0.2, TOP_RAILS[rail])
+    via3(x, TOP_RAILS[rail])
+
+
+def pair_column(xc, cells, side, collector, base, tail):
+    for y in PAIR_Y[:cells]:
+        place(npn, xc, y, mirror=side < 0)
+        box(M1, xc - side * 2.35, y - 1.26, xc - side * 0.9, y - 1.02)
+        via1(xc - side * 2.15, y - 1.14)
+        box(M1, xc + side * 0.9, y + 1.01, xc + side * 2.35, y + 1.25)
+        via1(xc + side * 2.15, y + 1.13)
+    box(M2, xc - 0.4, PAIR_Y[0] - 2.6, xc + 0.4, PAIR_Y[cells - 1])
+    drop(xc, PAIR_Y[0] - 2.6, tail)
+    bx, cx = xc - side * 2.15, xc + side * 2.15
+    box(M2, bx - 0.2, PAIR_Y[0] - 1.34, bx + 0.2, PORT_Y)
+    box(M2, cx - 0.2, PAIR_Y[0] + 0.93, cx + 0.2, PORT_Y)
+    label(M2, bx, PORT_Y - 0.3, base)
+    label(M2, cx, PORT_Y - 0.3, collector)
+
+
+def keeper(x, tail):
+    size = keeper_size()
+    cell = pcell("rhigh", w=size["w"], l=size["l"], b=size["b"])
+    place(cell, x, PAIR_Y[0] - 1.0)
+    heads = []
+    for shape in cell.begin_shapes_rec(ly.layer(*M1)):
+        heads.append(shape.shape().dbox.transformed(shape.dtrans()).center())
+    heads.sort(key=lambda point: point.x)
+    for head, rail in zip(heads, (tail, "vss")):
+        hx, hy = x + head.x, PAIR_Y[0] - 1.0 + head.y
+        via1(hx, hy)
+        drop(hx, hy, rail)
+
+
+def gain_cell(xc, cells, prefix, tail):
+    pair_column(xc - PITCH / 2, cells, 1, prefix + "_cn", prefix + "_bp", tail)
+    pair_column(xc + PITCH / 2, cells, -1, prefix + "_cp", prefix + "_bn", tail)
+    keeper(xc + PITCH + 4.0, tail)
+
+
+gain_cell(LEFT + (RIGHT - LEFT) * 0.25, 4, "msb", "tail_m")
+gain_cell(LEFT + (RIGHT - LEFT) * 0.75, 2, "lsb", "tail_l")
+
+# port labels
+for net in ("vb", "tail_m", "tail_l"):
+    label(M3, LEFT + 1.0, TOP_RAILS[net], net)
+for net in ("vcc", "vss", "pd"):
+    label(M3, far_left + 0.5, TRACK[net], net)
+for k in range(4):
+    label(M3, far_left + 0.5, TRACK["c%d" % k], "msb_code%d" % k)
+    label(M3, far_right - 0.5, TRACK["c%d" % k], "lsb_code%d" % k)
+
+ly.write(OUT)
+print("wrote", OUT)
