@@ -32,16 +32,7 @@ xcore mbp mbn lbp lbn mcp mcn lcp lcn vb pd
 * bias, 0.7 mA into VB and 250 uA out of VTI
 xbias vcc vss pd vb vti run_n bias
 
-* estimated wire loads of the blocks not drawn yet
-cwmbp mbp vss 5f
-cwmbn mbn vss 5f
-cwlbp lbp vss 5f
-cwlbn lbn vss 5f
-cwmcp mcp vss 5f
-cwmcn mcn vss 5f
-cwlcp lcp vss 5f
-cwlcn lcn vss 5f
-cwvb vb vss 20f
+* estimated wire loads outside the drawn core
 cwvti vti vss 20f
 cwrun run_n vss 10f
 .ends cocpam
