@@ -2,134 +2,101 @@ vce_ramp testbench, largest collector-emitter voltage of every HBT on a 10 ns su
 .include $ROOT/design/core.sp
 .include $ROOT/design/cocpam.sp
 
+* input common mode vcc - 0.25 V + dcm from sources of rsrc
+.param dcm=0.05 rsrc=50
+
 * 10 ns supply ramp with pd low, code 15 and inputs held at the outer state
-vccb vccb 0 pwl(0 0 10n {vdd})
-bcmb cmb 0 v = max(v(vccb) - 0.25, 0)
-bhib hib 0 v = v(cmb) + 0.2
-blob lob 0 v = max(v(cmb) - 0.2, 0)
-rbmp hib bmp 50
-rbmn lob bmn 50
-rblp hib blp 50
-rbln lob bln 50
-xb vccb 0 bmp bmn blp bln obp obn 0 vccb vccb vccb vccb vccb vccb vccb vccb cocpam
-robp obp vccb 50
-robn obn vccb 50
-cobp obp vccb 60f
-cobn obn vccb 60f
+vcca vcca 0 pwl(0 0 10n {vdd})
+bcma cma 0 v = max(v(vcca) - 0.25 + {dcm}, 0)
+bhia hia 0 v = v(cma) + 0.2
+bloa loa 0 v = max(v(cma) - 0.2, 0)
+rmp hia msb_p {rsrc}
+rmn loa msb_n {rsrc}
+rlp hia lsb_p {rsrc}
+rln loa lsb_n {rsrc}
+xa vcca 0 msb_p msb_n lsb_p lsb_n oap oan 0 vcca vcca vcca vcca vcca vcca vcca vcca cocpam
+roap oap vcca 50
+roan oan vcca 50
+coap oap vcca 60f
+coan oan vcca 60f
 
 .control
-tran 10p 35n 0 100p
-let stop_time = time[length(time) - 1]
-if stop_time < 35n*0.999
-  echo "the transient stopped at $&stop_time, so no figure is given"
-  quit 1
-end
-let vce_max_v = 0
+save v(xa.mcp) v(xa.mcn) v(xa.lcp) v(xa.lcn) v(xa.xcore.tail_m) v(xa.xcore.tail_l) v(xa.vb) v(xa.vti)
+save v(xa.xbias.a) v(xa.xbias.b) v(xa.xbias.c4) v(xa.xbias.ngate) v(xa.xbias.e1) v(xa.xbias.e2)
+save v(xa.xbias.e3_0) v(xa.xbias.e3_1) v(xa.xbias.e4_0) v(xa.xbias.e4_1) v(xa.xbias.e4_2) v(xa.xbias.e4_3)
+save v(xa.xbias.e4_4) v(xa.xbias.e4_5) v(xa.xbias.e4_6) v(xa.xbias.e4_7) v(xa.xbias.e5_0) v(xa.xbias.e5_1)
+save v(xa.xbias.e5_2) v(xa.xbias.e6_0)
 
-* pairs
-let x = vecmax(v(xb.mcp) - v(xb.xcore.tail_m))
-if x > vce_max_v
-  let vce_max_v = x
-end
-let x = vecmax(v(xb.mcn) - v(xb.xcore.tail_m))
-if x > vce_max_v
-  let vce_max_v = x
-end
-let x = vecmax(v(xb.lcp) - v(xb.xcore.tail_l))
-if x > vce_max_v
-  let vce_max_v = x
-end
-let x = vecmax(v(xb.lcn) - v(xb.xcore.tail_l))
-if x > vce_max_v
-  let vce_max_v = x
-end
-
-* tail units
-foreach u f01 f02 f03 f04 f05 f06 f07 f08 f09 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 s0 s1a s1b s2a s2b s2c s2d s3a s3b s3c s3d s3e s3f s3g s3h
-  let x = vecmax(v(xb.xcore.tail_m) - v(xb.xcore.xdm.e$u))
-  if x > vce_max_v
-    let vce_max_v = x
+* one run per case, each judged on its own
+* Inputs driven at both ends of the common-mode range, then idle (open at the source).
+foreach case 1 2 3
+  if $case = 1
+    set description = "common mode +50 mV"
   end
-  let x = vecmax(v(xb.xcore.tail_l) - v(xb.xcore.xdl.e$u))
-  if x > vce_max_v
-    let vce_max_v = x
+  if $case = 2
+    set description = "common mode -50 mV"
+    alterparam dcm=-0.05
+    reset
+  end
+  if $case = 3
+    set description = "inputs idle, common mode +50 mV at the source"
+    alterparam dcm=0.05
+    alterparam rsrc=1e12
+    reset
+  end
+  tran 10p 35n 0 100p
+  let stop = 35n
+  let stop_time = time[length(time) - 1]
+  if stop_time < stop*0.999
+    echo "the transient with $description stopped at $&stop_time, so no figure is given"
+    quit 1
+  end
+
+  * bound every device by nets that keep their names once the core is extracted
+  * The DAC units' emitters never fall below vss, so each unit is bounded by its tail node,
+  * and the reference units by VB.
+  let pair_msb_p = v(xa.mcp) - v(xa.xcore.tail_m)
+  let pair_msb_n = v(xa.mcn) - v(xa.xcore.tail_m)
+  let pair_lsb_p = v(xa.lcp) - v(xa.xcore.tail_l)
+  let pair_lsb_n = v(xa.lcn) - v(xa.xcore.tail_l)
+  let dac_msb_units = v(xa.xcore.tail_m)
+  let dac_lsb_units = v(xa.xcore.tail_l)
+  let reference_units = v(xa.vb)
+  let bias_q1 = v(xa.xbias.a) - v(xa.xbias.e1)
+  let bias_q2 = v(xa.xbias.b) - v(xa.xbias.e2)
+  let bias_q3_0 = v(xa.xbias.a) - v(xa.xbias.e3_0)
+  let bias_q3_1 = v(xa.xbias.a) - v(xa.xbias.e3_1)
+  let bias_q4_0 = v(xa.xbias.c4) - v(xa.xbias.e4_0)
+  let bias_q4_1 = v(xa.xbias.c4) - v(xa.xbias.e4_1)
+  let bias_q4_2 = v(xa.xbias.c4) - v(xa.xbias.e4_2)
+  let bias_q4_3 = v(xa.xbias.c4) - v(xa.xbias.e4_3)
+  let bias_q4_4 = v(xa.xbias.c4) - v(xa.xbias.e4_4)
+  let bias_q4_5 = v(xa.xbias.c4) - v(xa.xbias.e4_5)
+  let bias_q4_6 = v(xa.xbias.c4) - v(xa.xbias.e4_6)
+  let bias_q4_7 = v(xa.xbias.c4) - v(xa.xbias.e4_7)
+  let bias_q5_0 = v(xa.vb) - v(xa.xbias.e5_0)
+  let bias_q5_1 = v(xa.vb) - v(xa.xbias.e5_1)
+  let bias_q5_2 = v(xa.vb) - v(xa.xbias.e5_2)
+  let bias_q6_0 = v(xa.xbias.ngate) - v(xa.xbias.e6_0)
+
+  * find the largest and when it occurs
+  let vce_max_v = -1
+  set worst = none
+  foreach device pair_msb_p pair_msb_n pair_lsb_p pair_lsb_n dac_msb_units dac_lsb_units reference_units bias_q1 bias_q2 bias_q3_0 bias_q3_1 bias_q4_0 bias_q4_1 bias_q4_2 bias_q4_3 bias_q4_4 bias_q4_5 bias_q4_6 bias_q4_7 bias_q5_0 bias_q5_1 bias_q5_2 bias_q6_0
+    let x = vecmax($device)
+    if x > vce_max_v
+      let vce_max_v = x
+      set worst = $device
+    end
+  end
+  let peak_ns = 1e9*vecmax(($worst >= vce_max_v) * time)
+  echo "vce_ramp: $description, largest on $worst at $&peak_ns ns"
+  echo "vce_ramp_max_v = $&vce_max_v"
+  if $case = 3
+    let vti_ramp_idle_v = vecmax(v(xa.vti))
+    echo "vti_ramp_idle_v = $&vti_ramp_idle_v"
+    echo "vce_ramp_idle_v = $&vce_max_v"
   end
 end
-
-* reference units
-foreach u 1 2 3 4 5 6 7 8
-  let x = vecmax(v(xb.vb) - v(xb.xcore.er$u))
-  if x > vce_max_v
-    let vce_max_v = x
-  end
-end
-
-* bias HBTs
-let x = vecmax(v(xb.xbias.a) - v(xb.xbias.e1))
-if x > vce_max_v
-  let vce_max_v = x
-end
-let x = vecmax(v(xb.xbias.b) - v(xb.xbias.e2))
-if x > vce_max_v
-  let vce_max_v = x
-end
-let x = vecmax(v(xb.xbias.a) - v(xb.xbias.e3_0))
-if x > vce_max_v
-  let vce_max_v = x
-end
-let x = vecmax(v(xb.xbias.a) - v(xb.xbias.e3_1))
-if x > vce_max_v
-  let vce_max_v = x
-end
-let x = vecmax(v(xb.xbias.c4) - v(xb.xbias.e4_0))
-if x > vce_max_v
-  let vce_max_v = x
-end
-let x = vecmax(v(xb.xbias.c4) - v(xb.xbias.e4_1))
-if x > vce_max_v
-  let vce_max_v = x
-end
-let x = vecmax(v(xb.xbias.c4) - v(xb.xbias.e4_2))
-if x > vce_max_v
-  let vce_max_v = x
-end
-let x = vecmax(v(xb.xbias.c4) - v(xb.xbias.e4_3))
-if x > vce_max_v
-  let vce_max_v = x
-end
-let x = vecmax(v(xb.xbias.c4) - v(xb.xbias.e4_4))
-if x > vce_max_v
-  let vce_max_v = x
-end
-let x = vecmax(v(xb.xbias.c4) - v(xb.xbias.e4_5))
-if x > vce_max_v
-  let vce_max_v = x
-end
-let x = vecmax(v(xb.xbias.c4) - v(xb.xbias.e4_6))
-if x > vce_max_v
-  let vce_max_v = x
-end
-let x = vecmax(v(xb.xbias.c4) - v(xb.xbias.e4_7))
-if x > vce_max_v
-  let vce_max_v = x
-end
-let x = vecmax(v(xb.xbias.ngate) - v(xb.xbias.e6_0))
-if x > vce_max_v
-  let vce_max_v = x
-end
-let x = vecmax(v(xb.vb) - v(xb.xbias.e5_0))
-if x > vce_max_v
-  let vce_max_v = x
-end
-let x = vecmax(v(xb.vb) - v(xb.xbias.e5_1))
-if x > vce_max_v
-  let vce_max_v = x
-end
-let x = vecmax(v(xb.vb) - v(xb.xbias.e5_2))
-if x > vce_max_v
-  let vce_max_v = x
-end
-
-echo "vce_ramp_max_v = $&vce_max_v"
 .endc
 .end

@@ -15,6 +15,7 @@ OVERSAMPLING = 32
 PHASES = 100
 IREF_WINDOW = 0.2e-9
 IREF_TOLERANCE = 0.01
+MIN_LEAD = 16
 
 
 def find_delay(time, vd, hold, unit_interval):
@@ -112,11 +113,14 @@ def main():
     parser.add_argument("--data", required=True, help="wrdata file with vd and iref, in SIGNOFF_DIR")
     parser.add_argument("--baud", type=float, required=True, help="symbol rate, for example 20e9")
     parser.add_argument("--hold", type=float, default=20e-9, help="time the stimulus holds its first bit (s)")
+    parser.add_argument("--lead", type=int, default=0, help="bits played between the hold and the first whole period")
     parser.add_argument("--png", help="also draw the eye into this PNG (needs matplotlib)")
     parser.add_argument("--label", help="source of the data for the PNG title, for example 'schematic, tt'")
     args = parser.parse_args()
     if args.baud <= 0:
         parser.error("--baud must be positive")
+    if not 0 <= args.lead < prbs.PERIOD:
+        parser.error(f"--lead must be 0 to {prbs.PERIOD - 1} bits")
     if args.png:
         if not args.label:
             parser.error("--png needs --label to say where the data comes from")
@@ -137,8 +141,14 @@ def main():
     # Align the symbols and choose the sampling phase
     unit_interval = 1 / args.baud
     symbols = prbs.symbols()
-    delay = find_delay(time, vd, args.hold, unit_interval)
-    start, index = last_window(time, args.hold, unit_interval, delay)
+    origin = args.hold + args.lead * unit_interval
+    delay = find_delay(time, vd, origin, unit_interval)
+    start, index = last_window(time, origin, unit_interval, delay)
+
+    # Fold no period whose first bits follow the long run of the hold
+    if index == 0 and args.lead < MIN_LEAD:
+        raise MeasurementError(
+            f"the folded period is the first after the hold and only {args.lead} bits lead into it")
     waveform.progress("eye", f"edge centres delayed {delay * 1e12:.2f} ps,"
                              f" folding period {index + 1} from {start * 1e9:.3f} ns")
     phase, samples = best_phase(time, vd, start, unit_interval, symbols)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim code search from static operating points"""
+"""Trim code search"""
 
 import os
 import re
@@ -8,6 +8,7 @@ import sys
 
 import numpy as np
 
+import prbs
 import rlm
 import waveform
 from waveform import MeasurementError
@@ -18,122 +19,196 @@ IREF_NOMINAL = 0.7e-3
 IREF_SPREAD = 0.05
 MAX_ROUNDS = 2
 RLM_TOLERANCE = 0.005
-WAKE = 20e-9
-STEP = 2e-9
-SAMPLE = 0.3e-9
-CODE_EDGE = 100e-12
-DATA_EDGE = 15e-12
-HOLD = 6e-9
-STOP = 12.7e-9
+BAUD = 20e9
+LEAD = 19
+SUBSTEPS = 2
+TAIL = 0.15e-9
+AMPLITUDE = 0.2
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-BENCH = """\
+# Current into VB: the bias feed less its three PTAT replicas, all outside the core
+IREF_PROBES = ("@n.xdut.xbias.xmpf.nsg13_hv_pmos[ids]", "@q.xdut.xbias.xq5_0.qnpn13g2[ic]",
+               "@q.xdut.xbias.xq5_1.qnpn13g2[ic]", "@q.xdut.xbias.xq5_2.qnpn13g2[ic]")
+IREF = f"{IREF_PROBES[0]} - {IREF_PROBES[1]} - {IREF_PROBES[2]} - {IREF_PROBES[3]}"
+
+# The core is no listed cell yet, so the deck includes it once here. Remove the
+# line when signoff supplies the core.
+CORE_INCLUDE = f".include {ROOT}/design/core.sp"
+
+DECK = """\
 trim {label}
 .include {header}
 .include {netlist}
-.include {root}/design/core.sp
+{core}
 .include {root}/design/cocpam.sp
-{stream}
+
 vcc vcc 0 {{vdd}}
 vcm cm vcc -0.25
-vpd pd 0 pwl(0 {{vdd}} 50p 0)
-{sources}
+vpd pd 0 0
+
+* codes and input states, 50 ohm sources of 400 mVppd about vcc - 0.25 V
+{states}
+bmp smp cm v = {amplitude}*(2*v(msel) - 1)
+bmn smn cm v = -{amplitude}*(2*v(msel) - 1)
+blp slp cm v = {amplitude}*(2*v(lsel) - 1)
+bln sln cm v = -{amplitude}*(2*v(lsel) - 1)
+rmp smp msb_p 50
+rmn smn msb_n 50
+rlp slp lsb_p 50
+rln sln lsb_n 50
+
 xdut vcc 0 msb_p msb_n lsb_p lsb_n out_p out_n pd m0 m1 m2 m3 l0 l1 l2 l3 cocpam
 rop out_p vcc 50
 ron out_n vcc 50
 cop out_p vcc 60f
 con out_n vcc 60f
+{nodeset}
+
 .control
-save v(out_p) v(out_n) @q.xdut.xcore.xqr1.qnpn13g2[ic]
-tran {step} {stop} 0 {max_step}
-let vd = v(out_p) - v(out_n)
-let iref = 8*@q.xdut.xcore.xqr1.qnpn13g2[ic]
-set wr_singlescale
-set wr_vecnames
-wrdata {label}.dat vd iref
+save {saves} v(mcode) v(lcode) v(msel) v(lsel) {probes}
+{control}
 .endc
 .end
 """
 
+TABLE_WRITE = """\
+let vd = v(out_p) - v(out_n)
+let iref = {iref}
+set wr_singlescale
+set wr_vecnames
+wrdata {name} v(mcode) v(lcode) v(msel) v(lsel) vd iref
+"""
 
-def pwl(values, low, high, edge):
-    """PWL points that hold values[k] over step k, with linear edges at the step boundaries."""
-    points = [(0.0, values[0])]
-    for index in range(1, len(values)):
-        if values[index] != values[index - 1]:
-            start = WAKE + index * STEP
-            points += [(start, values[index - 1]), (start + edge, values[index])]
-    text = " ".join(f"{time * 1e12:.3f}p {high if value else low}" for time, value in points)
-    return f"pwl({text})"
+TRANSIENT = """\
+tran 1p {stop}n 0 2.5p
+let stop_time = time[length(time) - 1]
+if stop_time < {stop}n*0.999
+  echo "the transient stopped at $&stop_time"
+  quit 1
+end
+let vd = v(out_p) - v(out_n)
+let iref = {iref}
+set wr_singlescale
+set wr_vecnames
+wrdata {name} vd iref
+"""
 
 
-def step_sources(requests, vdd):
-    """Code and data sources that walk through the requests, one step each."""
-    lines = []
-    for prefix, position in (("m", 0), ("l", 1)):
-        for bit in range(4):
-            values = [request[position] >> bit & 1 for request in requests]
-            lines.append(f"v{prefix}{bit} {prefix}{bit} 0 {pwl(values, 0, vdd, CODE_EDGE)}")
-    for prefix, position in (("m", 2), ("l", 3)):
-        values = [request[position] for request in requests]
-        lines.append(f"v{prefix}p s{prefix}p cm {pwl(values, -0.2, 0.2, DATA_EDGE)}")
-        lines.append(f"v{prefix}n s{prefix}n cm {pwl(values, 0.2, -0.2, DATA_EDGE)}")
-        lines.append(f"r{prefix}p s{prefix}p {'msb' if prefix == 'm' else 'lsb'}_p 50")
-        lines.append(f"r{prefix}n s{prefix}n {'msb' if prefix == 'm' else 'lsb'}_n 50")
+def table_sources(requests, vdd):
+    """Sources that hold request k while the sweep source vstep sits at k.
+
+    The gate and input levels move linearly between requests, because an abrupt
+    change of several DAC segments can throw the bias from its running state into
+    its starved one within one Newton step.
+    """
+    columns = {"mcode": [request[0] for request in requests], "lcode": [request[1] for request in requests],
+               "msel": [request[2] for request in requests], "lsel": [request[3] for request in requests]}
+    for bit in range(4):
+        columns[f"m{bit}"] = [vdd * (request[0] >> bit & 1) for request in requests]
+        columns[f"l{bit}"] = [vdd * (request[1] >> bit & 1) for request in requests]
+    lines = ["vstep step 0 0"]
+    for node, values in columns.items():
+        pairs = ", ".join(f"{index},{value:g}" for index, value in enumerate(values))
+        lines.append(f"b{node} {node} 0 v = pwl(v(step), {pairs})")
     return "\n".join(lines)
 
 
-def run_deck(name, text):
-    path = os.path.join(os.environ["SIGNOFF_DIR"], name)
+def stream_wave(bits, stop):
+    """PWL of a 0 to 1 input state that plays the lead bits and one PRBS-7 period."""
+    points = prbs.pwl_points(bits, 1 / BAUD, 0.0, 1, 0.5, LEAD)
+    text = " ".join(f"{time * 1e12:.3f}p {value + 0.5:g}" for time, value in points)
+    return f"pwl({text} {stop * 1e12:.3f}p {points[-1][1] + 0.5:g})"
+
+
+def state_sources(msb_code, lsb_code, first, waves, vdd):
+    """Fixed codes, and input states that sweep at DC and play the waves in a transient."""
+    lines = [f"vmcode mcode 0 {msb_code}", f"vlcode lcode 0 {lsb_code}"]
+    lines += [f"v{prefix}{bit} {prefix}{bit} 0 {vdd * (code >> bit & 1):g}"
+              for prefix, code in (("m", msb_code), ("l", lsb_code)) for bit in range(4)]
+    lines += [f"vmsel msel 0 dc {first[0]} {waves[0]}", f"vlsel lsel 0 dc {first[1]} {waves[1]}"]
+    return "\n".join(lines)
+
+
+def write_deck(label, states, control, saves="v(out_p) v(out_n)", nodeset=""):
+    text = DECK.format(label=label, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                       core=CORE_INCLUDE, root=ROOT, states=states, amplitude=AMPLITUDE, nodeset=nodeset, saves=saves, probes=" ".join(IREF_PROBES),
+                       control=control)
+    path = os.path.join(os.environ["SIGNOFF_DIR"], f"{label}.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    result = subprocess.run(["ngspice", "-b", name], cwd=os.environ["SIGNOFF_DIR"],
-                            capture_output=True, text=True)
-    log = name.replace(".sp", ".log")
-    with open(os.path.join(os.environ["SIGNOFF_DIR"], log), "w") as handle:
+
+
+def run_deck(label):
+    folder = os.environ["SIGNOFF_DIR"]
+    result = subprocess.run(["ngspice", "-b", f"{label}.sp"], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"{label}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
-        raise MeasurementError(f"ngspice failed on {name}, see {log}")
+        raise MeasurementError(f"ngspice failed on {label}.sp, see {label}.log")
 
 
-def solve_levels(requests, vdd, label):
-    """Walk the requests in one transient after the bias wakes; return {request: (vd, iref)}."""
-    text = BENCH.format(label=label, header=os.environ["SIGNOFF_HEADER"],
-                        netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, stream="",
-                        sources=step_sources(requests, vdd), step="10p",
-                        stop=f"{(WAKE + len(requests) * STEP) * 1e9:.3f}n", max_step="100p")
-    run_deck(f"{label}.sp", text)
-    names, table = waveform.read_table(waveform.data_path(f"{label}.dat"))
-    time = waveform.column(label, names, table, "time")
-    vd = waveform.column(label, names, table, "vd")
-    iref = np.abs(waveform.column(label, names, table, "iref"))
+def read_points(name):
+    """Return {(msb_code, lsb_code, msb_bit, lsb_bit): (vd, iref)} from the whole states of a DC table."""
+    path = waveform.data_path(name)
+    names, table = waveform.read_table(path)
+    columns = [waveform.column(path, names, table, column)
+               for column in ("v(mcode)", "v(lcode)", "v(msel)", "v(lsel)", "vd", "iref")]
+    points = {}
+    for msb_code, lsb_code, msb_bit, lsb_bit, vd, iref in np.column_stack(columns):
+        state = (msb_code, lsb_code, msb_bit, lsb_bit)
+        if all(abs(value - round(value)) < 1e-6 for value in state):
+            points[tuple(int(round(value)) for value in state)] = (float(vd), abs(float(iref)))
+    if not points:
+        raise MeasurementError(f"{path} holds no operating point at whole codes and states")
+    return points
 
-    # Average the last part of every step
-    results = {}
-    for index, request in enumerate(requests):
-        end = WAKE + (index + 1) * STEP
-        window = (time >= end - SAMPLE) & (time <= end)
-        if window.sum() < 2:
-            raise MeasurementError(f"{label}: step {index} has no samples")
-        results[request] = (float(vd[window].mean()), float(iref[window].mean()))
-    return results
+
+def read_nodeset(name):
+    """Return .nodeset lines for every node voltage of the driver in the one row of an operating point."""
+    path = waveform.data_path(name)
+    rows = [line.split() for line in waveform.read_lines(path) if line.strip()]
+    if len(rows) != 2 or len(rows[0]) != len(rows[1]):
+        raise MeasurementError(f"{path} is not one header line and one row of an operating point")
+    try:
+        values = [float(field) for field in rows[1]]
+    except ValueError:
+        raise MeasurementError(f"{path}: not a number") from None
+    nodes = [(name.lower()[2:-1] if name.lower().startswith("v(") else name.lower(), value)
+             for name, value in zip(rows[0], values)]
+    lines = [f".nodeset v({name})={value:.6g}" for name, value in nodes
+             if name.startswith("xdut.") and "#" not in name]
+    if not lines:
+        raise MeasurementError(f"{path} holds no node voltages of the driver")
+    return "\n".join(lines)
 
 
 def check_bias(results, report=False):
     """Refuse the search if any operating point has its bias off or in its zero state."""
     currents = sorted(iref for _, iref in results.values())
     median = currents[len(currents) // 2]
-    if report:
-        waveform.figure("iref_min_ua", currents[0] * 1e6)
-        waveform.figure("iref_max_ua", currents[-1] * 1e6)
+    waveform.progress("trim", f"reference current {currents[0] * 1e6:.1f} to {currents[-1] * 1e6:.1f} uA"
+                              f" over {len(currents)} operating points")
     if median < IREF_NOMINAL / 2:
         raise MeasurementError(f"reference current {median * 1e6:.1f} uA: the bias is not running")
     if currents[0] < median * (1 - IREF_SPREAD) or currents[-1] > median * (1 + IREF_SPREAD):
         raise MeasurementError("an operating point's reference current is off the others by more than 5%")
+    if report:
+        waveform.figure("iref_min_ua", currents[0] * 1e6)
+        waveform.figure("iref_max_ua", currents[-1] * 1e6)
+
+
+def sweep_requests():
+    requests = [(NOMINAL, NOMINAL, state >> 1, state & 1) for state in range(4)]
+    for code in range(16):
+        requests += [(code, NOMINAL, 0, 1), (code, NOMINAL, 1, 1), (NOMINAL, code, 1, 0), (NOMINAL, code, 1, 1)]
+    return list(dict.fromkeys(requests))
 
 
 def level_table(results):
     """Four levels for every code pair, by superposition on the code 8 levels."""
+    missing = [request for request in sweep_requests() if request not in results]
+    if missing:
+        raise MeasurementError(f"the sweep lacks {len(missing)} operating points, first {missing[0]}")
     centre = [results[(NOMINAL, NOMINAL, state >> 1, state & 1)][0] for state in range(4)]
     msb_step = {code: (results[(code, NOMINAL, 1, 1)][0] - results[(code, NOMINAL, 0, 1)][0]) / 2
                 for code in range(16)}
@@ -150,24 +225,23 @@ def level_table(results):
     return table
 
 
-def dynamic_swing(msb_code, lsb_code, vdd, label):
-    """Outer swing at 20 GBaud at the chosen codes, from one PRBS-7 period after the bias wakes."""
-    codes = [f"v{prefix}{bit} {prefix}{bit} 0 {vdd if code >> bit & 1 else 0}"
-             for prefix, code in (("m", msb_code), ("l", lsb_code)) for bit in range(4)]
-    text = BENCH.format(label=label, header=os.environ["SIGNOFF_HEADER"],
-                        netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                        stream=f".include {ROOT}/tests/cases/stream_trim.inc",
-                        sources="\n".join(codes + ["xsrc msb_p msb_n lsb_p lsb_n cm stream_trim"]),
-                        step="1p", stop=f"{STOP * 1e9:.3f}n", max_step="2.5p")
-    run_deck(f"{label}.sp", text)
+def eye_figures(label):
+    """Run the eye measurement on a PRBS table and return its smallest eye and outer swing (V)."""
     result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "eye.py"), "--data", f"{label}.dat",
-                             "--baud", "20e9", "--hold", str(HOLD)], capture_output=True, text=True)
+                             "--baud", str(BAUD), "--hold", "0", "--lead", str(LEAD)], capture_output=True, text=True)
     if result.returncode != 0:
         raise MeasurementError(f"eye of {label} failed: {result.stderr.strip()}")
+    values = {}
     for line in result.stdout.splitlines():
-        if line.startswith("outer_mvppd ="):
-            return float(line.split("=")[1]) * 1e-3
-    raise MeasurementError(f"eye of {label} printed no outer swing")
+        name, equals, number = line.partition(" = ")
+        if equals:
+            values[name.strip()] = float(number)
+    for name in ("eye_min_mv", "outer_mvppd", "iref_end_ua"):
+        if name not in values:
+            raise MeasurementError(f"eye of {label} printed no {name}")
+    waveform.progress("trim", f"{label}: eye {values['eye_min_mv']:.1f} mV, outer {values['outer_mvppd']:.1f} mVppd,"
+                              f" reference current {values['iref_end_ua']:.1f} uA")
+    return values["eye_min_mv"] * 1e-3, values["outer_mvppd"] * 1e-3
 
 
 def main():
@@ -177,47 +251,63 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # Mismatch samples judge RLM alone, so they skip the PRBS-7 run
-    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    seed = os.environ.get("SIGNOFF_SEED")
 
-    # Sweep each code alone, the other at 8
-    requests = [(NOMINAL, NOMINAL, state >> 1, state & 1) for state in range(4)]
-    for code in range(16):
-        requests += [(code, NOMINAL, 0, 1), (code, NOMINAL, 1, 1), (NOMINAL, code, 1, 0), (NOMINAL, code, 1, 1)]
-    requests = list(dict.fromkeys(requests))
-    waveform.progress("trim", f"{len(requests)} static steps in one transient")
-    sweep = solve_levels(requests, vdd, "trim_sweep")
-    check_bias(sweep, report=True)
-    table = level_table(sweep)
+    # Sweep each code alone, the other at 8, from the state that starts the PRBS-7 run
+    streams = (prbs.prbs7(), prbs.lsb_bits())
+    first = [int(bits[bits.size - LEAD]) for bits in streams]
+    requests = list(dict.fromkeys([(NOMINAL, NOMINAL, *first)] + sweep_requests()))
+    control = ("set wr_singlescale\nset wr_vecnames\nop\nwrdata trim_nodes.dat all\n"
+               + f"dc vstep 0 {len(requests) - 1} {1 / SUBSTEPS}\n"
+               + TABLE_WRITE.format(iref=IREF, name="trim_sweep.dat"))
+    write_deck("trim_sweep", table_sources(requests, vdd), control, saves="all")
+    waveform.progress("trim", f"{len(requests)} operating points in one DC sweep")
+    run_deck("trim_sweep")
+    results = read_points("trim_sweep.dat")
+    check_bias(results, report=True)
+    table = level_table(results)
+    nodeset = read_nodeset("trim_nodes.dat")
 
-    # Choose, confirm statically, then at speed
+    # Choose, confirm at the chosen codes, then run PRBS-7 there
+    duration = (LEAD + prbs.PERIOD) / BAUD + TAIL
+    waves = ("", "") if seed else tuple(stream_wave(bits, duration) for bits in streams)
+    sweep = f"dc vmsel {first[0]} {1 - first[0]} {1 - 2 * first[0]} vlsel {first[1]} {1 - first[1]} {1 - 2 * first[1]}"
     ratio = 1.0
     for round_number in range(1, MAX_ROUNDS + 1):
-        (msb_code, lsb_code), predicted_rlm, static_swing = rlm.best_codes(table, MIN_SWING, ratio, RLM_TOLERANCE)
+        (msb_code, lsb_code), _, _ = rlm.best_codes(table, MIN_SWING, ratio, RLM_TOLERANCE)
         waveform.progress("trim", f"round {round_number}: codes {msb_code} {lsb_code}, ratio {ratio:.3f}")
-        confirm = solve_levels([(msb_code, lsb_code, state >> 1, state & 1) for state in range(4)],
-                               vdd, f"trim_confirm{round_number}")
+        label = f"trim_confirm{round_number}"
+        control = sweep + "\n" + TABLE_WRITE.format(iref=IREF, name=f"{label}.dat")
+        if not seed:
+            control += TRANSIENT.format(stop=f"{duration * 1e9:.3f}", iref=IREF, name=f"{label}_prbs.dat")
+        write_deck(label, state_sources(msb_code, lsb_code, first, waves, vdd), control, nodeset=nodeset)
+        run_deck(label)
+        confirm = read_points(f"{label}.dat")
         check_bias(confirm)
         levels = [confirm[(msb_code, lsb_code, state >> 1, state & 1)][0] for state in range(4)]
         error = max(abs(a - b) for a, b in zip(levels, table[(msb_code, lsb_code)]))
-        if sample:
+        if seed:
             break
-        swing = dynamic_swing(msb_code, lsb_code, vdd, f"trim_prbs{round_number}")
+        eye, swing = eye_figures(f"{label}_prbs")
         if swing >= MIN_SWING or round_number == MAX_ROUNDS:
             break
         ratio = swing / (levels[3] - levels[0])
 
+    if seed:
+        waveform.progress("trim", f"sample with seed {seed} chose codes {msb_code} {lsb_code}")
     waveform.figure("rlm", rlm.rlm(levels), 5)
     print(f"msb_code = {msb_code}")
     print(f"lsb_code = {lsb_code}")
     waveform.figure("static_swing_mvppd", (levels[3] - levels[0]) * 1e3)
-    if not sample:
+    if not seed:
         waveform.figure("trimmed_swing_mvppd", swing * 1e3)
+        waveform.figure("trimmed_eye_mv", eye * 1e3)
     waveform.figure("superposition_error_mv", error * 1e3)
 
     # Report the code range, as output steps against code 8
     for path, key in (("msb", lambda code, bit: (code, NOMINAL, bit, 1)),
                       ("lsb", lambda code, bit: (NOMINAL, code, 1, bit))):
-        step = {code: sweep[key(code, 1)][0] - sweep[key(code, 0)][0] for code in (0, NOMINAL, 15)}
+        step = {code: results[key(code, 1)][0] - results[key(code, 0)][0] for code in (0, NOMINAL, 15)}
         waveform.figure(f"{path}_code0_ratio", step[0] / step[NOMINAL], 4)
         waveform.figure(f"{path}_code15_ratio", step[15] / step[NOMINAL], 4)
 

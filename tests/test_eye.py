@@ -121,12 +121,25 @@ def test_folds_the_last_whole_period(script):
     heights, _ = expected(SPREADS_UPPER_WORST)
     assert values["eye_min_mv"] == pytest.approx(min(heights) * 1e3, abs=0.01)
 
-    # Cut the data inside the second period, so the first one is folded
+    # Cut the data inside the second period, which leaves only the first one after the hold
     keep = time < HOLD + 37e-12 + 1.5 * 127 * 50e-12
     write_eye(script.folder, time[keep], vd[keep])
-    values = figures(script("eye", "--data", "eye.dat", "--baud", 20e9).stdout)
-    heights = [(LEVELS[i + 1] - 0.04) - (LEVELS[i] + 0.04) for i in range(3)]
-    assert values["eye_min_mv"] == pytest.approx(min(heights) * 1e3, abs=0.01)
+    assert_failed(script("eye", "--data", "eye.dat", "--baud", 20e9), "first after the hold")
+
+
+@pytest.mark.parametrize("lead, folds", [(19, True), (5, False)])
+def test_lead_into_the_first_period(script, lead, folds):
+    # Call the end of the first period a lead into the second, which is then the first whole one
+    wide = [0.04, 0.04, 0.04, 0.04]
+    time, vd = pam4(20e9, 37e-12, SPREADS_UPPER_WORST, first_spreads=wide)
+    write_eye(script.folder, time, vd)
+    hold = HOLD + (127 - lead) * 50e-12
+    result = script("eye", "--data", "eye.dat", "--baud", 20e9, "--hold", hold, "--lead", lead)
+    if folds:
+        heights, _ = expected(SPREADS_UPPER_WORST)
+        assert figures(result.stdout)["eye_min_mv"] == pytest.approx(min(heights) * 1e3, abs=0.01)
+    else:
+        assert_failed(result, "first after the hold")
 
 
 def test_inverted_output_reads_negative(script):

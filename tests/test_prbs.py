@@ -13,6 +13,7 @@ import prbs
 from conftest import ROOT
 
 HOLD = 20e-9
+STREAM_HOLD = 2e-9
 
 
 def read_pwl(path):
@@ -110,7 +111,7 @@ rlp lsb_p cm 50
 rln lsb_n cm 50
 .control
 set num_threads=1
-tran 1p 31e-9 0 1p
+tran 1p 13e-9 0 1p
 let msb = v(msb_p) - v(msb_n)
 let lsb = v(lsb_p) - v(lsb_n)
 set wr_singlescale
@@ -124,6 +125,6 @@ wrdata {tmp_path / 'stream.dat'} msb lsb
 
     # Check the terminated differential swing at mid-UI, 400 mVppd
     unit_interval = 40e-12
-    middle = HOLD + (np.arange(127) + 0.5) * unit_interval
+    middle = STREAM_HOLD + (np.arange(127) + 0.5) * unit_interval
     assert np.allclose(np.interp(middle, time, msb), np.where(prbs.prbs7() == 1, 0.2, -0.2), atol=1e-3)
     assert np.allclose(np.interp(middle, time, lsb), np.where(prbs.lsb_bits() == 1, 0.2, -0.2), atol=1e-3)

@@ -1,6 +1,10 @@
+import re
+
+import numpy as np
 import pytest
 
 import trim
+from conftest import figures, write_table
 from waveform import MeasurementError
 
 
@@ -65,3 +69,106 @@ def test_needs_signoff_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(MeasurementError):
         trim.main()
+
+
+def pwl_value(line, index):
+    """Value of a generated table source at sweep point index."""
+    numbers = [float(value) for value in re.search(r"pwl\(v\(step\), (.*)\)", line).group(1).split(",")]
+    return dict(zip(numbers[0::2], numbers[1::2]))[index]
+
+
+def test_table_sources_hold_each_request():
+    lines = trim.table_sources([(3, 8, 0, 1), (8, 12, 1, 0)], 1.8).splitlines()
+    source = {line.split()[1]: line for line in lines if line.startswith("b")}
+
+    # Code 3 sets bits 0 and 1 only, code 12 bits 2 and 3 only
+    assert [pwl_value(source[f"m{bit}"], 0) for bit in range(4)] == [1.8, 1.8, 0, 0]
+    assert [pwl_value(source[f"l{bit}"], 1) for bit in range(4)] == [0, 0, 1.8, 1.8]
+    assert [pwl_value(source[f"l{bit}"], 0) for bit in range(4)] == [0, 0, 0, 1.8]
+    assert (pwl_value(source["msel"], 0), pwl_value(source["msel"], 1)) == (0, 1)
+    assert (pwl_value(source["lsel"], 0), pwl_value(source["lsel"], 1)) == (1, 0)
+    assert pwl_value(source["lcode"], 1) == 12
+
+
+def test_state_sources_set_codes_and_first_bits():
+    lines = trim.state_sources(9, 6, (1, 0), ("pwl(0 1)", ""), 1.71).splitlines()
+    values = {line.split()[0]: line.split()[3:] for line in lines}
+    assert [values[f"vm{bit}"][0] for bit in range(4)] == ["1.71", "0", "0", "1.71"]
+    assert [values[f"vl{bit}"][0] for bit in range(4)] == ["0", "1.71", "1.71", "0"]
+    assert values["vmsel"] == ["dc", "1", "pwl(0", "1)"]
+    assert values["vlsel"] == ["dc", "0"]
+
+
+def write_points(folder, rows, name="points.dat"):
+    names = ["v-sweep", "v(mcode)", "v(lcode)", "v(msel)", "v(lsel)", "vd", "iref"]
+    write_table(folder / name, names, [np.array(column, float) for column in zip(*rows)])
+
+
+def test_read_points_keeps_whole_states(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_points(tmp_path, [(0, 8, 8, 0, 0, -0.2, -7e-4), (0.5, 8, 8, 0.5, 0, 0.0, -7e-4),
+                            (1, 3, 8, 1, 1, 0.19, 6.9e-4)])
+    points = trim.read_points("points.dat")
+    assert points == {(8, 8, 0, 0): (-0.2, 7e-4), (3, 8, 1, 1): (0.19, 6.9e-4)}
+
+
+def test_read_points_fails_without_whole_state(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_points(tmp_path, [(0.5, 8, 8, 0.5, 0, 0.0, 7e-4), (1.5, 8, 8, 1, 0.5, 0.1, 7e-4)])
+    with pytest.raises(MeasurementError):
+        trim.read_points("points.dat")
+
+
+def test_read_points_fails_on_missing_column(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_table(tmp_path / "points.dat", ["v-sweep", "vd"], [np.array([0.0, 1.0]), np.array([0.1, 0.2])])
+    with pytest.raises(MeasurementError):
+        trim.read_points("points.dat")
+
+
+def test_nodeset_from_operating_point(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "nodes.dat").write_text(
+        " v-sweep  xdut.vb  v(xdut.xbias.pgate)  xdut.xcore.xqr1.qnpn13g2#c  cm  vcc#branch\n"
+        " 0  0.85  0.63  0.84  1.55  -0.01\n")
+    lines = trim.read_nodeset("nodes.dat").splitlines()
+    assert lines == [".nodeset v(xdut.vb)=0.85", ".nodeset v(xdut.xbias.pgate)=0.63"]
+
+
+@pytest.mark.parametrize("text", [
+    " xdut.vb\n 0.85\n 0.86\n",
+    " xdut.vb  xdut.a\n 0.85\n",
+    " xdut.vb\n nan_value\n",
+    " cm\n 1.55\n"])
+def test_nodeset_refuses_garbled_point(tmp_path, monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "nodes.dat").write_text(text)
+    with pytest.raises(MeasurementError):
+        trim.read_nodeset("nodes.dat")
+
+
+def test_nodeset_refuses_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        trim.read_nodeset("nodes.dat")
+
+
+def test_level_table_refuses_missing_point():
+    results, _ = linear_results()
+    del results[(5, 8, 1, 1)]
+    with pytest.raises(MeasurementError):
+        trim.level_table(results)
+
+
+def test_bias_check_prints_range_only_when_running(capsys):
+    results, _ = linear_results()
+    results[(8, 8, 0, 0)] = (results[(8, 8, 0, 0)][0], 0.69e-3)
+    trim.check_bias(results, report=True)
+    values = figures(capsys.readouterr().out)
+    assert values["iref_min_ua"] == pytest.approx(690)
+    assert values["iref_max_ua"] == pytest.approx(700)
+
+    results[(8, 8, 0, 0)] = (results[(8, 8, 0, 0)][0], 0.1e-3)
+    with pytest.raises(MeasurementError):
+        trim.check_bias(results, report=True)
+    assert not figures(capsys.readouterr().out)
