@@ -6,5 +6,5 @@ xqp cn bp tail vss npn13G2 Nx={nx} ; Nx 4 (MSB) or 2 (LSB) for equal current den
 xqn cp bn tail vss npn13G2 Nx={nx}
 
 * tail keeper, about 0.3 uA, holds the emitters below the bases in power-down
-xrk tail vss vss rhigh w=0.5u l=40u b=29 ; 3.9 Mohm, at least 0.2 uA at 0 C and wcs
+xrk tail vss vss rhigh w=0.5u l=120u b=0 ; 0.39 Mohm, about 3 uA that lowers the idle tail by 75 mV against the coupling of VB at the pd release
 .ends gain_cell

@@ -26,13 +26,13 @@ TAIL = 0.15e-9
 AMPLITUDE = 0.2
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# Current into VB: the bias feed less its three PTAT replicas, all outside the core
+# Take the current into VB as the bias feed less its three PTAT replicas, which stay outside the core
 IREF_PROBES = ("@n.xdut.xbias.xmpf.nsg13_hv_pmos[ids]", "@q.xdut.xbias.xq5_0.qnpn13g2[ic]",
                "@q.xdut.xbias.xq5_1.qnpn13g2[ic]", "@q.xdut.xbias.xq5_2.qnpn13g2[ic]")
 IREF = f"{IREF_PROBES[0]} - {IREF_PROBES[1]} - {IREF_PROBES[2]} - {IREF_PROBES[3]}"
 
-# The core is no listed cell yet, so the deck includes it once here. Remove the
-# line when signoff supplies the core.
+# Include the core here, and only here, until signoff supplies it as a listed cell.
+# Remove this line then.
 CORE_INCLUDE = f".include {ROOT}/design/core.sp"
 
 DECK = """\
@@ -131,8 +131,8 @@ def state_sources(msb_code, lsb_code, first, waves, vdd):
 
 def write_deck(label, states, control, saves="v(out_p) v(out_n)", nodeset=""):
     text = DECK.format(label=label, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       core=CORE_INCLUDE, root=ROOT, states=states, amplitude=AMPLITUDE, nodeset=nodeset, saves=saves, probes=" ".join(IREF_PROBES),
-                       control=control)
+                       core=CORE_INCLUDE, root=ROOT, states=states, amplitude=AMPLITUDE, nodeset=nodeset,
+                       saves=saves, probes=" ".join(IREF_PROBES), control=control)
     path = os.path.join(os.environ["SIGNOFF_DIR"], f"{label}.sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -164,22 +164,25 @@ def read_points(name):
 
 
 def read_nodeset(name):
-    """Return .nodeset lines for every node voltage of the driver in the one row of an operating point."""
+    """Return the reference current and .nodeset lines for every driver node of a one-row operating point."""
     path = waveform.data_path(name)
     rows = [line.split() for line in waveform.read_lines(path) if line.strip()]
     if len(rows) != 2 or len(rows[0]) != len(rows[1]):
         raise MeasurementError(f"{path} is not one header line and one row of an operating point")
     try:
-        values = [float(field) for field in rows[1]]
+        values = dict(zip((name.lower() for name in rows[0]), (float(field) for field in rows[1])))
     except ValueError:
         raise MeasurementError(f"{path}: not a number") from None
-    nodes = [(name.lower()[2:-1] if name.lower().startswith("v(") else name.lower(), value)
-             for name, value in zip(rows[0], values)]
+    missing = [probe for probe in IREF_PROBES if probe not in values]
+    if missing:
+        raise MeasurementError(f"{path} has no column {missing[0]}")
+    iref = abs(values[IREF_PROBES[0]] - sum(values[probe] for probe in IREF_PROBES[1:]))
+    nodes = [(name[2:-1] if name.startswith("v(") else name, value) for name, value in values.items()]
     lines = [f".nodeset v({name})={value:.6g}" for name, value in nodes
              if name.startswith("xdut.") and "#" not in name]
     if not lines:
         raise MeasurementError(f"{path} holds no node voltages of the driver")
-    return "\n".join(lines)
+    return iref, "\n".join(lines)
 
 
 def check_bias(results, report=False):
@@ -225,7 +228,7 @@ def level_table(results):
     return table
 
 
-def eye_figures(label):
+def eye_figures(label, confirm):
     """Run the eye measurement on a PRBS table and return its smallest eye and outer swing (V)."""
     result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "eye.py"), "--data", f"{label}.dat",
                              "--baud", str(BAUD), "--hold", "0", "--lead", str(LEAD)], capture_output=True, text=True)
@@ -241,6 +244,9 @@ def eye_figures(label):
             raise MeasurementError(f"eye of {label} printed no {name}")
     waveform.progress("trim", f"{label}: eye {values['eye_min_mv']:.1f} mV, outer {values['outer_mvppd']:.1f} mVppd,"
                               f" reference current {values['iref_end_ua']:.1f} uA")
+
+    # Hold the transient to the operating points, since its own one was solved apart
+    check_bias({**confirm, "prbs": (0.0, values["iref_end_ua"] * 1e-6)})
     return values["eye_min_mv"] * 1e-3, values["outer_mvppd"] * 1e-3
 
 
@@ -266,7 +272,10 @@ def main():
     results = read_points("trim_sweep.dat")
     check_bias(results, report=True)
     table = level_table(results)
-    nodeset = read_nodeset("trim_nodes.dat")
+
+    # Seed the later operating points with the first one, once its bias is known to run
+    seed_iref, nodeset = read_nodeset("trim_nodes.dat")
+    check_bias({"seed": (0.0, seed_iref), **results})
 
     # Choose, confirm at the chosen codes, then run PRBS-7 there
     duration = (LEAD + prbs.PERIOD) / BAUD + TAIL
@@ -288,7 +297,7 @@ def main():
         error = max(abs(a - b) for a, b in zip(levels, table[(msb_code, lsb_code)]))
         if seed:
             break
-        eye, swing = eye_figures(f"{label}_prbs")
+        eye, swing = eye_figures(f"{label}_prbs", confirm)
         if swing >= MIN_SWING or round_number == MAX_ROUNDS:
             break
         ratio = swing / (levels[3] - levels[0])

@@ -128,3 +128,24 @@ wrdata {tmp_path / 'stream.dat'} msb lsb
     middle = STREAM_HOLD + (np.arange(127) + 0.5) * unit_interval
     assert np.allclose(np.interp(middle, time, msb), np.where(prbs.prbs7() == 1, 0.2, -0.2), atol=1e-3)
     assert np.allclose(np.interp(middle, time, lsb), np.where(prbs.lsb_bits() == 1, 0.2, -0.2), atol=1e-3)
+
+
+@pytest.mark.parametrize("lead", [0, 19])
+def test_lead_plays_the_end_of_the_period(lead):
+    unit_interval = 50e-12
+    bits = prbs.prbs7()
+    times, values = np.array(prbs.pwl_points(bits, unit_interval, 1e-9, 1, 0.2, lead)).T
+
+    # Check the lead bits, then the whole period from hold + lead UI
+    expected = np.concatenate([bits[127 - lead:], bits])
+    middle = 1e-9 + (np.arange(lead + 127) + 0.5) * unit_interval
+    assert np.allclose(np.interp(middle, times, values), np.where(expected == 1, 0.2, -0.2))
+    start = 1e-9 + lead * unit_interval
+    assert np.interp(start + 0.5 * unit_interval, times, values) == pytest.approx(0.2 if bits[0] else -0.2)
+
+
+def test_lead_longer_than_the_period_is_refused(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts/prbs.py"), "--baud", "20e9", "--lead", "127",
+                             "--out", str(tmp_path / "stream_x.inc")], capture_output=True, text=True)
+    assert result.returncode != 0 and "--lead" in result.stderr
+    assert not (tmp_path / "stream_x.inc").exists()

@@ -128,21 +128,24 @@ def test_read_points_fails_on_missing_column(tmp_path, monkeypatch):
 
 def test_nodeset_from_operating_point(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    probes = "  ".join(trim.IREF_PROBES)
     (tmp_path / "nodes.dat").write_text(
-        " v-sweep  xdut.vb  v(xdut.xbias.pgate)  xdut.xcore.xqr1.qnpn13g2#c  cm  vcc#branch\n"
-        " 0  0.85  0.63  0.84  1.55  -0.01\n")
-    lines = trim.read_nodeset("nodes.dat").splitlines()
-    assert lines == [".nodeset v(xdut.vb)=0.85", ".nodeset v(xdut.xbias.pgate)=0.63"]
+        f" v-sweep  xdut.vb  v(xdut.xbias.pgate)  xdut.xcore.xqr1.qnpn13g2#c  cm  vcc#branch  {probes}\n"
+        " 0  0.85  0.63  0.84  1.55  -0.01  8.2e-4  4e-5  4e-5  4e-5\n")
+    iref, text = trim.read_nodeset("nodes.dat")
+    assert iref == pytest.approx(7e-4)
+    assert text.splitlines() == [".nodeset v(xdut.vb)=0.85", ".nodeset v(xdut.xbias.pgate)=0.63"]
 
 
 @pytest.mark.parametrize("text", [
-    " xdut.vb\n 0.85\n 0.86\n",
-    " xdut.vb  xdut.a\n 0.85\n",
-    " xdut.vb\n nan_value\n",
-    " cm\n 1.55\n"])
+    " xdut.vb {probes}\n 0.85 8e-4 0 0 0\n 0.86 8e-4 0 0 0\n",
+    " xdut.vb xdut.a {probes}\n 0.85 8e-4 0 0 0\n",
+    " xdut.vb {probes}\n nan_value 8e-4 0 0 0\n",
+    " cm {probes}\n 1.55 8e-4 0 0 0\n",
+    " xdut.vb\n 0.85\n"])
 def test_nodeset_refuses_garbled_point(tmp_path, monkeypatch, text):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "nodes.dat").write_text(text)
+    (tmp_path / "nodes.dat").write_text(text.format(probes=" ".join(trim.IREF_PROBES)))
     with pytest.raises(MeasurementError):
         trim.read_nodeset("nodes.dat")
 
