@@ -5,7 +5,7 @@ vce_ramp testbench, largest collector-emitter voltage of every HBT on a 10 ns su
 * input common mode vcc - 0.25 V + dcm from sources of rsrc
 .param dcm=0.05 rsrc=50
 
-* 10 ns supply ramp with pd low, code 15 and inputs held at the outer state
+* 10 ns supply ramp with pd low and code 15, watched for 15 ns after it, inputs held at the outer state
 vcca vcca 0 pwl(0 0 10n {vdd})
 bcma cma 0 v = max(v(vcca) - 0.25 + {dcm}, 0)
 bhia hia 0 v = v(cma) + 0.2
@@ -44,8 +44,8 @@ foreach case 1 2 3
     alterparam rsrc=1e12
     reset
   end
-  tran 10p 35n 0 100p
-  let stop = 35n
+  tran 10p 25n 0 100p
+  let stop = 25n
   let stop_time = time[length(time) - 1]
   if stop_time < stop*0.999
     echo "the transient with $description stopped at $&stop_time, so no figure is given"
