@@ -89,11 +89,13 @@ foreach case 1 2 3
       set worst = $device
     end
   end
-  let peak_ns = 1e9*vecmax(($worst >= vce_max_v) * time)
+  let peak = $worst >= vce_max_v
+  let peak_ns = 1e9*vecmax(peak * time)
   echo "vce_ramp: $description, largest on $worst at $&peak_ns ns"
   echo "vce_ramp_max_v = $&vce_max_v"
+  * VTI at the moment of the largest
   if $case = 3
-    let vti_ramp_idle_v = vecmax(v(xa.vti))
+    let vti_ramp_idle_v = vecmax(peak * v(xa.vti))
     echo "vti_ramp_idle_v = $&vti_ramp_idle_v"
     echo "vce_ramp_idle_v = $&vce_max_v"
   end
