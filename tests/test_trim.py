@@ -175,3 +175,10 @@ def test_bias_check_prints_range_only_when_running(capsys):
     with pytest.raises(MeasurementError):
         trim.check_bias(results, report=True)
     assert not figures(capsys.readouterr().out)
+
+
+def test_eye_figures_fail_without_data(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    results, _ = linear_results()
+    with pytest.raises(MeasurementError, match="eye of trim_prbs failed"):
+        trim.eye_figures("trim_prbs", results)
