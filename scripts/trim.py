@@ -79,6 +79,15 @@ set wr_vecnames
 wrdata {name} v(mcode) v(lcode) v(msel) v(lsel) vd iref
 """
 
+# A starved bias makes the sweep slow, and its figures are refused anyway
+STARVED = """\
+let seed_iref = abs({iref})
+if seed_iref < {limit}
+  echo "the first operating point has a starved bias, so no sweep follows"
+  quit 0
+end
+"""
+
 TRANSIENT = """\
 tran 1p {stop}n 0 2.5p
 let stop_time = time[length(time) - 1]
@@ -264,18 +273,19 @@ def main():
     first = [int(bits[bits.size - LEAD]) for bits in streams]
     requests = list(dict.fromkeys([(NOMINAL, NOMINAL, *first)] + sweep_requests()))
     control = ("set wr_singlescale\nset wr_vecnames\nop\nwrdata trim_nodes.dat all\n"
+               + STARVED.format(iref=IREF, limit=IREF_NOMINAL / 2)
                + f"dc vstep 0 {len(requests) - 1} {1 / SUBSTEPS}\n"
                + TABLE_WRITE.format(iref=IREF, name="trim_sweep.dat"))
     write_deck("trim_sweep", table_sources(requests, vdd), control, saves="all")
     waveform.progress("trim", f"{len(requests)} operating points in one DC sweep")
     run_deck("trim_sweep")
-    results = read_points("trim_sweep.dat")
-    check_bias(results, report=True)
-    table = level_table(results)
 
-    # Seed the later operating points with the first one, once its bias is known to run
+    # Check the first operating point, which also seeds the later ones
     seed_iref, nodeset = read_nodeset("trim_nodes.dat")
-    check_bias({"seed": (0.0, seed_iref), **results})
+    check_bias({"seed": (0.0, seed_iref)})
+    results = read_points("trim_sweep.dat")
+    check_bias({"seed": (0.0, seed_iref), **results}, report=True)
+    table = level_table(results)
 
     # Choose, confirm at the chosen codes, then run PRBS-7 there
     duration = (LEAD + prbs.PERIOD) / BAUD + TAIL
