@@ -13,6 +13,7 @@ import prbs
 from conftest import ROOT
 
 HOLD = 20e-9
+STREAM_HOLD = 2e-9
 
 
 def read_pwl(path):
@@ -110,7 +111,7 @@ rlp lsb_p cm 50
 rln lsb_n cm 50
 .control
 set num_threads=1
-tran 1p 31e-9 0 1p
+tran 1p 13e-9 0 1p
 let msb = v(msb_p) - v(msb_n)
 let lsb = v(lsb_p) - v(lsb_n)
 set wr_singlescale
@@ -124,6 +125,27 @@ wrdata {tmp_path / 'stream.dat'} msb lsb
 
     # Check the terminated differential swing at mid-UI, 400 mVppd
     unit_interval = 40e-12
-    middle = HOLD + (np.arange(127) + 0.5) * unit_interval
+    middle = STREAM_HOLD + (np.arange(127) + 0.5) * unit_interval
     assert np.allclose(np.interp(middle, time, msb), np.where(prbs.prbs7() == 1, 0.2, -0.2), atol=1e-3)
     assert np.allclose(np.interp(middle, time, lsb), np.where(prbs.lsb_bits() == 1, 0.2, -0.2), atol=1e-3)
+
+
+@pytest.mark.parametrize("lead", [0, 19])
+def test_lead_plays_the_end_of_the_period(lead):
+    unit_interval = 50e-12
+    bits = prbs.prbs7()
+    times, values = np.array(prbs.pwl_points(bits, unit_interval, 1e-9, 1, 0.2, lead)).T
+
+    # Check the lead bits, then the whole period from hold + lead UI
+    expected = np.concatenate([bits[127 - lead:], bits])
+    middle = 1e-9 + (np.arange(lead + 127) + 0.5) * unit_interval
+    assert np.allclose(np.interp(middle, times, values), np.where(expected == 1, 0.2, -0.2))
+    start = 1e-9 + lead * unit_interval
+    assert np.interp(start + 0.5 * unit_interval, times, values) == pytest.approx(0.2 if bits[0] else -0.2)
+
+
+def test_lead_longer_than_the_period_is_refused(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts/prbs.py"), "--baud", "20e9", "--lead", "127",
+                             "--out", str(tmp_path / "stream_x.inc")], capture_output=True, text=True)
+    assert result.returncode != 0 and "--lead" in result.stderr
+    assert not (tmp_path / "stream_x.inc").exists()
