@@ -2,7 +2,8 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the drawn core first, so that a layout fault stops the run before the long benches
+CONFIGS = signoff/core.toml signoff/cocpam.toml
 STREAMS = tests/cases/stream_20g.inc tests/cases/stream_25g.inc \
           tests/cases/stream_vce.inc
 EYE_DIR = build/signoff/cocpam.sim.eye20/spec/eye20/tt

@@ -1,6 +1,5 @@
 ac testbench, each path alone at balance
 * The sweep runs past the line cutoff (50 GHz) so that the MSB path's -3 dB point lies inside it.
-.include $ROOT/design/core.sp
 .include $ROOT/design/cocpam.sp
 
 * supply, codes 8 and 8, pd low

@@ -1,5 +1,4 @@
 eye25 testbench, PRBS-7 PAM-4 at 25 GBaud
-.include $ROOT/design/core.sp
 .include $ROOT/design/cocpam.sp
 .include $ROOT/tests/cases/stream_25g.inc
 

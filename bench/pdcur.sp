@@ -1,5 +1,4 @@
 pdcur testbench, supply current in power-down
-.include $ROOT/design/core.sp
 .include $ROOT/design/cocpam.sp
 
 * supply through an ammeter, pd held, codes 8 and 8

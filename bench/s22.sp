@@ -1,5 +1,4 @@
 s22 testbench, output return loss into a 100 ohm differential port
-.include $ROOT/design/core.sp
 .include $ROOT/design/cocpam.sp
 
 * supply, codes 8 and 8, pd low

@@ -1,5 +1,4 @@
 startup testbench, 10 us supply ramp with pd low, then both outer states
-.include $ROOT/design/core.sp
 .include $ROOT/design/cocpam.sp
 
 * supply ramp, codes 8 and 8, pd low

@@ -1,5 +1,4 @@
 vce testbench, largest collector-emitter voltage of every HBT
-.include $ROOT/design/core.sp
 .include $ROOT/design/cocpam.sp
 .include $ROOT/tests/cases/stream_vce.inc
 

@@ -1,5 +1,4 @@
 vce_ramp testbench, largest collector-emitter voltage of every HBT on a 10 ns supply ramp
-.include $ROOT/design/core.sp
 .include $ROOT/design/cocpam.sp
 
 * input common mode vcc - 0.25 V + dcm from sources of rsrc

@@ -1,5 +1,4 @@
 wake testbench, pd release with the four input states held
-.include $ROOT/design/core.sp
 .include $ROOT/design/cocpam.sp
 
 * supply, codes 8 and 8

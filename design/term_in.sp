@@ -17,6 +17,7 @@ xrvti vsw vti vss rppd w=2u l=6.6u b=0 ; 0.89 kohm
 xrtop vcc vti vss rhigh w=0.5u l=28u b=1
 xrbot vti vss vss rhigh w=0.5u l=36u b=9
 
-* VTI bypass, 1.35 pF
-xcvti vti vss cap_cmim w=30u l=30u
+* VTI bypass to vcc, 1.35 pF
+* Tied to vcc, it carries VTI up with a fast supply ramp before the tails draw current.
+xcvti vti vcc cap_cmim w=30u l=30u
 .ends term_in

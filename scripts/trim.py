@@ -31,15 +31,10 @@ IREF_PROBES = ("@n.xdut.xbias.xmpf.nsg13_hv_pmos[ids]", "@q.xdut.xbias.xq5_0.qnp
                "@q.xdut.xbias.xq5_1.qnpn13g2[ic]", "@q.xdut.xbias.xq5_2.qnpn13g2[ic]")
 IREF = f"{IREF_PROBES[0]} - {IREF_PROBES[1]} - {IREF_PROBES[2]} - {IREF_PROBES[3]}"
 
-# Include the core here, and only here, until signoff supplies it as a listed cell.
-# Remove this line then.
-CORE_INCLUDE = f".include {ROOT}/design/core.sp"
-
 DECK = """\
 trim {label}
 .include {header}
 .include {netlist}
-{core}
 .include {root}/design/cocpam.sp
 
 vcc vcc 0 {{vdd}}
@@ -140,7 +135,7 @@ def state_sources(msb_code, lsb_code, first, waves, vdd):
 
 def write_deck(label, states, control, saves="v(out_p) v(out_n)", nodeset=""):
     text = DECK.format(label=label, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       core=CORE_INCLUDE, root=ROOT, states=states, amplitude=AMPLITUDE, nodeset=nodeset,
+                       root=ROOT, states=states, amplitude=AMPLITUDE, nodeset=nodeset,
                        saves=saves, probes=" ".join(IREF_PROBES), control=control)
     path = os.path.join(os.environ["SIGNOFF_DIR"], f"{label}.sp")
     with open(path, "w") as handle:
