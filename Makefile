@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 # the drawn core first, so that a layout fault stops the run before the long benches
-CONFIGS = signoff/core.toml signoff/cocpam.toml
+CONFIGS = signoff/core.toml $(filter-out signoff/core.toml %.limits.toml,$(wildcard signoff/*.toml))
 STREAMS = tests/cases/stream_20g.inc tests/cases/stream_25g.inc \
           tests/cases/stream_vce.inc
 EYE_DIR = build/signoff/cocpam.sim.eye20/spec/eye20/tt
