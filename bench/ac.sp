@@ -27,11 +27,6 @@ ron out_n vcc 50
 cop out_p vcc 60f
 con out_n vcc 60f
 
-* The bias generator has a second, starved solution at DC that its start-up leaves in a
-* transient but a plain operating point can land in. Guide the solver to the running state.
-.nodeset v(xdut.xbias.start)=0 v(xdut.run_n)=0 v(xdut.xbias.sense)={vdd-0.06}
-.nodeset v(xdut.xbias.pgate)={vdd-1.17} v(xdut.xbias.a)=0.77 v(xdut.xbias.b)=0.79 v(xdut.vb)=0.85 v(xdut.xbias.ngate)=1.0 v(xdut.xbias.c4)=0.6
-
 .control
 op
 let iref = 8*@q.xdut.xcore.xqr1.qnpn13g2[ic]

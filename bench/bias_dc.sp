@@ -1,4 +1,5 @@
 * bias generator block bench
+.include $ROOT/design/core.sp
 
 * supply, with an ammeter into the bias cell alone
 .param vfrom=1 tramp=10n pdhi=1
@@ -11,40 +12,21 @@ rpd pd_src pd 200
 
 xbias vcc_bias 0 pd feed vti_sink run_n bias
 
-* VB load of eight diode-connected reference units, each with 1.2 kohm and an emitter switch
+* the real loads: the core on VB (eight reference units and 78 DAC unit bases) and the input termination on VTI
+* The pair bases sit on the line ends of the termination and the collectors on 50 ohm, codes 8 and 8.
 vfeed feed vb 0
-xu0 vb vb ue0 0 npn13G2 Nx=1
-xu1 vb vb ue1 0 npn13G2 Nx=1
-xu2 vb vb ue2 0 npn13G2 Nx=1
-xu3 vb vb ue3 0 npn13G2 Nx=1
-xu4 vb vb ue4 0 npn13G2 Nx=1
-xu5 vb vb ue5 0 npn13G2 Nx=1
-xu6 vb vb ue6 0 npn13G2 Nx=1
-xu7 vb vb ue7 0 npn13G2 Nx=1
-xur0 ue0 us0 0 rppd w=1u l=4.45u b=0
-xur1 ue1 us1 0 rppd w=1u l=4.45u b=0
-xur2 ue2 us2 0 rppd w=1u l=4.45u b=0
-xur3 ue3 us3 0 rppd w=1u l=4.45u b=0
-xur4 ue4 us4 0 rppd w=1u l=4.45u b=0
-xur5 ue5 us5 0 rppd w=1u l=4.45u b=0
-xur6 ue6 us6 0 rppd w=1u l=4.45u b=0
-xur7 ue7 us7 0 rppd w=1u l=4.45u b=0
-xus0 us0 vcc 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 as=2.7p ad=1.9p ps=16.16u pd=10.76u
-xus1 us1 vcc 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 as=2.7p ad=1.9p ps=16.16u pd=10.76u
-xus2 us2 vcc 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 as=2.7p ad=1.9p ps=16.16u pd=10.76u
-xus3 us3 vcc 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 as=2.7p ad=1.9p ps=16.16u pd=10.76u
-xus4 us4 vcc 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 as=2.7p ad=1.9p ps=16.16u pd=10.76u
-xus5 us5 vcc 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 as=2.7p ad=1.9p ps=16.16u pd=10.76u
-xus6 us6 vcc 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 as=2.7p ad=1.9p ps=16.16u pd=10.76u
-xus7 us7 vcc 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 as=2.7p ad=1.9p ps=16.16u pd=10.76u
-
-* VTI node with 1 kohm through a PMOS switch, a bypass MIM and a keeper divider
 vsink vti vti_sink 0
-xvsw vti_top run_n vcc vcc sg13_hv_pmos w=80u l=0.45u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-xvr vti_top vti 0 rppd w=2u l=7.4u b=0
-xvc vti 0 cap_cmim w=30u l=30u
-xvdt vcc vti 0 rhigh w=0.5u l=46u b=0
-xvdb vti 0 0 rhigh w=0.5u l=285u b=0
+xcore mbp mbn lbp lbn mcp mcn lcp lcn vb pd 0 0 0 vcc 0 0 0 vcc vcc 0 core
+xtin mbp mbn lbp lbn vti run_n vcc 0 term_in
+rmcp mcp vcc 50
+rmcn mcn vcc 50
+rlcp lcp vcc 50
+rlcn lcn vcc 50
+
+* wire loads of the top level
+cwvb vb 0 20f
+cwvti vti 0 20f
+cwrun run_n 0 10f
 
 * rppd reference for the temperature coefficient
 iref 0 rref dc 1m
@@ -118,6 +100,8 @@ let next = vecmax(v(vb) - v(xbias.e5_0))
 let hi = (hi + next + abs(hi - next)) / 2
 let next = vecmax(v(xbias.ngate) - v(xbias.e6_0))
 let hi = (hi + next + abs(hi - next)) / 2
+let next = vecmax(v(xbias.c7) - v(xbias.e7))
+let hi = (hi + next + abs(hi - next)) / 2
 echo "vce_max_v = $&hi"
 
 * slow supply ramp with pd low
@@ -145,6 +129,8 @@ let hi = (hi + next + abs(hi - next)) / 2
 let next = vecmax(v(vb) - v(xbias.e5_0))
 let hi = (hi + next + abs(hi - next)) / 2
 let next = vecmax(v(xbias.ngate) - v(xbias.e6_0))
+let hi = (hi + next + abs(hi - next)) / 2
+let next = vecmax(v(xbias.c7) - v(xbias.e7))
 let hi = (hi + next + abs(hi - next)) / 2
 echo "vce_ramp_v = $&hi"
 

@@ -24,11 +24,6 @@ vpn pn vcc dc 0 ac 0.5 180
 rpp pp out_p 50
 rpn pn out_n 50
 
-* The bias generator has a second, starved solution at DC that its start-up leaves in a
-* transient but a plain operating point can land in. Guide the solver to the running state.
-.nodeset v(xdut.xbias.start)=0 v(xdut.run_n)=0 v(xdut.xbias.sense)={vdd-0.06}
-.nodeset v(xdut.xbias.pgate)={vdd-1.17} v(xdut.xbias.a)=0.77 v(xdut.xbias.b)=0.79 v(xdut.vb)=0.85 v(xdut.xbias.ngate)=1.0 v(xdut.xbias.c4)=0.6
-
 .control
 op
 let iref_ua = 8e6*@q.xdut.xcore.xqr1.qnpn13g2[ic]

@@ -13,7 +13,6 @@ xmpa a pgate vcc vcc sg13_hv_pmos w=17.1u l=0.5u ng=9 as=3.534p ad=3.534p ps=22.
 xmpb b pgate vcc vcc sg13_hv_pmos w=11.4u l=0.5u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u $ 1 unit, sets the branch current
 xmpf feed pgate vcc vcc sg13_hv_pmos w=79.8u l=0.5u ng=42 as=15.73p ad=15.16p ps=100.2u pd=95.76u $ 7 units, 0.70 mA into VB after the Q5 trim
 xmps ngate pgate vcc vcc sg13_hv_pmos w=26.6u l=0.5u ng=14 as=5.624p ad=5.054p ps=36.32u pd=31.92u $ 7/3 units, so one Q6 trims it like three Q5 trim the feed
-xmpr sense pgate vcc vcc sg13_hv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ about 0.5 unit into the run detector
 xcg pgate vcc cap_cmim w=16u l=16u $ 0.38 pF, damps the 0.6 GHz mode of the core to under 1.5 dB of peaking
 
 * delta-VBE pair
@@ -76,26 +75,56 @@ xmng ngate run_n vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.6
 xmcl c4 pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps the Q4 collectors from floating while the cascode is open
 
 * start-up device
-* It sinks 0.5 to 0.9 mA from the gate line. The core still starts at every corner with half this width,
-* and settles without collapsing with 2.5 times it.
+* It sinks 0.5 to 0.9 mA from the gate line, far more than the 61 to 82 uA that the core needs
+* anywhere below its unstable point.
 xmkick pgate start vss vss sg13_hv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ see above
 
 * run detector
-xrdet sense vss vss rhigh w=0.5u l=32u b=0 $ 87 kohm, so sense reaches the 0.75 V threshold at about 9 uA
+* Q7 copies the delta-VBE current, which is below 3 uA at the unstable point of the core and 34 to 65 uA
+* once it runs. The detector trips at about 10 uA, where the core already holds itself, so the start-up
+* loop has no balance point and the running state is the only DC solution with pd low.
+xq7 c7 b e7 vss npn13G2 Nx=1 $ replica of Q1
+xre7 e7 vss vss rppd w=1u l=1.94u b=0 $ RE as on Q1
+xmq7 d7 pd_n c7 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode as xmcas, keeps Q7 below the Vce of Q4 while its current is small
+xmcl7 c7 pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps the Q7 collector from floating while the cascode is open
+xmd7 d7 d7 vcc vcc sg13_hv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ half a mirror unit, leaves Q7 0.5 V of Vce at 1.71 V
+xmu7 d7 pd_n vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ takes the diode gate to vcc in power-down
+xmpr sense d7 vcc vcc sg13_hv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ half the Q7 current into the run detector
+xrdet sense vss vss rhigh w=0.5u l=55u b=0 $ 150 kohm, so sense reaches the 0.75 V threshold at about 10 uA in Q7
 xms1p sense_n sense vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak PMOS puts the threshold near 0.75 V at every corner
 xms1n sense_n sense vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the PMOS width, see xms1p
 xms2p sense_b sense_n vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ buffer for the two gates below
 xms2n sense_b sense_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the PMOS width
 
-* start = nor(sense_b, pd)
+* supply detector
+* The replica carries the density of a mirror unit at the trip point, so the kick is released
+* about 0.3 V above the VSG that the gate line needs. The core holds itself from 1.2 to 1.3 V up.
+xmvr vr vr vcc vcc sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ replica of a mirror unit at 1/24 of its width
+xrvs vr vrs vss rhigh w=0.5u l=22u b=0 $ 60 kohm, about 5 uA at the trip point
+xmvs vrs pd_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ opens the detector in power-down
+xmvu vr pd_n vcc vcc sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ takes the replica gates to vcc in power-down
+xmvo sok vr vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the replica
+xrvd sok vss vss rhigh w=0.5u l=26u b=0 $ 70 kohm, sok reaches the inverter threshold at 5 uA in the replica
+xmv1p vlow sok vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ inverter
+xmv1n vlow sok vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the PMOS width
+xmv2p vok vlow vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ buffer for xmken
+xmv2n vok vlow vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the PMOS width
+
+* start = nor(and(sense_b, vok), pd)
+* The start-up device stays on until the supply detector sees enough supply for the core, so a slow
+* supply ramp forces the core up once and releases it once.
 xmo1p nor_mid sense_b vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ series pair sized for a 0.2 ns rise into the start-up gate
+xmo3p nor_mid vok vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xmo1p
 xmo2p start pd nor_mid vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pd device at the output, since a floating nor_mid stalled the power-down operating point at ss and 27 C
-xmo1n start sense_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum pull-down
+xmo1n start sense_b nor_low vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair as strong as one minimum pull-down
+xmo3n nor_low vok vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xmo1n
 xmo2n start pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum pull-down
 
-* run_n = nand(sense_b, pd_n)
+* run_n = nand(sense_b, vok, pd_n)
 xma1p run_n sense_b vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the VTI switch gate
 xma2p run_n pd_n vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xma1p
-xma1n run_n sense_b nand_mid vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ series pair as strong as one PMOS
-xma2n nand_mid pd_n vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xma1n
+xma3p run_n vok vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xma1p
+xma1n run_n sense_b nand_mid vss sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ series stack as strong as one PMOS
+xma2n nand_mid pd_n nand_low vss sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xma1n
+xma3n nand_low vok vss vss sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xma1n
 .ends bias
