@@ -109,7 +109,7 @@ alterparam vfrom=0
 alterparam tramp=10u
 alterparam pdhi=0
 reset
-tran 1n 14u
+tran 1n 14u 0 20n
 meas tran ramp_slow avg i(vfeed) from=13u to=14u
 let ramp_slow_ua = ramp_slow * 1e6
 echo "ramp_slow_feed_ua = $&ramp_slow_ua"

@@ -107,8 +107,9 @@ xmvo sok vr vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 xrvd sok vss vss rhigh w=0.5u l=26u b=0 $ 70 kohm, sok reaches the inverter threshold at 5 uA in the replica
 xmv1p vlow sok vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ inverter
 xmv1n vlow sok vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the PMOS width
-xmv2p vok vlow vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ buffer for xmken
-xmv2n vok vlow vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the PMOS width
+* Slow buffer: a fast vok edge at the end of the 10 us ramp stalled ngspice in the self-heating of the core HBTs.
+xmv2p vok vlow vcc vcc sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, see above
+xmv2n vok vlow vss vss sg13_hv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, see above
 
 * start = nor(and(sense_b, vok), pd)
 * The start-up device stays on until the supply detector sees enough supply for the core, so a slow

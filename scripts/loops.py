@@ -26,42 +26,26 @@ LOOPS = [
     ("nmos_diode", r"xmnd", 2, "ngate"),
     ("q3_diode", r"xq3_\d+", 2, "a"),
     ("q2_diode", r"xq2_\d+", 2, "b"),
+    ("q7_diode", r"xmd7", 2, "d7"),
+    ("supply_diode", r"xmvr", 2, "vr"),
 ]
 
 # Kit subcircuits and their number of terminals
 TERMINALS = {"sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "npn13g2": 4, "rppd": 3, "rhigh": 3, "cap_cmim": 2}
 
-# The VB load of eight reference units and the VTI node of the input termination
-LOADS = """.subckt bias_loads vb vti run_n vcc
-xu0 vb vb ue0 0 npn13G2 Nx=1
-xu1 vb vb ue1 0 npn13G2 Nx=1
-xu2 vb vb ue2 0 npn13G2 Nx=1
-xu3 vb vb ue3 0 npn13G2 Nx=1
-xu4 vb vb ue4 0 npn13G2 Nx=1
-xu5 vb vb ue5 0 npn13G2 Nx=1
-xu6 vb vb ue6 0 npn13G2 Nx=1
-xu7 vb vb ue7 0 npn13G2 Nx=1
-xur0 ue0 us0 0 rppd w=1u l=4.45u b=0
-xur1 ue1 us1 0 rppd w=1u l=4.45u b=0
-xur2 ue2 us2 0 rppd w=1u l=4.45u b=0
-xur3 ue3 us3 0 rppd w=1u l=4.45u b=0
-xur4 ue4 us4 0 rppd w=1u l=4.45u b=0
-xur5 ue5 us5 0 rppd w=1u l=4.45u b=0
-xur6 ue6 us6 0 rppd w=1u l=4.45u b=0
-xur7 ue7 us7 0 rppd w=1u l=4.45u b=0
-xus0 us0 vcc 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 as=2.7p ad=1.9p ps=16.16u pd=10.76u
-xus1 us1 vcc 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 as=2.7p ad=1.9p ps=16.16u pd=10.76u
-xus2 us2 vcc 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 as=2.7p ad=1.9p ps=16.16u pd=10.76u
-xus3 us3 vcc 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 as=2.7p ad=1.9p ps=16.16u pd=10.76u
-xus4 us4 vcc 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 as=2.7p ad=1.9p ps=16.16u pd=10.76u
-xus5 us5 vcc 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 as=2.7p ad=1.9p ps=16.16u pd=10.76u
-xus6 us6 vcc 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 as=2.7p ad=1.9p ps=16.16u pd=10.76u
-xus7 us7 vcc 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 as=2.7p ad=1.9p ps=16.16u pd=10.76u
-xvsw vti_top run_n vcc vcc sg13_hv_pmos w=80u l=0.45u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-xvr vti_top vti 0 rppd w=2u l=7.4u b=0
-xvc vti 0 cap_cmim w=30u l=30u
-xvdt vcc vti 0 rhigh w=0.5u l=46u b=0
-xvdb vti 0 0 rhigh w=0.5u l=285u b=0
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# The real loads: the core on VB and the input termination on VTI, codes 8 and 8
+LOADS = """.subckt bias_loads vb vti run_n vcc pd
+xcore mbp mbn lbp lbn mcp mcn lcp lcn vb pd 0 0 0 vcc 0 0 0 vcc vcc 0 core
+xtin mbp mbn lbp lbn vti run_n vcc 0 term_in
+rmcp mcp vcc 50
+rmcn mcn vcc 50
+rlcp lcp vcc 50
+rlcn lcn vcc 50
+cwvb vb 0 20f
+cwvti vti 0 20f
+cwrun run_n 0 10f
 .ends bias_loads
 """
 
@@ -232,13 +216,14 @@ def wake_deck(header, netlist):
     return f"""* bias wake before the loop runs
 .include {header}
 .include {netlist}
+.include {ROOT}/design/core.sp
 {LOADS}
 vcc vcc 0 {{vdd}}
 vpd pd 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)
 xb vcc 0 pd feed vti_sink run_n {CELL}
 vfeed feed vb 0
 vsink vti vti_sink 0
-xl vb vti run_n vcc bias_loads
+xl vb vti run_n vcc pd bias_loads
 .control
 tran 20p 30n 25n
 set filetype=ascii
@@ -281,9 +266,10 @@ def last_state(path):
     return state
 
 
-def ac_deck(header, subcircuits, settled):
+def ac_deck(header, netlist, subcircuits, settled):
     """Return a deck of one probed copy of the cell for each loop, each held at the woken point by its gate line."""
-    parts = [f"* bias loop gain by double injection\n.include {header}", *("\n".join(lines) for lines in subcircuits),
+    parts = [f"* bias loop gain by double injection\n.include {header}\n.include {netlist}\n.include {ROOT}/design/core.sp",
+             *("\n".join(lines) for lines in subcircuits),
              LOADS, "vcc vcc 0 {vdd}\nvpd pd 0 0"]
     nodesets = []
     for name, _, _, node in LOOPS:
@@ -297,7 +283,7 @@ lhold_{name} hold_{name} {held} {HOLD_INDUCTANCE:g}
 {injection_sources(name)}
 vfeed_{name} feed_{name} vb_{name} 0
 vsink_{name} vti_{name} vti_sink_{name} 0
-xl_{name} vb_{name} vti_{name} run_n_{name} vcc bias_loads""")
+xl_{name} vb_{name} vti_{name} run_n_{name} vcc pd bias_loads""")
         for where, volts in settled.items():
             top, _, inner = where.partition(".")
             if top == "xb" and inner == node:
@@ -378,7 +364,7 @@ def main():
     waveform.progress("loops", f"woke to a feed current of {feed * 1e6:.1f} uA")
 
     # Hold each copy at that point and inject twice
-    output = run_ngspice(folder, "loops_ac.sp", ac_deck(header, copies, settled))
+    output = run_ngspice(folder, "loops_ac.sp", ac_deck(header, netlist, copies, settled))
     operating = reported(output, "FEED")
     holding = reported(output, "HOLD")
     for name, *_ in LOOPS:
