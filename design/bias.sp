@@ -98,18 +98,22 @@ xms2n sense_b sense_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p p
 
 * supply detector
 * The replica carries the density of a mirror unit at the trip point, so the kick is released
-* about 0.3 V above the VSG that the gate line needs. The core holds itself from 1.2 to 1.3 V up.
+* 0.25 to 0.3 V above the VSG that the gate line needs. The core holds itself from 1.2 to 1.3 V up.
 xmvr vr vr vcc vcc sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ replica of a mirror unit at 1/24 of its width
 xrvs vr vrs vss rhigh w=0.5u l=22u b=0 $ 60 kohm, about 5 uA at the trip point
 xmvs vrs pd_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ opens the detector in power-down
 xmvu vr pd_n vcc vcc sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ takes the replica gates to vcc in power-down
 xmvo sok vr vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the replica
 xrvd sok vss vss rhigh w=0.5u l=26u b=0 $ 70 kohm, sok reaches the inverter threshold at 5 uA in the replica
-xmv1p vlow sok vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ inverter
-xmv1n vlow sok vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the PMOS width
-* Slow buffer: a fast vok edge at the end of the 10 us ramp stalled ngspice in the self-heating of the core HBTs.
-xmv2p vok vlow vcc vcc sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, see above
-xmv2n vok vlow vss vss sg13_hv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, see above
+* vlow = nor(sok, pd)
+xmv1p vlow_mid sok vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ series pair as strong as one 2 um PMOS
+xmv4p vlow pd vlow_mid vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xmv1p
+xmv1n vlow sok vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a quarter of the PMOS width, for the series pair
+xmv4n vlow pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds vok high in power-down, so a wake does not wait for the detector
+* Slow buffer: a fast release of the start-up device at the end of a 10 us ramp stalled ngspice
+* in the self-heating of the core HBTs. It costs the wake nothing, because vok is held high in power-down.
+xmv2p vok vlow vcc vcc sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ slow edge into the start gate
+xmv2n vok vlow vss vss sg13_hv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmv2p
 
 * start = nor(and(sense_b, vok), pd)
 * The start-up device stays on until the supply detector sees enough supply for the core, so a slow
@@ -121,11 +125,9 @@ xmo1n start sense_b nor_low vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p
 xmo3n nor_low vok vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xmo1n
 xmo2n start pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum pull-down
 
-* run_n = nand(sense_b, vok, pd_n)
+* run_n = nand(sense_b, pd_n)
 xma1p run_n sense_b vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the VTI switch gate
 xma2p run_n pd_n vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xma1p
-xma3p run_n vok vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xma1p
-xma1n run_n sense_b nand_mid vss sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ series stack as strong as one PMOS
-xma2n nand_mid pd_n nand_low vss sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xma1n
-xma3n nand_low vok vss vss sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xma1n
+xma1n run_n sense_b nand_mid vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ series pair as strong as one PMOS
+xma2n nand_mid pd_n vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xma1n
 .ends bias

@@ -219,7 +219,7 @@ def wake_deck(header, netlist):
 .include {ROOT}/design/core.sp
 {LOADS}
 vcc vcc 0 {{vdd}}
-vpd pd 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)
+vpd pd 0 dc 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)
 xb vcc 0 pd feed vti_sink run_n {CELL}
 vfeed feed vb 0
 vsink vti vti_sink 0
@@ -237,6 +237,10 @@ echo "LEVEL run_n $&level"
 echo "LEVEL feed $&feed_end"
 echo "LEVEL feed_a $&feed_a"
 echo "LEVEL feed_b $&feed_b"
+op
+write loops_op.raw
+let level = i(vfeed)
+echo "LEVEL op_feed $&level"
 .endc
 .end
 """
@@ -290,7 +294,7 @@ xl_{name} vb_{name} vti_{name} run_n_{name} vcc pd bias_loads""")
                 nodesets.append(f"v(x_{name})={volts:.6g} v(y_{name})={volts:.6g}")
             elif top == "xb" and inner == HOLD_NODE:
                 nodesets.append(f"v(h_{name})={volts:.6g}")
-            elif top in ("xb", "xl") and inner:
+            elif top == "xb" and inner:
                 nodesets.append(f"v({top}_{name}.{inner})={volts:.6g}")
             elif top in ("vb", "vti", "feed", "vti_sink", "run_n"):
                 nodesets.append(f"v({top}_{name})={volts:.6g}")
@@ -349,19 +353,22 @@ def main():
     copies = [probed(lines, f"{CELL}_{name}", devices, position, node) for name, devices, position, node in LOOPS]
     waveform.progress("loops", f"{len(LOOPS)} breaks in {CELL}, {len(lines) - 2} instances, at {corner}")
 
-    # Wake the cell from power-down to a settled operating point
+    # Wake the cell from power-down, then take the plain operating point
     output = run_ngspice(folder, "loops_wake.sp", wake_deck(header, netlist))
-    settled = last_state(os.path.join(folder, "loops_wake.raw"))
+    settled = last_state(os.path.join(folder, "loops_op.raw"))
     levels = reported(output, "LEVEL")
     missing = [node for node in nodes if f"xb.{node}" not in settled]
-    if missing or not {"run_n", "feed", "feed_a", "feed_b"} <= set(levels):
+    if missing or not {"run_n", "feed", "feed_a", "feed_b", "op_feed"} <= set(levels):
         raise MeasurementError(f"the wake run reported no level for {' '.join(missing) or 'run_n or the feed'}")
     feed = levels["feed"]
     if feed <= 0 or abs(levels["feed_b"] - levels["feed_a"]) > FEED_DRIFT * feed:
         raise MeasurementError(f"the feed current has not settled 29 ns after the pd release ({feed * 1e6:.1f} uA)")
     if levels["run_n"] > RUN_N_LOW:
         raise MeasurementError(f"run_n is at {levels['run_n']:.3f} V after the wake, so the core does not run")
-    waveform.progress("loops", f"woke to a feed current of {feed * 1e6:.1f} uA")
+    if abs(levels["op_feed"] - feed) > OPERATING_POINT_MATCH * feed:
+        raise MeasurementError(f"the plain operating point gives {levels['op_feed'] * 1e6:.1f} uA, "
+                               f"not the woken {feed * 1e6:.1f} uA")
+    waveform.progress("loops", f"woke to a feed current of {feed * 1e6:.1f} uA, and the operating point agrees")
 
     # Hold each copy at that point and inject twice
     output = run_ngspice(folder, "loops_ac.sp", ac_deck(header, netlist, copies, settled))

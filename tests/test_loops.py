@@ -104,6 +104,22 @@ def test_probe_at_the_hold_node_brings_it_out_once():
     assert copy[1].startswith("xm1 pgate tian_x vcc vcc")
 
 
+@pytest.mark.parametrize("name, devices, position, node", loops.LOOPS)
+def test_every_break_fits_the_bias_cell(name, devices, position, node):
+    with open(f"{loops.ROOT}/design/bias.sp") as handle:
+        lines = loops.subcircuit(handle.read())
+    copy = loops.probed(lines, f"bias_{name}", devices, position, node)
+    moved = [line for line in copy[1:-1] if "tian_x" in line.split()]
+    assert moved and all(line.split()[position] == "tian_x" for line in moved)
+    assert len(copy) == len(lines)
+
+
+def test_loads_are_the_real_blocks():
+    words = [line.split() for line in loops.LOADS.splitlines() if line.startswith("x")]
+    assert sorted(line[-1] for line in words) == ["core", "term_in"]
+    assert "npn13G2" not in loops.LOADS
+
+
 @pytest.mark.parametrize("devices, position, node, words", [
     (r"xm2", 3, "c4", "terminal 3 of xm2 is a"),
     (r"xq9", 2, "a", "no instance"),
