@@ -79,6 +79,12 @@ xmcl c4 pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 * anywhere below its unstable point.
 xmkick pgate start vss vss sg13_hv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ see above
 
+* supply hold
+* A second start-up device holds the core up while the supply detector sees too little supply.
+* Its gate follows vlow without a buffer, so it lets go over about 0.1 us of a 10 us ramp. A fast
+* release there stalled ngspice in the self-heating of the core HBTs.
+xmhold pgate vlow vss vss sg13_hv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xmkick
+
 * run detector
 * Q7 copies the delta-VBE current, which is below 3 uA at the unstable point of the core and 34 to 65 uA
 * once it runs. The detector trips at about 10 uA, where the core already holds itself, so the start-up
@@ -97,7 +103,7 @@ xms2p sense_b sense_n vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p p
 xms2n sense_b sense_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the PMOS width
 
 * supply detector
-* The replica carries the density of a mirror unit at the trip point, so the kick is released
+* The replica carries the density of a mirror unit at the trip point, so the hold is released
 * 0.25 to 0.3 V above the VSG that the gate line needs. The core holds itself from 1.2 to 1.3 V up.
 xmvr vr vr vcc vcc sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ replica of a mirror unit at 1/24 of its width
 xrvs vr vrs vss rhigh w=0.5u l=22u b=0 $ 60 kohm, about 5 uA at the trip point
@@ -109,20 +115,12 @@ xrvd sok vss vss rhigh w=0.5u l=26u b=0 $ 70 kohm, sok reaches the inverter thre
 xmv1p vlow_mid sok vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ series pair as strong as one 2 um PMOS
 xmv4p vlow pd vlow_mid vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xmv1p
 xmv1n vlow sok vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a quarter of the PMOS width, for the series pair
-xmv4n vlow pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds vok high in power-down, so a wake does not wait for the detector
-* Slow buffer: a fast release of the start-up device at the end of a 10 us ramp stalled ngspice
-* in the self-heating of the core HBTs. It costs the wake nothing, because vok is held high in power-down.
-xmv2p vok vlow vcc vcc sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ slow edge into the start gate
-xmv2n vok vlow vss vss sg13_hv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmv2p
+xmv4n vlow pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the supply hold off in power-down
 
-* start = nor(and(sense_b, vok), pd)
-* The start-up device stays on until the supply detector sees enough supply for the core, so a slow
-* supply ramp forces the core up once and releases it once.
+* start = nor(sense_b, pd)
 xmo1p nor_mid sense_b vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ series pair sized for a 0.2 ns rise into the start-up gate
-xmo3p nor_mid vok vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xmo1p
 xmo2p start pd nor_mid vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pd device at the output, since a floating nor_mid stalled the power-down operating point at ss and 27 C
-xmo1n start sense_b nor_low vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair as strong as one minimum pull-down
-xmo3n nor_low vok vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xmo1n
+xmo1n start sense_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum pull-down
 xmo2n start pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum pull-down
 
 * run_n = nand(sense_b, pd_n)

@@ -21,7 +21,8 @@ whole cell off, and run_n tells the input termination when the core runs.
      - power-down, active high, static CMOS at vcc levels, complemented inside the cell
    * - feed
      - output
-     - 0.70 mA at tt from vcc into VB, the node of eight diode-connected reference units
+     - 0.70 mA at tt from vcc into VB, the node of eight diode-connected reference units and
+       the bases of the 78 DAC units
    * - vti_sink
      - output
      - 250 uA at tt sunk from VTI by an NMOS drain
@@ -50,8 +51,8 @@ level of B. The branch current is therefore
    \qquad V_B = V_{BE1} + I_C R_E .
 
 Note that A is a diode node here, not a high-impedance node sensed by a third transistor.
-The loop gain at the break in front of the cascode is then only 0.14 to 0.37, so the core needs
-no compensation and settles within a few nanoseconds of its start.
+The loop gain at the break in front of the cascode is then well below one at the running
+point, so the core needs no compensation and settles within a few nanoseconds of its start.
 
 Outputs and temperature coefficient
 -----------------------------------
@@ -70,52 +71,142 @@ the NMOS sink mirror. Both outputs are proportional to
 
 R1 and R2 were set in a temperature sweep at tt until the feed current times an rppd resistor
 moved by less than 0.1% between 0 and 105 C. Every current-setting resistor is rppd, so the
-product also holds over the res corners (feed 642 uA at slow_cold with wcs and 764 uA at
-fast_hot with bcs, against 701 uA at tt).
+product also holds over the res corners.
 
-Start-up and power-down
------------------------
+Start-up
+--------
 
-The core has a zero state, and its unstable point lies at roughly 65 to 80% of the running
-current because R2 takes all the current of A until A reaches one VBE. The start-up device
-``xmkick`` pulls pgate down with 0.5 to 0.9 mA while ``start`` is high. The run detector
-``xmpr`` copies about half a unit into an 87 kohm rhigh resistor. When its node ``sense``
-passes the inverter threshold, ``start`` falls and run_n goes low. Through the RC of the
-detector and three gates this happens about 0.6 ns after the currents pass their final value,
-so the core always settles from above, where it cannot collapse.
+Without help the core has three DC solutions: the zero state, an unstable point and the
+running point. With the gate line held by a voltage source and the start-up device removed,
+the current that the source must sink from pgate to hold the core is positive up to the
+unstable point, at most 61 to 82 uA over the four corners, and negative between the unstable
+point and the running point. The delta-VBE current separates the two points clearly, while
+the unit current does not.
+
+.. list-table:: Core without start-up, schematic, gate line held by a source
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Point
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - unstable point, I and I\ :sub:`C1` (uA)
+     - 78, 2.3
+     - 77, 2.8
+     - 63, 2.4
+     - 73, 2.3
+   * - running point, I and I\ :sub:`C1` (uA)
+     - 119, 42
+     - 108, 34
+     - 114, 51
+     - 138, 65
+
+The start-up device ``xmkick`` pulls pgate down with 0.5 to 0.9 mA while ``start`` is high,
+far more than the core needs below its unstable point. Two detectors decide when it lets go.
+
+The run detector copies I\ :sub:`C` with Q7, a replica of Q1 on B. Its collector current
+flows through a cascode (gate pd_n, as on Q4) into the PMOS diode ``xmd7``, and half of it
+is mirrored into the 150 kohm rhigh resistor at ``sense``. The inverters trip at about 0.75 V,
+which is 10 uA in Q7. That is three times the Q7 current at the unstable point and a third of
+it at the running point, so the start-up device is on wherever the core cannot hold itself.
+The start-up loop therefore has no balance point, and with pd low the running state is the only
+DC solution of the cell.
+
+The supply detector keeps the start-up device on until the supply can carry the core. The
+core holds itself from 1.2 to 1.3 V of supply, depending on the corner. The PMOS diode
+``xmvr`` is a replica of a mirror unit at the same current density, in series with 60 kohm,
+and its mirror output into 70 kohm passes the inverter threshold at about 0.25 to 0.3 V above
+the VSG that the gate line needs. On a slow supply ramp the start-up device therefore holds
+the core in a forced state from about 0.6 V up, and releases it once, when ``vok`` rises. The
+last buffer of ``vok`` is weak on purpose, so that the release is gradual. In power-down the
+detector draws no current and ``vok`` is held high, so a wake waits only for the run detector.
+
+.. list-table:: Start-up logic
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Node
+     - Function
+   * - start
+     - nor(and(sense_b, vok), pd), the gate of the start-up device
+   * - run_n
+     - nand(sense_b, pd_n), the gate of the VTI switch in the input termination
+   * - vok
+     - nor(nor(sok, pd)), high when the supply detector sees enough supply or pd is high
 
 The NMOS gate line of the sink is held at vss by ``xmng`` for as long as run_n is high. The
 sink therefore starts together with the VTI switch of the input termination, which run_n
 closes, and VTI neither rises toward vcc nor dips during a wake.
 
-With pd high, pd_n turns off the cascode, ``xmpu`` pulls pgate to vcc, run_n holds the NMOS
-gate line at vss and ``xmcl`` holds the Q4 collectors at vss. A and B fall to vss through R2,
-so no HBT keeps its collector near vcc with its emitter at vss, and every static CMOS gate
-sits at a rail. The cell then draws only leakage.
+DC solutions
+~~~~~~~~~~~~
 
-Below about 1.35 V the core cannot hold itself, because the gate line no longer leaves room
-for the cascode and Q4. During a slow supply ramp with pd low, the start-up device then kicks
-the core every 40 ns or so, and the core collapses again each time, until the supply passes
-that level. This does no harm, but ngspice can stall on it in the HBT self-heating. The slow
-ramp in bias_dc therefore runs with a time step of at most 1 ns.
+A plain operating point of the whole driver (``op``, as in the ac and s22 benches) lands on the
+running state at every corner. The reference current ``iref_ua`` that both benches print is
+690, 628, 607 and 754 uA at tt, slow_cold, slow_hot and fast_hot. To look for other solutions,
+the ac bench's circuit was solved at slow_hot and fast_hot in five ways, and a 300 ns
+transient was started from each solution (schematic, outside the benches). ``iref_min`` is the
+lowest reference current during that transient.
+
+.. list-table:: Operating points of the driver and the transients from them, schematic
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Method
+     - slow_hot, iref_ua (op, end, min)
+     - fast_hot, iref_ua (op, end, min)
+   * - plain ``op``
+     - SLOWHOT_PLAIN
+     - FASTHOT_PLAIN
+   * - ``.nodeset`` at the zero state
+     - SLOWHOT_ZERO
+     - FASTHOT_ZERO
+   * - ``.nodeset`` at the former balance point (start 0.85 V, sense 0.74 V)
+     - SLOWHOT_STARVED
+     - FASTHOT_STARVED
+   * - gmin stepping alone (``.option noopiter``)
+     - SLOWHOT_GMIN
+     - FASTHOT_GMIN
+   * - source stepping alone (``.option noopiter gminsteps=0``)
+     - SLOWHOT_SOURCE
+     - FASTHOT_SOURCE
+
+Every method that converged found the running state, and every transient stayed there, so the
+driver has no stable starved state. Source stepping alone does not converge on this circuit,
+and ngspice's fallback transient operating point fails after it, so it found no solution at
+all.
+
+Power-down
+----------
+
+With pd high, pd_n turns off the cascodes, ``xmpu`` pulls pgate to vcc, ``xmu7`` and ``xmvu``
+pull the other PMOS diode gates to vcc, run_n holds the NMOS gate line at vss, and ``xmcl``
+and ``xmcl7`` hold the Q4 and Q7 collectors at vss. A and B fall to vss through R2, so no HBT
+keeps its collector near vcc with its emitter at vss, and every static CMOS gate sits at a
+rail. The supply detector is opened by ``xmvs``. The cell then draws only leakage.
 
 Stability
 ---------
 
 The loops bench measures the loop gain T by Tian's double injection (a series voltage source
-and a shunt current source at one break, two AC runs) at five breaks: in front of the cascode
-(the core loop), at the gates of the PMOS and NMOS diodes, and at the bases of Q3 and Q2. It
-reports the DC loop gain of each break for information and the largest closed-loop peaking
+and a shunt current source at one break, two AC runs) at seven breaks: in front of the cascode
+(the core loop), at the gates of the PMOS and NMOS diodes, at the bases of Q3 and Q2, and at
+the gates of the run detector's PMOS diode ``xmd7`` and the supply replica ``xmvr``. The
+start-up loop is open at the running point, because start sits at vss. The bench reports the
+DC loop gain of each break for information and the largest closed-loop peaking
 ``peaking_max_db`` of all of them, which the specification bounds at 2.3 dB. The view from the
 bases of Q2 shows a mode near 0.6 GHz. The 0.38 pF MIM capacitor ``xcg`` from pgate to vcc
-damps it from 3.1 dB to at most 1.4 dB without slowing the wake.
+damps it without slowing the wake.
 
 The bench is a command bench, ``python3 scripts/loops.py``. It copies the subcircuit from the
-netlist that signoff supplies, makes one probed copy for each break and first wakes the
-unprobed cell from power-down to take its settled state. Each probed copy is then held at that
-state by a 1 GH inductor from a voltage source to pgate, because the cell has more than one
-operating point. The inductor is open at the lowest AC frequency (100 kHz). The bench gives no
-figure unless every copy reproduces the woken feed current within 1% and every hold carries
+netlist that signoff supplies and makes one probed copy for each break. Each copy drives the
+real loads, the ``core`` on VB (codes 8 and 8) and ``term_in`` on VTI. The bench first wakes
+the unprobed cell from power-down and then takes a plain operating point, which must give the
+woken feed current within 1%. Each probed copy is held at that point by a 1 GH inductor from a
+voltage source to pgate. The inductor is open at the lowest AC frequency (100 kHz). The bench
+gives no figure unless every copy reproduces the feed current within 1% and every hold carries
 less than 1 uA.
 
 Sizes
@@ -135,15 +226,28 @@ Sizes
    * - R1, R2, R\ :sub:`E`
      - rppd 1 um wide, 2.0, 10.2 and 0.57 kohm
      - flat feed times rppd at tt, I\ :sub:`C` about 40 uA
-   * - Q1, Q2, Q3, Q4, Q5, Q6
-     - 1, 8, 2, 8, 3 and 1 npn13G2 units, Nx=1
+   * - Q1 to Q7
+     - 1, 8, 2, 8, 3, 1 and 1 npn13G2 units, Nx=1
      - each unit its own instance
-   * - xmcas
-     - 40/0.45 um
-     - Q4 keeps 0.45 V of Vce at slow_cold
+   * - xmcas, xmq7
+     - 40/0.45 um, 2/0.45 um
+     - Q4 keeps 0.45 V of Vce at slow_cold, and Q7 sees no more Vce than Q4
+   * - xmd7, xmpr
+     - 6/0.5 um, 3/0.5 um
+     - half a mirror unit, which leaves Q7 0.5 V of Vce at slow_cold, and half its current
+       into the detector
+   * - xrdet
+     - rhigh 0.5/55 um, 150 kohm
+     - sense reaches the inverter threshold at 10 uA in Q7
+   * - xmvr, xrvs, xmvo, xrvd
+     - 0.5/0.5 um, 60 kohm, 1/0.5 um, 70 kohm
+     - replica at the density of a mirror unit, trip 0.25 to 0.3 V above its VSG
+   * - xmv2p, xmv2n
+     - 0.5/4 um, 0.5/8 um
+     - slow release of the start-up device at the end of a supply ramp
    * - xmkick
      - 6/0.5 um
-     - the core also starts at every corner with 3 and with 16 um
+     - 0.5 to 0.9 mA, against at most 82 uA that the core needs below its unstable point
    * - NMOS sink unit
      - 1.6/1 um, 14 in the diode and 15 at the output
      - 1 um long for the 0.5 V more Vds at the output
@@ -157,129 +261,20 @@ Sizes
 Results
 -------
 
-All figures come from the schematic. The first table is from ``signoff sim
-signoff/cocpam.toml bias_dc --corner CORNER`` and the second from the loops bench at the same
-corners, run as the command bench described above. In bias_dc the cell wakes at 5 ns from a pd
-edge of 50 ps, runs, and is powered down again at 30 ns. It also starts from a 10 us and a
-10 ns supply ramp with pd low, and wakes again at 0, 27, 55, 80 and 105 C for the temperature
-coefficient.
+All figures come from the schematic. Each table names the command that made it, run once at
+each corner (CORNER is tt, slow_cold, slow_hot or fast_hot). In bias_dc the cell drives the
+real ``core`` and ``term_in``. It wakes at 5 ns from a pd edge of 50 ps, runs, and is powered
+down again at 30 ns. It also starts from a 10 us and a 10 ns supply ramp with pd low, and wakes
+again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
 
-.. list-table:: bias_dc, schematic
-   :header-rows: 1
-   :widths: 34 16 16 16 18
+BIAS_DC_TABLE
 
-   * - Figure
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_hot
-   * - feed_ua
-     - 701.4
-     - 642.1
-     - 633.5
-     - 763.7
-   * - sink_ua
-     - 254.9
-     - 231.6
-     - 223.1
-     - 277.1
-   * - vb_v
-     - 0.913
-     - 0.944
-     - 0.849
-     - 0.833
-   * - vti_v, vti_dip_mv (largest dip during the wake)
-     - 1.519, 0.10
-     - 1.429, 0.05
-     - 1.430, 0.07
-     - 1.610, 0.20
-   * - run_n_on_v, run_n_pd_v
-     - 0.000, 1.800
-     - 0.000, 1.710
-     - 0.000, 1.710
-     - 0.000, 1.890
-   * - core_branch_ua
-     - 118.7
-     - 106.3
-     - 112.7
-     - 136.8
-   * - kick_ua (start-up device once running)
-     - 6e-8
-     - 9e-10
-     - 4e-6
-     - 5e-5
-   * - wake_ns (feed within 1% of final)
-     - 2.81
-     - 3.24
-     - 3.45
-     - 2.49
-   * - ipd_ua (bias supply in power-down)
-     - 0.032
-     - 0.030
-     - 0.044
-     - 0.049
-   * - feed_pd_ua, sink_pd_ua
-     - 0.040, -0.001
-     - 0.041, -0.000
-     - 0.060, -0.000
-     - 0.049, -0.005
-   * - vce_max_v (pd, wake, run, pd)
-     - 1.01
-     - 1.04
-     - 1.05
-     - 1.19
-   * - ramp_slow_feed_ua, ramp_fast_feed_ua
-     - 701.2, 701.3
-     - 641.9, 642.0
-     - 633.3, 633.4
-     - 763.4, 763.5
-   * - vce_ramp_v (10 ns ramp)
-     - 1.01
-     - 1.04
-     - 1.05
-     - 0.98
-   * - feed_r_spread_pct (0 to 105 C)
-     - 0.05
-     - 0.58
-     - 0.58
-     - 0.28
+LOOPS_TABLE
 
-.. list-table:: loops, schematic
-   :header-rows: 1
-   :widths: 34 16 16 16 18
-
-   * - Figure
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_hot
-   * - core_t0
-     - 0.247
-     - 0.142
-     - 0.244
-     - 0.369
-   * - pmos_diode_t0, nmos_diode_t0
-     - 3.87, 28.7
-     - 6.63, 25.6
-     - 3.88, 14.5
-     - 2.59, 24.1
-   * - q3_diode_t0, q2_diode_t0
-     - 2.82, -0.52
-     - 4.16, -0.53
-     - 2.65, -0.50
-     - 2.01, -0.49
-   * - peaking_max_db (q2_diode in each case)
-     - 1.21
-     - 1.37
-     - 0.91
-     - 0.96
+DRIVER_TABLE
 
 kick_ua is the drain current of the start-up device, ``@n.xbias.xmkick.nsg13_hv_nmos[ids]``
-for an instance named ``xbias``. It is averaged over the last 5 ns of the run, and it stays
-below 1e-4 % of the core branch current.
+for an instance named ``xbias``, averaged over the last 5 ns of the run in bias_dc and over
+10.3 to 10.5 us in startup.
 
-The wake was also run once outside the benches at eight crossings of process, supply,
-temperature and resistor corner, among them ff at 1.71 V and 105 C and ss at 1.89 V and 0 C.
-The feed settled within 2.3 to 3.6 ns in each. The core also started at all four corners with
-start-up devices of 3 and 16 um instead of 6 um. No mismatch run and no extracted run of the
-cell has been made.
+No mismatch run and no extracted run of the cell has been made.
