@@ -33,14 +33,14 @@ iref 0 rref dc 1m
 xrref rref 0 0 rppd w=1u l=40u b=0
 
 .control
-save all @n.xbias.xmkick.nsg13_hv_nmos[ids] @n.xbias.xmpb.nsg13_hv_pmos[ids]
+save all @n.xbias.xmkick.nsg13_hv_nmos[ids] @n.xbias.xmhold.nsg13_hv_nmos[ids] @n.xbias.xmpb.nsg13_hv_pmos[ids]
 
 * wake, run and power down at the corner
 tran 20p 60n
 let ifeed = i(vfeed)
 let isink = i(vsink)
 let ibias = i(vib)
-let ikick = abs(@n.xbias.xmkick.nsg13_hv_nmos[ids])
+let ikick = abs(@n.xbias.xmkick.nsg13_hv_nmos[ids]) + abs(@n.xbias.xmhold.nsg13_hv_nmos[ids])
 let icore = abs(@n.xbias.xmpb.nsg13_hv_pmos[ids])
 meas tran feed_end avg ifeed from=25n to=30n
 meas tran feed_a avg ifeed from=25n to=26n

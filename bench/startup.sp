@@ -24,7 +24,7 @@ cop out_p vcc 60f
 con out_n vcc 60f
 
 .control
-save v(out_p) v(out_n) v(vcc) @n.xdut.xbias.xmkick.nsg13_hv_nmos[ids] @n.xdut.xbias.xmpb.nsg13_hv_pmos[ids]
+save v(out_p) v(out_n) v(vcc) @n.xdut.xbias.xmkick.nsg13_hv_nmos[ids] @n.xdut.xbias.xmhold.nsg13_hv_nmos[ids] @n.xdut.xbias.xmpb.nsg13_hv_pmos[ids]
 tran 1n 11u 0 20n
 let stop_time = time[length(time) - 1]
 if stop_time < 11u*0.999
@@ -37,8 +37,8 @@ meas tran vlow avg vd from=10.9u to=11u
 let swing_mvppd = 1000*(vhigh - vlow)
 echo "swing_mvppd = $&swing_mvppd"
 
-* start-up device current once the bias runs, against the core branch current
-let ik = @n.xdut.xbias.xmkick.nsg13_hv_nmos[ids]
+* start-up device currents once the bias runs, against the core branch current
+let ik = abs(@n.xdut.xbias.xmkick.nsg13_hv_nmos[ids]) + abs(@n.xdut.xbias.xmhold.nsg13_hv_nmos[ids])
 let ib = @n.xdut.xbias.xmpb.nsg13_hv_pmos[ids]
 meas tran ikick avg ik from=10.3u to=10.5u
 meas tran ibranch avg ib from=10.3u to=10.5u

@@ -104,7 +104,8 @@ the unit current does not.
      - 138, 65
 
 The start-up device ``xmkick`` pulls pgate down with 0.5 to 0.9 mA while ``start`` is high,
-far more than the core needs below its unstable point. Two detectors decide when it lets go.
+far more than the core needs below its unstable point. The run detector decides when it lets go,
+and a supply detector holds the core up on a slow supply ramp.
 
 The run detector copies I\ :sub:`C` with Q7, a replica of Q1 on B. Its collector current
 flows through a cascode (gate pd_n, as on Q4) into the PMOS diode ``xmd7``, and half of it
@@ -114,14 +115,17 @@ it at the running point, so the start-up device is on wherever the core cannot h
 The start-up loop therefore has no balance point, and with pd low the running state is the only
 DC solution of the cell.
 
-The supply detector keeps the start-up device on until the supply can carry the core. The
-core holds itself from 1.2 to 1.3 V of supply, depending on the corner. The PMOS diode
-``xmvr`` is a replica of a mirror unit at the same current density, in series with 60 kohm,
-and its mirror output into 70 kohm passes the inverter threshold at about 0.25 to 0.3 V above
-the VSG that the gate line needs. On a slow supply ramp the start-up device therefore holds
-the core in a forced state from about 0.6 V up, and releases it once, when ``vok`` rises. The
-last buffer of ``vok`` is weak on purpose, so that the release is gradual. In power-down the
-detector draws no current and ``vok`` is held high, so a wake waits only for the run detector.
+The supply detector holds the core up until the supply can carry it. The core holds itself
+from 1.2 to 1.3 V of supply, depending on the corner. The PMOS diode ``xmvr`` is a replica of a
+mirror unit at the same current density, in series with 60 kohm, and its mirror output into
+70 kohm (``sok``) passes the threshold of the gate that drives ``vlow`` at about 0.25 to 0.3 V
+above the VSG that the gate line needs. While ``vlow`` is high, the second start-up device
+``xmhold`` pulls pgate down as hard as ``xmkick``. On a slow supply ramp the core is therefore
+held in a forced state from about 0.6 V up, the run detector sees it running and turns
+``xmkick`` off, and ``xmhold`` lets go once, when the supply detector trips. Its gate follows
+``vlow`` directly, so the release takes about 0.1 us of the 10 us ramp and the core settles into
+its own running point without a jump. In power-down the detector draws no current and ``vlow``
+is held low, so a wake waits only for the run detector.
 
 .. list-table:: Start-up logic
    :header-rows: 1
@@ -130,11 +134,11 @@ detector draws no current and ``vok`` is held high, so a wake waits only for the
    * - Node
      - Function
    * - start
-     - nor(and(sense_b, vok), pd), the gate of the start-up device
+     - nor(sense_b, pd), the gate of ``xmkick``
+   * - vlow
+     - nor(sok, pd), the gate of ``xmhold``, high while the supply is too low for the core
    * - run_n
      - nand(sense_b, pd_n), the gate of the VTI switch in the input termination
-   * - vok
-     - nor(nor(sok, pd)), high when the supply detector sees enough supply or pd is high
 
 The NMOS gate line of the sink is held at vss by ``xmng`` for as long as run_n is high. The
 sink therefore starts together with the VTI switch of the input termination, which run_n
@@ -181,7 +185,7 @@ all.
 Power-down
 ----------
 
-With pd high, pd_n turns off the cascodes, ``xmpu`` pulls pgate to vcc, ``xmu7`` and ``xmvu``
+With pd high, pd_n turns off the cascodes, start and vlow are low, ``xmpu`` pulls pgate to vcc, ``xmu7`` and ``xmvu``
 pull the other PMOS diode gates to vcc, run_n holds the NMOS gate line at vss, and ``xmcl``
 and ``xmcl7`` hold the Q4 and Q7 collectors at vss. A and B fall to vss through R2, so no HBT
 keeps its collector near vcc with its emitter at vss, and every static CMOS gate sits at a
@@ -242,11 +246,8 @@ Sizes
    * - xmvr, xrvs, xmvo, xrvd
      - 0.5/0.5 um, 60 kohm, 1/0.5 um, 70 kohm
      - replica at the density of a mirror unit, trip 0.25 to 0.3 V above its VSG
-   * - xmv2p, xmv2n
-     - 0.5/4 um, 0.5/8 um
-     - slow release of the start-up device at the end of a supply ramp
-   * - xmkick
-     - 6/0.5 um
+   * - xmkick, xmhold
+     - 6/0.5 um each
      - 0.5 to 0.9 mA, against at most 82 uA that the core needs below its unstable point
    * - NMOS sink unit
      - 1.6/1 um, 14 in the diode and 15 at the output
