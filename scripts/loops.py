@@ -294,7 +294,7 @@ xl_{name} vb_{name} vti_{name} run_n_{name} vcc pd bias_loads""")
                 nodesets.append(f"v(x_{name})={volts:.6g} v(y_{name})={volts:.6g}")
             elif top == "xb" and inner == HOLD_NODE:
                 nodesets.append(f"v(h_{name})={volts:.6g}")
-            elif top == "xb" and inner:
+            elif top in ("xb", "xl") and inner:
                 nodesets.append(f"v({top}_{name}.{inner})={volts:.6g}")
             elif top in ("vb", "vti", "feed", "vti_sink", "run_n"):
                 nodesets.append(f"v({top}_{name})={volts:.6g}")
