@@ -103,8 +103,8 @@ xms2p sense_b sense_n vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p p
 xms2n sense_b sense_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the PMOS width
 
 * supply detector
-* The replica carries the density of a mirror unit at the trip point, so the hold is released
-* 0.25 to 0.3 V above the VSG that the gate line needs. The core holds itself from 1.2 to 1.3 V up.
+* The replica carries the density of a mirror unit at the trip point, so the trip point follows the VSG
+* that the gate line needs. It lies at 1.48 to 1.64 V, and the core holds itself from 1.2 to 1.3 V up.
 xmvr vr vr vcc vcc sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ replica of a mirror unit at 1/24 of its width
 xrvs vr vrs vss rhigh w=0.5u l=22u b=0 $ 60 kohm, about 5 uA at the trip point
 xmvs vrs pd_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ opens the detector in power-down

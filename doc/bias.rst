@@ -118,8 +118,9 @@ DC solution of the cell.
 The supply detector holds the core up until the supply can carry it. The core holds itself
 from 1.2 to 1.3 V of supply, depending on the corner. The PMOS diode ``xmvr`` is a replica of a
 mirror unit at the same current density, in series with 60 kohm, and its mirror output into
-70 kohm (``sok``) passes the threshold of the gate that drives ``vlow`` at about 0.25 to 0.3 V
-above the VSG that the gate line needs. While ``vlow`` is high, the second start-up device
+70 kohm (``sok``) passes the threshold of the gate that drives ``vlow`` at 1.475, 1.487, 1.586
+and 1.641 V of supply at tt, slow_cold, slow_hot and fast_hot (schematic, DC sweep of the supply
+of the cell alone, outside the benches). While ``vlow`` is high, the second start-up device
 ``xmhold`` pulls pgate down as hard as ``xmkick``. On a slow supply ramp the core is therefore
 held in a forced state from about 0.6 V up, the run detector sees it running and turns
 ``xmkick`` off, and ``xmhold`` lets go once, when the supply detector trips. Its gate follows
@@ -142,7 +143,10 @@ is held low, so a wake waits only for the run detector.
 
 The NMOS gate line of the sink is held at vss by ``xmng`` for as long as run_n is high. The
 sink therefore starts together with the VTI switch of the input termination, which run_n
-closes, and VTI neither rises toward vcc nor dips during a wake.
+closes, and VTI never rises toward vcc. Note that run_n now falls while the core is still
+rising, where Q6 takes out less than its share, so the sink overshoots briefly and VTI dips
+during a wake (``vti_dip_mv`` below). The wake bench shows the outputs settled within the
+wake_ns given below.
 
 DC solutions
 ~~~~~~~~~~~~
@@ -162,20 +166,20 @@ lowest reference current during that transient.
      - slow_hot, iref_ua (op, end, min)
      - fast_hot, iref_ua (op, end, min)
    * - plain ``op``
-     - SLOWHOT_PLAIN
-     - FASTHOT_PLAIN
+     - 607.2, 607.2, 607.2
+     - 753.7, 753.7, 753.7
    * - ``.nodeset`` at the zero state
-     - SLOWHOT_ZERO
-     - FASTHOT_ZERO
+     - 607.2, 607.2, 607.2
+     - 753.7, 753.7, 753.7
    * - ``.nodeset`` at the former balance point (start 0.85 V, sense 0.74 V)
-     - SLOWHOT_STARVED
-     - FASTHOT_STARVED
+     - 607.2, 607.2, 607.2
+     - 753.7, 753.7, 753.7
    * - gmin stepping alone (``.option noopiter``)
-     - SLOWHOT_GMIN
-     - FASTHOT_GMIN
+     - 607.2, 607.2, 607.2
+     - 753.7, 753.7, 753.7
    * - source stepping alone (``.option noopiter gminsteps=0``)
-     - SLOWHOT_SOURCE
-     - FASTHOT_SOURCE
+     - no solution
+     - no solution
 
 Every method that converged found the running state, and every transient stayed there, so the
 driver has no stable starved state. Source stepping alone does not converge on this circuit,
@@ -245,7 +249,7 @@ Sizes
      - sense reaches the inverter threshold at 10 uA in Q7
    * - xmvr, xrvs, xmvo, xrvd
      - 0.5/0.5 um, 60 kohm, 1/0.5 um, 70 kohm
-     - replica at the density of a mirror unit, trip 0.25 to 0.3 V above its VSG
+     - replica at the density of a mirror unit, trip between 1.48 and 1.64 V
    * - xmkick, xmhold
      - 6/0.5 um each
      - 0.5 to 0.9 mA, against at most 82 uA that the core needs below its unstable point
@@ -268,11 +272,190 @@ real ``core`` and ``term_in``. It wakes at 5 ns from a pd edge of 50 ps, runs, a
 down again at 30 ns. It also starts from a 10 us and a 10 ns supply ramp with pd low, and wakes
 again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
 
-BIAS_DC_TABLE
+.. list-table:: bias_dc, schematic, ``signoff sim signoff/cocpam.toml bias_dc --corner CORNER``
+   :header-rows: 1
+   :widths: 34 16 16 16 18
 
-LOOPS_TABLE
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - feed_ua
+     - 701.8
+     - not run
+     - not run
+     - not run
+   * - sink_ua
+     - 255.2
+     - not run
+     - not run
+     - not run
+   * - vb_v
+     - 0.906
+     - not run
+     - not run
+     - not run
+   * - vti_v, vti_dip_mv (largest dip during the wake)
+     - 1.532, 75.1
+     - not run, not run
+     - not run, not run
+     - not run, not run
+   * - run_n_on_v, run_n_pd_v
+     - -0.000, 1.800
+     - not run, not run
+     - not run, not run
+     - not run, not run
+   * - core_branch_ua
+     - 118.7
+     - not run
+     - not run
+     - not run
+   * - kick_ua (both start-up devices once running)
+     - 6e-08
+     - not run
+     - not run
+     - not run
+   * - wake_ns (feed within 1% of final)
+     - 4.71
+     - not run
+     - not run
+     - not run
+   * - ipd_ua (bias supply in power-down)
+     - 0.031
+     - not run
+     - not run
+     - not run
+   * - feed_pd_ua, sink_pd_ua
+     - 0.038, -0.002
+     - not run, not run
+     - not run, not run
+     - not run, not run
+   * - vce_max_v (pd, wake, run, pd)
+     - 1.20
+     - not run
+     - not run
+     - not run
+   * - ramp_slow_feed_ua, ramp_fast_feed_ua
+     - 702.0, 702.0
+     - not run, not run
+     - not run, not run
+     - not run, not run
+   * - vce_ramp_v (10 ns ramp)
+     - 1.01
+     - not run
+     - not run
+     - not run
+   * - feed_r_spread_pct (0 to 105 C)
+     - 0.16
+     - not run
+     - not run
+     - not run
+   * - CPU time (user)
+     - 204 s
+     - not run
+     - not run
+     - not run
 
-DRIVER_TABLE
+.. list-table:: loops, schematic, ``signoff sim signoff/cocpam.toml loops --corner CORNER``
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - core_t0
+     - 0.243
+     - not run
+     - not run
+     - not run
+   * - pmos_diode_t0, nmos_diode_t0
+     - 3.94, 28.7
+     - not run, not run
+     - not run, not run
+     - not run, not run
+   * - q3_diode_t0, q2_diode_t0
+     - 2.86, -0.52
+     - not run, not run
+     - not run, not run
+     - not run, not run
+   * - q7_diode_t0, supply_diode_t0
+     - 139, 1.64
+     - not run, not run
+     - not run, not run
+     - not run, not run
+   * - q2_diode_peaking_db, q3_diode_peaking_db
+     - 1.70, 1.08
+     - not run, not run
+     - not run, not run
+     - not run, not run
+   * - peaking_max_db
+     - 1.70
+     - not run
+     - not run
+     - not run
+   * - CPU time (user)
+     - 560 s
+     - not run
+     - not run
+     - not run
+
+.. list-table:: driver benches, schematic, ``signoff sim signoff/cocpam.toml BENCH --corner CORNER``
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - ac: iref_ua
+     - 690.3
+     - 627.8
+     - 607.2
+     - 753.7
+   * - ac: msb_bw_ghz, gd_diff_ps
+     - 46.5, 0.82
+     - 44.2, 1.40
+     - 44.1, 1.37
+     - 49.3, 0.23
+   * - ac: CPU time
+     - 10 s
+     - 12 s
+     - 22 s
+     - 14 s
+   * - s22: iref_ua, rl_min_db
+     - 690.4, 15.0
+     - 627.8, 13.9
+     - 607.2, 13.9
+     - 753.7, 15.9
+   * - s22: CPU time
+     - 7 s
+     - 9 s
+     - 16 s
+     - 10 s
+   * - startup: swing_mvppd, kick_pct
+     - 425.1, 1e-07
+     - 402.0, 2e-09
+     - 381.7, 1e-05
+     - 438.1, 0.0003
+   * - startup: CPU time
+     - 22 s
+     - 21 s
+     - 25 s
+     - 27 s
+   * - wake: wake_ns
+     - 4.20
+     - 4.47
+     - 6.23
+     - 3.69
+   * - wake: CPU time
+     - 152 s
+     - 144 s
+     - 154 s
+     - 174 s
 
 kick_ua is the drain current of the start-up device, ``@n.xbias.xmkick.nsg13_hv_nmos[ids]``
 for an instance named ``xbias``, averaged over the last 5 ns of the run in bias_dc and over
