@@ -283,79 +283,79 @@ again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
      - fast_hot
    * - feed_ua
      - 701.8
-     - not run
-     - not run
-     - not run
+     - 642.7
+     - 635.3
+     - 764.1
    * - sink_ua
      - 255.2
-     - not run
-     - not run
-     - not run
+     - 231.7
+     - 223.4
+     - 277.3
    * - vb_v
      - 0.906
-     - not run
-     - not run
-     - not run
+     - 0.936
+     - 0.839
+     - 0.827
    * - vti_v, vti_dip_mv (largest dip during the wake)
      - 1.532, 75.1
-     - not run, not run
-     - not run, not run
-     - not run, not run
+     - 1.437, 45.1
+     - 1.420, 36.3
+     - 1.624, 71.4
    * - run_n_on_v, run_n_pd_v
      - -0.000, 1.800
-     - not run, not run
-     - not run, not run
-     - not run, not run
+     - -0.000, 1.710
+     - -0.000, 1.710
+     - 0.000, 1.890
    * - core_branch_ua
      - 118.7
-     - not run
-     - not run
-     - not run
+     - 106.3
+     - 113.0
+     - 136.9
    * - kick_ua (both start-up devices once running)
-     - 6e-08
-     - not run
-     - not run
-     - not run
+     - 1e-07
+     - 2e-09
+     - 1e-05
+     - 0.0004
    * - wake_ns (feed within 1% of final)
      - 4.71
-     - not run
-     - not run
-     - not run
+     - 5.87
+     - 7.12
+     - 4.20
    * - ipd_ua (bias supply in power-down)
      - 0.031
-     - not run
-     - not run
-     - not run
+     - 0.027
+     - 0.039
+     - 0.051
    * - feed_pd_ua, sink_pd_ua
      - 0.038, -0.002
-     - not run, not run
-     - not run, not run
-     - not run, not run
+     - 0.036, -0.000
+     - 0.052, -0.000
+     - 0.052, -0.005
    * - vce_max_v (pd, wake, run, pd)
      - 1.20
-     - not run
-     - not run
-     - not run
+     - 1.09
+     - 1.08
+     - 1.29
    * - ramp_slow_feed_ua, ramp_fast_feed_ua
      - 702.0, 702.0
-     - not run, not run
-     - not run, not run
-     - not run, not run
+     - 642.9, 642.9
+     - 635.4, 635.4
+     - 764.2, 764.2
    * - vce_ramp_v (10 ns ramp)
      - 1.01
-     - not run
-     - not run
-     - not run
+     - 1.04
+     - 1.05
+     - 0.98
    * - feed_r_spread_pct (0 to 105 C)
      - 0.16
-     - not run
-     - not run
-     - not run
+     - 0.76
+     - 0.76
+     - 0.20
    * - CPU time (user)
-     - 204 s
-     - not run
-     - not run
-     - not run
+     - 178 s
+     - 179 s
+     - 187 s
+     - 172 s
 
 .. list-table:: loops, schematic, ``signoff sim signoff/cocpam.toml loops --corner CORNER``
    :header-rows: 1
@@ -457,8 +457,9 @@ again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
      - 154 s
      - 174 s
 
-kick_ua is the drain current of the start-up device, ``@n.xbias.xmkick.nsg13_hv_nmos[ids]``
-for an instance named ``xbias``, averaged over the last 5 ns of the run in bias_dc and over
-10.3 to 10.5 us in startup.
+kick_ua is the sum of the drain currents of ``xmkick`` and ``xmhold``
+(``@n.xbias.xmkick.nsg13_hv_nmos[ids]`` for an instance named ``xbias``), averaged over the last
+5 ns of the run in bias_dc and over 10.3 to 10.5 us in startup, where kick_pct relates it to the
+core branch current.
 
 No mismatch run and no extracted run of the cell has been made.
