@@ -81,8 +81,8 @@ xmkick pgate start vss vss sg13_hv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12
 
 * supply hold
 * A second start-up device holds the core up while the supply detector sees too little supply.
-* Its gate follows vlow without a buffer, so it lets go over about 0.1 us of a 10 us ramp. A fast
-* release there stalled ngspice in the self-heating of the core HBTs.
+* Its gate follows vlow without a buffer, so it lets go gradually on a slow ramp. A fast release
+* there stalled ngspice in the self-heating of the core HBTs.
 xmhold pgate vlow vss vss sg13_hv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xmkick
 
 * run detector

@@ -110,7 +110,7 @@ and a supply detector holds the core up on a slow supply ramp.
 The run detector copies I\ :sub:`C` with Q7, a replica of Q1 on B. Its collector current
 flows through a cascode (gate pd_n, as on Q4) into the PMOS diode ``xmd7``, and half of it
 is mirrored into the 150 kohm rhigh resistor at ``sense``. The inverters trip at about 0.75 V,
-which is 10 uA in Q7. That is three times the Q7 current at the unstable point and a third of
+which is about 10 uA in Q7. That is three times the Q7 current at the unstable point and a third of
 it at the running point, so the start-up device is on wherever the core cannot hold itself.
 The start-up loop therefore has no balance point, and with pd low the running state is the only
 DC solution of the cell.
@@ -124,8 +124,8 @@ of the cell alone, outside the benches). While ``vlow`` is high, the second star
 ``xmhold`` pulls pgate down as hard as ``xmkick``. On a slow supply ramp the core is therefore
 held in a forced state from about 0.6 V up, the run detector sees it running and turns
 ``xmkick`` off, and ``xmhold`` lets go once, when the supply detector trips. Its gate follows
-``vlow`` directly, so the release takes about 0.1 us of the 10 us ramp and the core settles into
-its own running point without a jump. In power-down the detector draws no current and ``vlow``
+``vlow`` directly, without a buffer, so the release follows the slow rise of ``sok`` and the
+core settles into its own running point without a jump. In power-down the detector draws no current and ``vlow``
 is held low, so a wake waits only for the run detector.
 
 .. list-table:: Start-up logic
@@ -189,8 +189,8 @@ all.
 Power-down
 ----------
 
-With pd high, pd_n turns off the cascodes, start and vlow are low, ``xmpu`` pulls pgate to vcc, ``xmu7`` and ``xmvu``
-pull the other PMOS diode gates to vcc, run_n holds the NMOS gate line at vss, and ``xmcl``
+With pd high, pd_n turns off the cascodes, start and vlow are low, ``xmpu`` pulls pgate to vcc,
+``xmu7`` and ``xmvu`` pull the other PMOS diode gates to vcc, run_n holds the NMOS gate line at vss, and ``xmcl``
 and ``xmcl7`` hold the Q4 and Q7 collectors at vss. A and B fall to vss through R2, so no HBT
 keeps its collector near vcc with its emitter at vss, and every static CMOS gate sits at a
 rail. The supply detector is opened by ``xmvs``. The cell then draws only leakage.
