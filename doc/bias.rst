@@ -399,8 +399,8 @@ again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
    * - CPU time (user)
      - 560 s
      - not run
-     - not run
-     - not run
+     - 1636 s
+     - 864 s
 
 .. list-table:: driver benches, schematic, ``signoff sim signoff/cocpam.toml BENCH --corner CORNER``
    :header-rows: 1
@@ -462,4 +462,7 @@ kick_ua is the sum of the drain currents of ``xmkick`` and ``xmhold``
 5 ns of the run in bias_dc and over 10.3 to 10.5 us in startup, where kick_pct relates it to the
 core branch current.
 
-No mismatch run and no extracted run of the cell has been made.
+The loops bench gave its figures at tt only. With the real loads each probed copy carries a whole
+core, and the run at tt took over 9 CPU minutes. The runs at slow_hot and fast_hot were stopped
+after 26 and 13 CPU minutes without a figure, and slow_cold was not run, so stability is shown
+at tt alone for this design. No mismatch run and no extracted run of the cell has been made.
