@@ -399,8 +399,8 @@ again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
    * - CPU time (user)
      - 560 s
      - not run
-     - 1636 s
-     - 864 s
+     - stopped at 1636 s
+     - stopped at 864 s
 
 .. list-table:: driver benches, schematic, ``signoff sim signoff/cocpam.toml BENCH --corner CORNER``
    :header-rows: 1
