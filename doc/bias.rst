@@ -368,37 +368,37 @@ again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
      - fast_hot
    * - core_t0
      - 0.243
-     - not run
-     - not run
-     - not run
+     - no figure
+     - no figure
+     - no figure
    * - pmos_diode_t0, nmos_diode_t0
      - 3.94, 28.7
-     - not run, not run
-     - not run, not run
-     - not run, not run
+     - no figure, no figure
+     - no figure, no figure
+     - no figure, no figure
    * - q3_diode_t0, q2_diode_t0
      - 2.86, -0.52
-     - not run, not run
-     - not run, not run
-     - not run, not run
+     - no figure, no figure
+     - no figure, no figure
+     - no figure, no figure
    * - q7_diode_t0, supply_diode_t0
      - 139, 1.64
-     - not run, not run
-     - not run, not run
-     - not run, not run
+     - no figure, no figure
+     - no figure, no figure
+     - no figure, no figure
    * - q2_diode_peaking_db, q3_diode_peaking_db
      - 1.70, 1.08
-     - not run, not run
-     - not run, not run
-     - not run, not run
+     - no figure, no figure
+     - no figure, no figure
+     - no figure, no figure
    * - peaking_max_db
      - 1.70
-     - not run
-     - not run
-     - not run
+     - no figure
+     - no figure
+     - no figure
    * - CPU time (user)
      - 560 s
-     - not run
+     - no figure
      - stopped at 1636 s
      - stopped at 864 s
 
