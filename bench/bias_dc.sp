@@ -1,5 +1,4 @@
 * bias generator block bench
-.include $ROOT/design/core.sp
 
 * supply, with an ammeter into the bias cell alone
 .param vfrom=1 tramp=10n pdhi=1

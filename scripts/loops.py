@@ -216,7 +216,6 @@ def wake_deck(header, netlist):
     return f"""* bias wake before the loop runs
 .include {header}
 .include {netlist}
-.include {ROOT}/design/core.sp
 {LOADS}
 vcc vcc 0 {{vdd}}
 vpd pd 0 dc 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)
@@ -270,13 +269,13 @@ def last_state(path):
     return state
 
 
-def ac_deck(header, netlist, subcircuits, settled):
-    """Return a deck of one probed copy of the cell for each loop, each held at the woken point by its gate line."""
-    parts = [f"* bias loop gain by double injection\n.include {header}\n.include {netlist}\n.include {ROOT}/design/core.sp",
+def ac_deck(header, netlist, subcircuits, settled, loops=LOOPS):
+    """Return a deck of one probed copy of the cell for each given loop, each held at the woken point by its gate line."""
+    parts = [f"* bias loop gain by double injection\n.include {header}\n.include {netlist}",
              *("\n".join(lines) for lines in subcircuits),
              LOADS, "vcc vcc 0 {vdd}\nvpd pd 0 0"]
     nodesets = []
-    for name, _, _, node in LOOPS:
+    for name, _, _, node in loops:
         # Hold the gate line at its woken level through an inductor, because the cell has more than one
         # operating point. The inductor is open from the first AC point on.
         held = f"y_{name}" if node == HOLD_NODE else f"h_{name}"
@@ -300,11 +299,11 @@ xl_{name} vb_{name} vti_{name} run_n_{name} vcc pd bias_loads""")
                 nodesets.append(f"v({top}_{name})={volts:.6g}")
     parts.append(".nodeset " + "\n+ ".join(nodesets))
     report = "\n".join(f"let op = i(vfeed_{name})\necho \"FEED {name} $&op\"\nlet op = i(vhold_{name})\necho \"HOLD {name} $&op\""
-                       for name, *_ in LOOPS)
+                       for name, *_ in loops)
     parts.append(f""".control
 op
 {report}
-{injection_runs([name for name, *_ in LOOPS])}
+{injection_runs([name for name, *_ in loops])}
 quit
 .endc
 .end
@@ -370,20 +369,24 @@ def main():
                                f"not the woken {feed * 1e6:.1f} uA")
     waveform.progress("loops", f"woke to a feed current of {feed * 1e6:.1f} uA, and the operating point agrees")
 
-    # Hold each copy at that point and inject twice
-    output = run_ngspice(folder, "loops_ac.sp", ac_deck(header, netlist, copies, settled))
-    operating = reported(output, "FEED")
-    holding = reported(output, "HOLD")
-    for name, *_ in LOOPS:
+    # Hold one copy at that point for each break in turn and inject twice
+    # One deck a break keeps each matrix to one bias and its real loads.
+    gains = {}
+    for copy, loop in zip(copies, LOOPS):
+        name = loop[0]
+        output = run_ngspice(folder, f"loops_ac_{name}.sp", ac_deck(header, netlist, [copy], settled, [loop]))
+        operating = reported(output, "FEED")
+        holding = reported(output, "HOLD")
         if name not in operating or abs(operating[name] - feed) > OPERATING_POINT_MATCH * feed:
             found = f"{operating[name] * 1e6:.1f} uA" if name in operating else "nothing"
             raise MeasurementError(f"the operating point of copy {name} gives {found}, not the woken {feed * 1e6:.1f} uA")
         if name not in holding or abs(holding[name]) > HOLD_CURRENT:
             found = f"{holding[name] * 1e6:.3f} uA" if name in holding else "nothing"
             raise MeasurementError(f"the gate hold of copy {name} carries {found}, so the copy is not at the woken point")
-    names = [name for name, *_ in LOOPS]
-    frequency, gains = loop_gains(os.path.join(folder, "loops_voltage.dat"), os.path.join(folder, "loops_current.dat"), names)
-    waveform.progress("loops", f"{frequency.size} frequencies from {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+        frequency, found = loop_gains(os.path.join(folder, "loops_voltage.dat"),
+                                      os.path.join(folder, "loops_current.dat"), [name])
+        gains.update(found)
+        waveform.progress("loops", f"break {name}: {frequency.size} frequencies from {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
 
     # Report each loop and the worst peaking
     peaks = {name: peaking_db(gain) for name, gain in gains.items()}

@@ -14,6 +14,7 @@ from conftest import ROOT
 
 HOLD = 20e-9
 STREAM_HOLD = 2e-9
+STREAM_LEAD = 19
 
 
 def read_pwl(path):
@@ -111,7 +112,7 @@ rlp lsb_p cm 50
 rln lsb_n cm 50
 .control
 set num_threads=1
-tran 1p 13e-9 0 1p
+tran 1p 8.2e-9 0 1p
 let msb = v(msb_p) - v(msb_n)
 let lsb = v(lsb_p) - v(lsb_n)
 set wr_singlescale
@@ -123,9 +124,9 @@ wrdata {tmp_path / 'stream.dat'} msb lsb
     subprocess.run([ngspice, "-b", str(deck)], check=True, capture_output=True, cwd=tmp_path, timeout=60)
     time, msb, lsb = np.loadtxt(tmp_path / "stream.dat", skiprows=1).T
 
-    # Check the terminated differential swing at mid-UI, 400 mVppd
+    # Check the terminated differential swing at mid-UI of the whole period after the lead, 400 mVppd
     unit_interval = 40e-12
-    middle = STREAM_HOLD + (np.arange(127) + 0.5) * unit_interval
+    middle = STREAM_HOLD + (STREAM_LEAD + np.arange(127) + 0.5) * unit_interval
     assert np.allclose(np.interp(middle, time, msb), np.where(prbs.prbs7() == 1, 0.2, -0.2), atol=1e-3)
     assert np.allclose(np.interp(middle, time, lsb), np.where(prbs.lsb_bits() == 1, 0.2, -0.2), atol=1e-3)
 
