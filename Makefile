@@ -2,14 +2,14 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # the drawn core first, so that a layout fault stops the run before the long benches
 CONFIGS = signoff/core.toml $(filter-out signoff/core.toml %.limits.toml,$(wildcard signoff/*.toml))
-STREAMS = tests/cases/stream_20g.inc tests/cases/stream_25g.inc \
-          tests/cases/stream_vce.inc
+STREAMS = tests/cases/stream_20g.inc tests/cases/stream_25g.inc tests/cases/stream_vce.inc
 EYE_DIR = build/signoff/cocpam.sim.eye20/spec/eye20/tt
 DEPS = build/python-deps.stamp
 
-.PHONY: all lock eye test pytest signoff crossings clean
+.PHONY: all lock layout picture eye test pytest signoff crossings clean
 
 all: $(STREAMS) lock
 
@@ -26,41 +26,41 @@ $(DEPS): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p $(dir $@) && touch $@
 
+# drawn core, GDS into build/gds
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/core.py
+
+# layout picture of the docs, committed with this generator
+picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py doc/core_layout.png
+
 # locked limits against the project's copy
 lock:
 	$(SIGNOFF) lock
 
 # main job, the 20 GBaud eye at the typical corner
-eye: $(STREAMS) $(DEPS)
+eye: $(STREAMS) layout $(DEPS)
 	$(SIGNOFF) sim signoff/cocpam.toml eye20 --corner tt
 	SIGNOFF_DIR=$(EYE_DIR) $(PYTHON) scripts/eye.py --data eye20.dat --baud 20e9 --hold 2e-9 --lead 19 \
-	    --png doc/eye20_tt.png --label "schematic, tt"
+	    --png doc/eye20_tt.png --label "extracted core, tt"
 
 test: pytest signoff
 
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: all $(DEPS)
+signoff: all layout $(DEPS)
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
 
 # crossings of process, supply, temperature and passives, outside continuous integration
-crossings: all $(DEPS)
+crossings: all layout $(DEPS)
 	@mkdir -p build
 	$(SIGNOFF) sim crossings/cocpam.toml bias_dc ac s22 eye20 --out build/crossings > build/crossings.log 2>&1; \
 	    status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build
-
-# drawn core, GDS into build/gds
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-.PHONY: layout
-layout:
-	mkdir -p build/gds
-	$(KLAYOUT_PYTHON) layout/core.py
-
-signoff: layout

@@ -20,11 +20,11 @@ coap oap vcca 60f
 coan oan vcca 60f
 
 .control
-save v(xa.mcp) v(xa.mcn) v(xa.lcp) v(xa.lcn) v(xa.xcore.tail_m) v(xa.xcore.tail_l) v(xa.vb) v(xa.vti)
+save v(vcca) v(xa.top) v(xa.ton) v(xa.mcp) v(xa.mcn) v(xa.lcp) v(xa.lcn) v(xa.xcore.tail_m) v(xa.xcore.tail_l) v(xa.vb) v(xa.vti)
 save v(xa.xbias.a) v(xa.xbias.b) v(xa.xbias.c4) v(xa.xbias.ngate) v(xa.xbias.e1) v(xa.xbias.e2)
 save v(xa.xbias.e3_0) v(xa.xbias.e3_1) v(xa.xbias.e4_0) v(xa.xbias.e4_1) v(xa.xbias.e4_2) v(xa.xbias.e4_3)
 save v(xa.xbias.e4_4) v(xa.xbias.e4_5) v(xa.xbias.e4_6) v(xa.xbias.e4_7) v(xa.xbias.e5_0) v(xa.xbias.e5_1)
-save v(xa.xbias.e5_2) v(xa.xbias.e6_0)
+save v(xa.xbias.e5_2) v(xa.xbias.e6_0) v(xa.xbias.c7) v(xa.xbias.e7)
 
 * one run per case, each judged on its own
 * Inputs driven at both ends of the common-mode range, then idle (open at the source).
@@ -77,11 +77,12 @@ foreach case 1 2 3
   let bias_q5_1 = v(xa.vb) - v(xa.xbias.e5_1)
   let bias_q5_2 = v(xa.vb) - v(xa.xbias.e5_2)
   let bias_q6_0 = v(xa.xbias.ngate) - v(xa.xbias.e6_0)
+  let bias_q7 = v(xa.xbias.c7) - v(xa.xbias.e7)
 
   * find the largest and when it occurs
   let vce_max_v = -1
   set worst = none
-  foreach device pair_msb_p pair_msb_n pair_lsb_p pair_lsb_n dac_msb_units dac_lsb_units reference_units bias_q1 bias_q2 bias_q3_0 bias_q3_1 bias_q4_0 bias_q4_1 bias_q4_2 bias_q4_3 bias_q4_4 bias_q4_5 bias_q4_6 bias_q4_7 bias_q5_0 bias_q5_1 bias_q5_2 bias_q6_0
+  foreach device pair_msb_p pair_msb_n pair_lsb_p pair_lsb_n dac_msb_units dac_lsb_units reference_units bias_q1 bias_q2 bias_q3_0 bias_q3_1 bias_q4_0 bias_q4_1 bias_q4_2 bias_q4_3 bias_q4_4 bias_q4_5 bias_q4_6 bias_q4_7 bias_q5_0 bias_q5_1 bias_q5_2 bias_q6_0 bias_q7
     let x = vecmax($device)
     if x > vce_max_v
       let vce_max_v = x
@@ -92,6 +93,14 @@ foreach case 1 2 3
   let peak_ns = 1e9*vecmax(peak * time)
   echo "vce_ramp: $description, largest on $worst at $&peak_ns ns"
   echo "vce_ramp_max_v = $&vce_max_v"
+  * back-termination current per side at code 15, outer state held
+  if $case = 1
+    let iterm_p = (v(vcca) - v(xa.top)) / 50
+    let iterm_n = (v(vcca) - v(xa.ton)) / 50
+    let iterm_max_ma = 1e3 * vecmax((iterm_p + iterm_n + abs(iterm_p - iterm_n)) / 2)
+    echo "iterm_max_ma = $&iterm_max_ma"
+  end
+
   * VTI at the moment of the largest
   if $case = 3
     let vti_ramp_idle_v = vecmax(peak * v(xa.vti))

@@ -133,3 +133,130 @@ the part itself would fail, and "minor" where a margin or a budget was wrong.
        again.
      - trim prints ``trimmed_swing_mvppd``, held to 300 mVppd by the project row
        ``trimmed_swing``.
+
+Review of the first cut
+-----------------------
+
+The first landed driver was read as a designer reads it, with runs of the ac, eye20 and vce
+benches and a transient started from the operating point that the ac bench found. The rows
+below are its findings and the repairs now in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A plain operating point lands on the balance point of the start-up loop (91 uA of
+       reference current at slow_hot against about 606 uA running), so ac and s22 give no
+       figure at slow_hot and fast_hot. Their nodesets never applied.
+     - serious
+     - The run detector copies the delta-VBE current through Q7 and trips at about 10 uA,
+       between the 3 uA of the unstable point and the 34 uA of the running point, so the
+       start-up loop has no balance point. The nodesets were removed.
+     - ac and s22 print ``iref_ua`` at every corner and refuse a figure below 350 uA. The
+       bias design note records a 300 ns transient from each DC solution that the solver
+       found at slow_hot and fast_hot.
+   * - C2
+     - On a 10 us supply ramp the bias drops out of its running state and is kicked back in
+       between about 0.8 and 1.35 V, and the solver stalls there at slow_cold.
+     - serious
+     - A supply detector, a replica of a mirror unit's VSG, holds the core up through a
+       second start-up device until the supply can carry it (1.48 to 1.64 V), and lets go
+       once.
+     - startup (``swing_mvppd`` and ``kick_pct``) and the slow ramp of bias_dc at every
+       corner.
+   * - C3
+     - The vce benches drive the inputs from DC sources that hold VTI, so the VTI switch fix
+       (R4) is untested. With idle inputs on a 10 ns supply ramp VTI lagged at 0.2 to 0.7 V
+       and a pair HBT reached 1.85 to 1.88 V.
+     - serious
+     - Each vce bench adds a case with idle inputs and prints VTI at its largest Vce. The VTI
+       bypass is tied to vcc, so VTI follows a fast ramp.
+     - vce and vce_ramp, idle case, at every corner at 1.89 V.
+   * - C4
+     - Benches that reach inside the core break or fall back to the schematic once the core
+       is extracted (78 unit-emitter probes in vce, an include of design/core.sp in trim).
+     - serious
+     - Units are bounded by their tail node, reference units by VB and the pairs by their
+       collectors against the labelled tails. The reference current is read from the bias's
+       feed less its replicas. No deck includes a block that signoff supplies.
+     - every row with the extracted core.
+   * - C5
+     - hbt_vce is 1.42 V at slow_hot, 1.471 V with the input common mode 50 mV high, set by
+       VB coupling into the idle MSB tail at the pd release.
+     - minor
+     - The tail keeper is 0.39 Mohm, about 3 uA. Both vce benches run at both ends of the
+       common-mode range and print the device and the moment of their largest figure.
+     - vce and vce_ramp at every corner.
+   * - C6
+     - The back termination carries about 5.9 mA a side at codes 15 and 15 at fast_hot,
+       while its resistors were sized for 4.2 mA.
+     - minor
+     - The 8 um rppd carries 9.6 mA at the kit's 1.2 mA/um rule, above the 5.9 mA, and
+       its comment now says so.
+     - the kit's process specification, section Rppd, against the current that vce_ramp
+       holds at code 15 in the outer state.
+   * - C7
+     - bias_dc and the loop bench load the bias with stale copies of its loads, without the
+       78 DAC unit bases.
+     - minor
+     - Both benches instantiate the real core and input termination.
+     - bias_dc and loops.
+   * - C8
+     - The eye at the trimmed codes is never judged.
+     - minor
+     - The trim prints the smallest eye of its PRBS-7 run at the chosen codes.
+     - trim, held by the project row ``trimmed_eye`` at 1 mV.
+   * - C9
+     - ``make eye`` needs matplotlib, which only CI installed.
+     - minor
+     - make installs the Python packages of requirements.txt before any target that runs
+       Python.
+     - ``make eye`` in a fresh clone with a new virtual environment.
+   * - C10
+     - CI took 129 to 159 CPU minutes on the schematic, against 100 with the extracted core.
+     - minor
+     - The trim works from DC operating points, the eye benches fold one period after a
+       2 ns hold and 19 lead bits, and the loop bench runs one break a deck.
+     - CI's CPU time, recorded at each landing.
+
+Review of the bias start-up rework
+----------------------------------
+
+The reworked start-up (run detector on the delta-VBE current, supply detector and supply
+hold) was read against the specification and the plan by a reviewer who had no part in the
+change, looking for ordinary operation, limits and mode changes, and budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The supply detector trips at up to 1.64 V (fast_hot), 70 mV under the lowest supply.
+       A supply dip or a mismatched replica that crosses it turns the hold device on while
+       the core runs, and its 0.5 to 0.9 mA on the gate line raises both tails together.
+     - minor
+     - None yet. No row covers a supply dip or the detector's mismatch.
+     - open; listed in signoff/pending.
+   * - B2
+     - The hold device follows the detector's first gate without a buffer, so near the trip
+       point it is partly on at 1.71 V and adds a standing current to the gate line.
+     - minor
+     - The kick figures count the hold device with the start-up device.
+     - startup ``kick_pct`` at every corner.
+   * - B3
+     - After a pd release the supply detector starts from its power-down state. If it passed
+       through its low state, the hold device would kick the core during every wake.
+     - minor
+     - The detector's output is held in its released state during power-down.
+     - wake at every corner.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that is
+Each entry is a failure met while the driver was built, with its cause and the fix that is
 now in the project.
 
 Eye folded right after the hold
@@ -61,8 +61,12 @@ state, so every transient bench is unaffected. The ac and s22 benches now seed t
 operating point with the running state of the bias nodes, which fixes tt and slow_cold. At
 slow_hot and fast_hot the solver still ends in the starved state after gmin stepping, and
 both benches refuse to give a figure there. The cause is a DC solution of the bias
-generator in which the run detector and the start-up device balance each other. It stays
-open until the start-up is reworked.
+generator in which the run detector and the start-up device balance each other: the
+detector copied the unit current and let the start-up device go at about 15% of it, below
+the unstable point of the core. The detector now copies the delta-VBE current through Q7,
+which is under 3 uA at the unstable point and 34 to 65 uA once the core runs, and it trips
+at about 10 uA. A plain operating point then lands on the running state at every corner
+(see the bias design note), and the seeds were removed from both benches.
 
 Bias relaxes during a slow supply ramp
 --------------------------------------
@@ -75,6 +79,94 @@ the start-up device kicks it again. Above 1.35 V the bias runs and the driver de
 stalls on the MSB pair HBT during it ("timestep too small" near 7.9 us), so the startup and
 kick rows give no figure there. An earlier bias revision stalled at tt and fast_hot too. A keeper of 1 uA on the pair
 did not remove the stall at slow_cold. A maximum time step of 1 ns did: the slow_cold run
-then reached the end with 401.6 mVppd (signoff sim, schematic). The bench keeps its 20 ns
-step until that setting has run at every corner. It stays open until the start-up device
-holds off while the supply is too low for the core.
+then reached the end with 401.6 mVppd (signoff sim, schematic). The fix is in the circuit:
+a supply detector holds the core up through a second start-up device until the supply can
+carry it, and lets go once, so the ramp is one clean event and the bench keeps its own step.
+
+Supply gate that held the start-up device off
+---------------------------------------------
+
+The first supply detector held the start-up device off while the supply was low. A plain
+operating point then failed at slow_hot and fast_hot with gmin stepping, source stepping and
+the transient operating point alike, because the solver's path folded where the core could
+not hold itself. The detector now holds the core up instead of holding the kick off.
+
+Abrupt release at the end of the slow ramp
+------------------------------------------
+
+When the forced core was released by a sharp logic edge at the end of the 10 us ramp,
+ngspice stopped with "timestep too small" on the MSB pair HBT, and which corner failed
+changed with small edits. It also stalled when the VTI switch closed at the same moment.
+The hold device is now driven straight from the detector's first gate, so it lets go
+gradually, and run_n stays on the run detector alone.
+
+Slow supply detector buffer
+---------------------------
+
+A weak buffer after the supply detector pushed the wake to 19 ns at tt, because the
+detector starts from its low state after every pd release. The buffer was removed and the
+detector's output is held in its released state during power-down.
+
+Loop bench on the real loads
+----------------------------
+
+With the real core and input termination on the bias, the state at the end of the 30 ns
+wake differed from DC by 1.7 uA at the gate hold, so the loop bench now holds the gate line
+at the level of a plain operating point. Seven probed copies of the bias, each with a whole
+core, in one deck took 560 CPU seconds at tt and did not finish at slow_hot. Seeding every
+node of such a deck made each operating point fall back to gmin stepping, 57 CPU seconds for
+one copy against 6 without seeds. Each break now has a deck of its own with one copy, and
+its plain operating point needs no seeds, because the bias has one DC solution.
+
+Trim sweep fell into the starved state
+--------------------------------------
+
+Separate DC sweeps, and whole-code steps inside one sweep, landed on 101.6 uA of reference
+current at some points even at tt, before the run detector was reworked. The sweep now
+moves every gate and input level linearly between its points in two substeps, starts from a
+checked operating point, and seeds its later decks with that point.
+
+VB lifts the idle tail at the pd release
+----------------------------------------
+
+At slow_hot with the input common mode 50 mV high, the tail of the MSB pair rose from
+1.295 V to 1.480 V between 2.0 and 2.7 ns after the pd release, while VB rose from 0.17 V
+to 0.60 V with the unit switches already on and the units still off (vce, schematic). The
+0.3 uA keeper could not hold it. The keeper is now 0.39 Mohm, about 3 uA, which gives
+1.437 V there. Power-down current rose from 2.72 uA to 7.21 uA at fast_hot (pdcur,
+schematic).
+
+VTI lags a fast supply ramp with idle inputs
+--------------------------------------------
+
+With the inputs idle on the 10 ns supply ramp, VTI follows the supply only through its
+1.1 Mohm divider, about 0.2 us, so it was 0.2 to 0.7 V when the bias started. The DACs then
+pulled the tails to vss and a pair HBT saw 1.85 to 1.88 V (vce_ramp, schematic, every
+corner). The VTI bypass capacitor is now tied to vcc instead of vss, so VTI rises with a
+fast ramp, and the idle case gives 1.14 to 1.33 V (vce_ramp, extracted core, every corner).
+
+Emitter count parameter resolved against the device
+---------------------------------------------------
+
+When the pair and unit devices were first written as single-emitter cells with
+``m={nx}``, ngspice resolved ``nx`` against the instance's own ``Nx=1``, because names are
+not case sensitive. Every device then ran with one emitter, and the ac bench at tt fell onto
+the starved state. The subcircuit parameter is now called ``emitters``.
+
+Straight keeper in the drawn core
+---------------------------------
+
+The keeper was first lengthened as one straight rhigh of 120 um. The layout script draws it
+from the netlist's sizes, and the straight body ran across the tail rails, so the extraction
+shorted both tails to vss. LVS refused it, but a ``signoff sim`` of kind models simulated the
+broken extraction without complaint and eye20 stopped at its first time point. The keeper is
+now folded (40 um, two bends, the same 0.39 Mohm), and ``make signoff`` runs the core's own
+configuration first, so that a layout fault stops the run before the long benches.
+
+Looser tolerance in the eye bench
+---------------------------------
+
+A trial of reltol = 1e-3 halved the CPU time of eye20 with the extracted core, but moved
+the inner levels by 5 mV and the RLM from 0.980 to 0.920 at tt. The benches keep
+reltol = 1e-4. The eye is instead folded after 19 lead bits rather than a whole first period,
+which cut eye20 from 590 to 365 CPU seconds at tt with the extracted core.

@@ -274,7 +274,6 @@ def ac_deck(header, netlist, subcircuits, settled, loops=LOOPS):
     parts = [f"* bias loop gain by double injection\n.include {header}\n.include {netlist}",
              *("\n".join(lines) for lines in subcircuits),
              LOADS, "vcc vcc 0 {vdd}\nvpd pd 0 0"]
-    nodesets = []
     for name, _, _, node in loops:
         # Hold the gate line at its woken level through an inductor, because the cell has more than one
         # operating point. The inductor is open from the first AC point on.
@@ -287,17 +286,6 @@ lhold_{name} hold_{name} {held} {HOLD_INDUCTANCE:g}
 vfeed_{name} feed_{name} vb_{name} 0
 vsink_{name} vti_{name} vti_sink_{name} 0
 xl_{name} vb_{name} vti_{name} run_n_{name} vcc pd bias_loads""")
-        for where, volts in settled.items():
-            top, _, inner = where.partition(".")
-            if top == "xb" and inner == node:
-                nodesets.append(f"v(x_{name})={volts:.6g} v(y_{name})={volts:.6g}")
-            elif top == "xb" and inner == HOLD_NODE:
-                nodesets.append(f"v(h_{name})={volts:.6g}")
-            elif top in ("xb", "xl") and inner:
-                nodesets.append(f"v({top}_{name}.{inner})={volts:.6g}")
-            elif top in ("vb", "vti", "feed", "vti_sink", "run_n"):
-                nodesets.append(f"v({top}_{name})={volts:.6g}")
-    parts.append(".nodeset " + "\n+ ".join(nodesets))
     report = "\n".join(f"let op = i(vfeed_{name})\necho \"FEED {name} $&op\"\nlet op = i(vhold_{name})\necho \"HOLD {name} $&op\""
                        for name, *_ in loops)
     parts.append(f""".control
