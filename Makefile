@@ -59,7 +59,8 @@ signoff: all layout $(DEPS)
 # crossings of process, supply, temperature and passives, outside continuous integration
 crossings: all layout $(DEPS)
 	@mkdir -p build
-	$(SIGNOFF) sim crossings/cocpam.toml bias_dc ac s22 eye20 --out build/crossings > build/crossings.log 2>&1; \
+	$(SIGNOFF) sim crossings/cocpam.toml bias_dc ac s22 eye20 $(if $(JOBS),-j $(JOBS)) --out build/crossings \
+	    > build/crossings.log 2>&1; \
 	    status=$$?; cat build/crossings.log; exit $$status
 
 clean:
