@@ -15,9 +15,9 @@ all: $(STREAMS) lock
 
 # stream stimulus, committed and rebuilt from the generator
 tests/cases/stream_20g.inc: scripts/prbs.py
-	$(PYTHON) scripts/prbs.py --baud 20e9 --hold 2e-9 --lead 19 --periods 1 --out $@
+	$(PYTHON) scripts/prbs.py --baud 20e9 --hold 10e-9 --lead 19 --periods 1 --out $@
 tests/cases/stream_25g.inc: scripts/prbs.py
-	$(PYTHON) scripts/prbs.py --baud 25e9 --hold 2e-9 --lead 19 --periods 1 --out $@
+	$(PYTHON) scripts/prbs.py --baud 25e9 --hold 10e-9 --lead 19 --periods 1 --out $@
 tests/cases/stream_vce.inc: scripts/prbs.py
 	$(PYTHON) scripts/prbs.py --baud 20e9 --hold 5e-9 --periods 1 --name stream_vce --out $@
 
@@ -42,7 +42,7 @@ lock:
 # main job, the 20 GBaud eye at the typical corner
 eye: $(STREAMS) layout $(DEPS)
 	$(SIGNOFF) sim signoff/cocpam.toml eye20 --corner tt
-	SIGNOFF_DIR=$(EYE_DIR) $(PYTHON) scripts/eye.py --data eye20.dat --baud 20e9 --hold 2e-9 --lead 19 \
+	SIGNOFF_DIR=$(EYE_DIR) $(PYTHON) scripts/eye.py --data eye20.dat --baud 20e9 --hold 10e-9 --lead 19 \
 	    --png doc/eye20_tt.png --label "extracted core, tt"
 
 test: pytest signoff

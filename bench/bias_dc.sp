@@ -109,17 +109,27 @@ alterparam tramp=10u
 alterparam pdhi=0
 reset
 tran 1n 14u 0 20n
-meas tran ramp_slow avg i(vfeed) from=13u to=14u
-let ramp_slow_ua = ramp_slow * 1e6
-echo "ramp_slow_feed_ua = $&ramp_slow_ua"
+let stop_time = time[length(time) - 1]
+if stop_time < 14u*0.999
+  echo "the slow ramp stopped at $&stop_time, so no ramp_slow_feed_ua is given"
+else
+  meas tran ramp_slow avg i(vfeed) from=13u to=14u
+  let ramp_slow_ua = ramp_slow * 1e6
+  echo "ramp_slow_feed_ua = $&ramp_slow_ua"
+end
 
 * fast supply ramp with pd low
 alterparam tramp=10n
 reset
 tran 20p 40n
-meas tran ramp_fast avg i(vfeed) from=35n to=40n
-let ramp_fast_ua = ramp_fast * 1e6
-echo "ramp_fast_feed_ua = $&ramp_fast_ua"
+let stop_time = time[length(time) - 1]
+if stop_time < 40n*0.999
+  echo "the fast ramp stopped at $&stop_time, so no ramp_fast_feed_ua is given"
+else
+  meas tran ramp_fast avg i(vfeed) from=35n to=40n
+  let ramp_fast_ua = ramp_fast * 1e6
+  echo "ramp_fast_feed_ua = $&ramp_fast_ua"
+end
 let hi = vecmax(v(xbias.c4) - v(xbias.e4_0))
 let next = vecmax(v(xbias.a) - v(xbias.e1))
 let hi = (hi + next + abs(hi - next)) / 2

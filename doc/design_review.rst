@@ -197,10 +197,11 @@ below are its findings and the repairs now in the project.
      - The back termination carries about 5.9 mA a side at codes 15 and 15 at fast_hot,
        while its resistors were sized for 4.2 mA.
      - minor
-     - The 8 um rppd carries 9.6 mA at the kit's 1.2 mA/um rule, above the 5.9 mA, and
-       its comment now says so.
-     - the kit's process specification, section Rppd, against the current that vce_ramp
-       holds at code 15 in the outer state.
+     - The 8 um rppd carries 9.6 mA at the kit's 1.2 mA/um rule (SG13G2 Process
+       Specification, section Rppd). vce_ramp measures 7.0 mA at code 15 in the outer state
+       at fast_hot, and its comment now says so.
+     - vce_ramp prints ``iterm_max_ma``, held to 9.6 mA by the project row
+       ``term_current``.
    * - C7
      - bias_dc and the loop bench load the bias with stale copies of its loads, without the
        78 DAC unit bases.
@@ -222,7 +223,8 @@ below are its findings and the repairs now in the project.
      - CI took 129 to 159 CPU minutes on the schematic, against 100 with the extracted core.
      - minor
      - The trim works from DC operating points, the eye benches fold one period after a
-       2 ns hold and 19 lead bits, and the loop bench runs one break a deck.
+       10 ns hold and 19 lead bits, and the loop bench runs one break a deck. The budget is
+       still not met; it is open in signoff/pending.
      - CI's CPU time, recorded at each landing.
 
 Review of the bias start-up rework
@@ -246,8 +248,9 @@ change, looking for ordinary operation, limits and mode changes, and budgets.
        A supply dip or a mismatched replica that crosses it turns the hold device on while
        the core runs, and its 0.5 to 0.9 mA on the gate line raises both tails together.
      - minor
-     - None yet. No row covers a supply dip or the detector's mismatch.
-     - open; listed in signoff/pending.
+     - None yet. The crossing of ss devices with bcs passives at 105 C shows it at 1.71 V
+       with no dip: the hold stays on and the feed is 911 uA (see the corner crossings note).
+     - bias_dc at the crossings; open in signoff/pending.
    * - B2
      - The hold device follows the detector's first gate without a buffer, so near the trip
        point it is partly on at 1.71 V and adds a standing current to the gate line.
@@ -255,8 +258,10 @@ change, looking for ordinary operation, limits and mode changes, and budgets.
      - The kick figures count the hold device with the start-up device.
      - startup ``kick_pct`` at every corner.
    * - B3
-     - After a pd release the supply detector starts from its power-down state. If it passed
-       through its low state, the hold device would kick the core during every wake.
+     - After a pd release the start-up and supply-hold devices drive the reference current
+       to 1.0 to 1.6 mA, about twice its final value, for 3 to 7 ns (eye20, every corner,
+       extracted core). The eye benches, which folded from 2.95 ns, refused their figures.
      - minor
-     - The detector's output is held in its released state during power-down.
-     - wake at every corner.
+     - The eye benches hold their inputs for 10 ns. The overshoot itself is not mended yet.
+     - wake at every corner, and eye20 and eye25, which print the reference current at both
+       ends of the folded period; open in signoff/pending.

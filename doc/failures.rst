@@ -170,3 +170,29 @@ A trial of reltol = 1e-3 halved the CPU time of eye20 with the extracted core, b
 the inner levels by 5 mV and the RLM from 0.980 to 0.920 at tt. The benches keep
 reltol = 1e-4. The eye is instead folded after 19 lead bits rather than a whole first period,
 which cut eye20 from 590 to 365 CPU seconds at tt with the extracted core.
+
+Eye folded while the reference current overshot
+-----------------------------------------------
+
+With the reworked start-up, a pd release drives the reference current to 1.0 to 1.6 mA for
+3 to 7 ns before it settles near 0.7 mA (eye20, every corner, extracted core). The eye
+benches, which then folded from 2.95 ns after a 2 ns hold, refused every figure because the
+current moved by up to 45% across the folded period. They now hold their inputs for 10 ns,
+and at slow_hot the current moves by 0.08% across the period (634.5 to 635.0 uA). The
+overshoot itself is listed as open.
+
+Seeded trim decks
+-----------------
+
+The trim's confirming deck was seeded with every node of its first operating point. With
+the extracted core each seeded operating point fell back to gmin stepping, and a mismatch
+sample took about 4 CPU minutes, 3 of them in four DC points. The later decks now take a
+plain operating point, which the bias reaches on its own, and the check of the reference
+current at every point stays.
+
+Failed measure printed as a figure
+----------------------------------
+
+In the first run of the crossings, bias_dc printed ``ramp_slow_feed_ua = 0`` where the slow
+ramp had stopped with "timestep too small", because a failed measure keeps a value. Both
+ramps now print their figure only when the transient reached its end.

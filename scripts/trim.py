@@ -275,8 +275,10 @@ def main():
     waveform.progress("trim", f"{len(requests)} operating points in one DC sweep")
     run_deck("trim_sweep")
 
-    # Check the first operating point, which also seeds the later ones
-    seed_iref, nodeset = read_nodeset("trim_nodes.dat")
+    # Check the first operating point
+    # Later decks take a plain operating point, because the bias has one DC solution and a
+    # deck seeded on every node fell back to gmin stepping for minutes.
+    seed_iref, _ = read_nodeset("trim_nodes.dat")
     check_bias({"seed": (0.0, seed_iref)})
     results = read_points("trim_sweep.dat")
     check_bias({"seed": (0.0, seed_iref), **results}, report=True)
@@ -294,7 +296,7 @@ def main():
         control = sweep + "\n" + TABLE_WRITE.format(iref=IREF, name=f"{label}.dat")
         if not seed:
             control += TRANSIENT.format(stop=f"{duration * 1e9:.3f}", iref=IREF, name=f"{label}_prbs.dat")
-        write_deck(label, state_sources(msb_code, lsb_code, first, waves, vdd), control, nodeset=nodeset)
+        write_deck(label, state_sources(msb_code, lsb_code, first, waves, vdd), control)
         run_deck(label)
         confirm = read_points(f"{label}.dat")
         check_bias(confirm)
