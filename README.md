@@ -20,32 +20,53 @@ Each tail is a binary-weighted DAC of 24 fixed units plus segments of 1, 2, 4 an
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) in the `signoff run signoff/cocpam.toml` of the continuous-integration run at the four corners of the specification, except the ac and s22 figures, which come from `signoff sim` of those benches at tt and slow_cold after their operating point was guided. Worst means the worst corner, or the worst of the 12 mismatch samples at tt for RLM under mismatch.
+The core (both gain cells, both tail DACs and the reference units) is drawn by layout/core.py and every figure below is simulated with its capacitance extraction, while the bias, terminations and lines stay schematic. Two runs made them, both on the circuit of this revision:
 
-| Row | Limit | tt | Worst | Where | Status |
-|---|---|---|---|---|---|
-| eyes open at 20 GBaud (eye_min_mv) | at least 1 mV | 133.3 mV | 118.5 mV | slow_hot | met |
-| outer swing at 20 GBaud | at least 300 mVppd | 444.7 mVppd | 391.4 mVppd | slow_hot | met |
-| RLM after trim | at least 0.95 | 0.977 | 0.977 | tt | met |
-| RLM after trim, 12 mismatch samples | at least 0.95 | | 0.975 | tt sample 5 | met |
-| supply power at 20 GBaud | at most 40 mW | 19.0 mW | | tt only | met |
-| wake-up to 5% of every level | at most 20 ns | 2.5 ns | 3.1 ns | slow_hot | met |
-| power-down current | at most 10 uA | | 2.72 uA | fast_hot only | met |
-| largest HBT Vce at 1.89 V | at most 1.5 V | 1.30 V | 1.42 V | slow_hot | met |
-| largest HBT Vce on a 10 ns supply ramp (project row) | at most 1.5 V | 1.11 V | 1.15 V | slow_cold | met |
-| largest closed-loop peaking of any loop | at most 2.3 dB | 1.21 dB | 1.37 dB | slow_cold | met |
-| outer swing at 20 GBaud at the trimmed codes (project row) | at least 300 mVppd | 442.1 mVppd | 381.3 mVppd | slow_hot | met |
-| MSB path bandwidth | at least 16 GHz | 46.5 GHz | 44.2 GHz | slow_cold | open at slow_hot and fast_hot |
-| MSB-to-LSB group delay difference, 1 to 16 GHz | at most 3 ps | 0.82 ps | 1.40 ps | slow_cold | open at slow_hot and fast_hot |
-| static swing after a 10 us supply ramp | at least 300 mVppd | 424.8 mVppd | 380.8 mVppd | slow_hot | open at slow_cold (solver stall) |
-| start-up device current (project row) | at most 1% | 5.4e-8 % | 3.9e-5 % | fast_hot | open at slow_cold (solver stall) |
-| model against transistors | at most 5% | | | | not built |
-| eyes at 25 GBaud (stretch) | at least 40 mV | 117.3 mV | 108.4 mV | slow_hot | met |
-| output return loss to 16 GHz (stretch) | at least 10 dB | 15.0 dB | 13.9 dB | slow_cold | open at slow_hot and fast_hot |
+- run A, `signoff run signoff/cocpam.toml` in a clean clone, whole, at the four corners of the specification and 12 mismatch samples at tt;
+- run B, `signoff sim signoff/cocpam.toml BENCH --corner C` of eye20, eye25, startup and trim after the eye benches' hold was lengthened to 10 ns and the start-up ramp's time step cut to 2 ns.
 
-![PAM-4 eye at 20 GBaud, schematic, tt, codes 8 and 8, from the eye20 run of the signoff run above](doc/eye20_tt.png)
+Worst means the worst corner, or the worst of the 12 mismatch samples for RLM under mismatch.
 
-The open rows are listed with their reasons in signoff/pending, which CI prints. The trimmed codes at tt are 8 and 9. The DAC spans 0.754 to 1.207 of code 8 on the MSB path at tt (trim, output steps).
+| Row | Limit | tt | Worst | Where | Run | Status |
+|---|---|---|---|---|---|---|
+| eyes open at 20 GBaud (eye_min_mv) | at least 1 mV | 131.6 mV | 113.1 mV | slow_hot | B | met |
+| outer swing at 20 GBaud | at least 300 mVppd | 444.5 mVppd | 389.2 mVppd | slow_hot | B | met |
+| supply power at 20 GBaud | at most 40 mW | 19.1 mW | | tt only | B | met |
+| MSB path bandwidth | at least 16 GHz | 46.2 GHz | 43.9 GHz | slow_hot | A | met |
+| MSB-to-LSB group delay difference, 1 to 16 GHz | at most 3 ps | 0.90 ps | 1.49 ps | slow_cold | A | met |
+| RLM after trim | at least 0.95 | 0.982 | 0.982 | tt | A | met |
+| RLM after trim, 12 mismatch samples | at least 0.95 | | 0.981 | tt sample 9 | A | met |
+| wake-up to 5% of every level | at most 20 ns | 4.27 ns | 6.24 ns | slow_hot | A | met |
+| power-down current | at most 10 uA | | 7.16 uA | fast_hot only | A | met |
+| largest HBT Vce at 1.89 V | at most 1.5 V | 1.28 V | 1.39 V | slow_hot | A | met |
+| static swing after a 10 us supply ramp | at least 300 mVppd | 425.1 mVppd | 381.6 mVppd | slow_hot | B | met |
+| largest closed-loop peaking of any loop | at most 2.3 dB | 1.69 dB | 1.92 dB | slow_cold | A | met |
+| model against transistors | at most 5% | | | | | not built |
+| eyes at 25 GBaud (stretch) | at least 40 mV | 112.1 mV | 106.5 mV | slow_hot | B | met |
+| output return loss to 16 GHz (stretch) | at least 10 dB | 15.1 dB | 14.1 dB | slow_cold | A | met |
+| start-up device current (project row) | at most 1% | 1.2e-7 % | 3.1e-4 % | fast_hot | B | met |
+| outer swing at the trimmed codes (project row) | at least 300 mVppd | 444.4 mVppd | 389.0 mVppd | slow_hot | A | met |
+| smallest eye at the trimmed codes (project row) | at least 1 mV | 131.5 mV | 113.2 mV | slow_hot | A | met |
+| largest HBT Vce on a 10 ns supply ramp (project row) | at most 1.5 V | 1.31 V | 1.35 V | slow_cold | A | met |
+| back-termination current at code 15 (project row) | at most 9.6 mA | | 6.98 mA | fast_hot | B | met at fast_hot, the other corners not run |
+
+The core's own configuration, signoff/core.toml, passes DRC in the kit's deck, LVS (316 devices, 20 ports) and its extraction (2923 fF of wiring), and holds its project row, the MSB tail over twice the LSB tail at code 8, to 1.02 to 1.09: 1.0666 at tt, 1.0683 at slow_cold and 1.0620 at fast_hot (`signoff run signoff/core.toml`, extracted). The core measures 666.8 x 130.35 um.
+
+The schematic of the same revision was run for the small-signal rows alone (`signoff sim signoff/cocpam.toml ac s22 --schematic`, four corners):
+
+| Row | Schematic, tt | Extracted, tt | Schematic, worst | Extracted, worst |
+|---|---|---|---|---|
+| MSB path bandwidth | 47.6 GHz | 46.2 GHz | 45.1 GHz (slow_hot) | 43.9 GHz (slow_hot) |
+| MSB-to-LSB group delay difference | 0.55 ps | 0.90 ps | 1.12 ps (slow_cold) | 1.49 ps (slow_cold) |
+| output return loss | 15.3 dB | 15.1 dB | 14.3 dB (slow_cold) | 14.1 dB (slow_cold) |
+
+The group delay difference moves by more than 5%, because it is the small difference of two delays of 15 to 17 ps: the core's wiring adds about 0.35 ps to it, 2% of either path's delay. The other rows were not run on the schematic of this revision. On an earlier revision with the first bias, the extracted eye at tt was 2.9% below the schematic's (129.3 against 133.2 mV, `signoff sim` of eye20 at tt).
+
+![PAM-4 eye at 20 GBaud, extracted core, tt, codes 8 and 8, from the eye20 run of run B](doc/eye20_tt.png)
+
+![Layout of the drawn core, drawn by layout/picture.py](doc/core_layout.png)
+
+The open items, among them the corner crossings where the bias misbehaves and the CPU time of the sign-off, are listed with their reasons in signoff/pending, which CI prints. The trimmed codes at tt are 8 and 8, and the DAC spans 0.754 to 1.213 of code 8 on the MSB path at tt (run B, trim).
 
 ## Ports
 
@@ -62,7 +83,7 @@ Level k of the output is symbol 2 msb + lsb, and level 3 is the most positive ou
 
 ## Use
 
-You build the stimulus and check the project's copy of the locked limits with `make`. `make eye` runs the 20 GBaud eye at the typical corner, prints its figures and draws doc/eye20_tt.png. `make test` runs the measurement tests and then `signoff run` on every configuration in signoff/. Continuous integration runs `.ci/run`, which installs the Python packages and calls `make test`.
+You build the stimulus and check the project's copy of the locked limits with `make`, and the core's GDS with `make layout` (into build/gds, never committed). `make eye` runs the 20 GBaud eye at the typical corner, prints its figures and draws doc/eye20_tt.png. `make test` runs the measurement tests and then `signoff run` on every configuration in signoff/, the core's own first. `make crossings JOBS=2` runs the block benches at the corner crossings, outside continuous integration (see doc/crossings.rst), and `make picture` draws the layout picture. Each target that runs Python installs the packages of requirements.txt first. Continuous integration runs `.ci/run`, which calls `make test`.
 
 While you design, run one bench at one corner:
 
@@ -75,8 +96,9 @@ signoff sim signoff/cocpam.toml eye20 --corner tt
 | Tool | Use |
 |---|---|
 | ngspice 45 | every bench |
-| the IHP SG13G2 kit (ihp-sg13g2) under PDK_ROOT | device models |
-| signoff | sign-off of every row of the specification over corners and mismatch |
+| the IHP SG13G2 kit (ihp-sg13g2) under PDK_ROOT | device models, cells and PCells of the core |
+| KLayout's Python module (in $PYTHON_EXE) | layout/core.py and the layout picture |
+| signoff | sign-off of every row of the specification over corners and mismatch, and DRC, LVS and extraction of the core |
 | Python 3 with numpy and pytest | stimulus, measurements and their tests |
 | matplotlib | the eye plot of `make eye` only |
 
@@ -87,8 +109,10 @@ signoff sim signoff/cocpam.toml eye20 --corner tt
 | Path | Contents |
 |---|---|
 | design/ | one subcircuit a file: cocpam (top), core, gain_cell, tail_dac, bias, term_in, term_out, line_section |
+| layout/ | the core's layout script and its picture |
 | bench/ | ngspice testbenches, one per figure group |
-| scripts/ | PRBS-7 stimulus generator, eye, group delay, RLM, wake time and trim search |
-| tests/ | pytest tests of the scripts; tests/cases holds the generated stimulus |
-| signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
-| doc/ | design review, design failures and block notes |
+| scripts/ | PRBS-7 stimulus generator, eye, group delay, RLM, wake time, loop gain and trim search |
+| tests/ | pytest tests of the scripts; tests/cases holds the generated stimulus, tests/faults the planted faults |
+| signoff/ | sign-off configurations of the driver and of the core, the copy of the locked limits, and the pending list |
+| crossings/ | the configuration of the corner crossings, outside sign-off |
+| doc/ | design review, design failures, corner crossings and block notes |
