@@ -23,7 +23,8 @@ Each tail is a binary-weighted DAC of 24 fixed units plus segments of 1, 2, 4 an
 The core (both gain cells, both tail DACs and the reference units) is drawn by layout/core.py and every figure below is simulated with its capacitance extraction, while the bias, terminations and lines stay schematic. Two runs made them, both on the circuit of this revision:
 
 - run A, `signoff run signoff/cocpam.toml` in a clean clone, whole, at the four corners of the specification and 12 mismatch samples at tt;
-- run B, `signoff sim signoff/cocpam.toml BENCH --corner C` of eye20, eye25, startup and trim after the eye benches' hold was lengthened to 10 ns and the start-up ramp's time step cut to 2 ns.
+- run B, `signoff sim signoff/cocpam.toml BENCH --corner C` of eye20, eye25, startup and trim after the eye benches' hold was lengthened to 10 ns and the start-up ramp's time step cut to 2 ns;
+- run C, the whole `.ci/run` in a fresh clone of this revision with an empty HOME, which ended SIGNOFF PASS for the core and SIGNOFF OPEN for the driver with model_agreement alone open, in 25.8 minutes wall and 180 CPU minutes on 8 cores. Every figure of runs A and B above came out the same in run C.
 
 Worst means the worst corner, or the worst of the 12 mismatch samples for RLM under mismatch.
 
@@ -48,7 +49,7 @@ Worst means the worst corner, or the worst of the 12 mismatch samples for RLM un
 | outer swing at the trimmed codes (project row) | at least 300 mVppd | 444.4 mVppd | 389.0 mVppd | slow_hot | A | met |
 | smallest eye at the trimmed codes (project row) | at least 1 mV | 131.5 mV | 113.2 mV | slow_hot | A | met |
 | largest HBT Vce on a 10 ns supply ramp (project row) | at most 1.5 V | 1.31 V | 1.35 V | slow_cold | A | met |
-| back-termination current at code 15 (project row) | at most 9.6 mA | | 6.98 mA | fast_hot | B | met at fast_hot, the other corners not run |
+| back-termination current at code 15 (project row) | at most 9.6 mA | 7.85 mA | 8.76 mA | slow_cold | C | met |
 
 The core's own configuration, signoff/core.toml, passes DRC in the kit's deck, LVS (316 devices, 20 ports) and its extraction (2923 fF of wiring), and holds its project row, the MSB tail over twice the LSB tail at code 8, to 1.02 to 1.09: 1.0666 at tt, 1.0683 at slow_cold and 1.0620 at fast_hot (`signoff run signoff/core.toml`, extracted). The core measures 666.8 x 130.35 um.
 
