@@ -357,7 +357,7 @@ again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
      - 187 s
      - 172 s
 
-.. list-table:: loops, schematic, ``signoff sim signoff/cocpam.toml loops --corner CORNER``
+.. list-table:: loops, extracted core, whole CI run of ``.ci/run`` (one deck a break)
    :header-rows: 1
    :widths: 34 16 16 16 18
 
@@ -368,39 +368,39 @@ again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
      - fast_hot
    * - core_t0
      - 0.243
-     - no figure
-     - no figure
-     - no figure
+     - 0.137
+     - 0.234
+     - 0.365
    * - pmos_diode_t0, nmos_diode_t0
      - 3.94, 28.7
-     - no figure, no figure
-     - no figure, no figure
-     - no figure, no figure
+     - 6.87, 25.6
+     - 4.04, 14.4
+     - 2.61, 24.1
    * - q3_diode_t0, q2_diode_t0
      - 2.86, -0.52
-     - no figure, no figure
-     - no figure, no figure
-     - no figure, no figure
+     - 4.26, -0.53
+     - 2.73, -0.50
+     - 2.03, -0.50
    * - q7_diode_t0, supply_diode_t0
      - 139, 1.64
-     - no figure, no figure
-     - no figure, no figure
-     - no figure, no figure
+     - 166, 1.82
+     - 102, 1.29
+     - 85.3, 1.15
    * - q2_diode_peaking_db, q3_diode_peaking_db
-     - 1.70, 1.08
-     - no figure, no figure
-     - no figure, no figure
-     - no figure, no figure
+     - 1.69, 1.08
+     - 1.92, 1.25
+     - 1.39, 0.80
+     - 1.35, 0.75
    * - peaking_max_db
-     - 1.70
-     - no figure
-     - no figure
-     - no figure
-   * - CPU time (user)
-     - 560 s
-     - no figure
-     - stopped at 1636 s
-     - stopped at 864 s
+     - 1.69
+     - 1.92
+     - 1.39
+     - 1.35
+   * - CPU time, about
+     - 150 s
+     - 140 s
+     - 180 s
+     - 300 s
 
 .. list-table:: driver benches, schematic, ``signoff sim signoff/cocpam.toml BENCH --corner CORNER``
    :header-rows: 1
