@@ -210,7 +210,8 @@ damps it without slowing the wake.
 
 The bench is a command bench, ``python3 scripts/loops.py``. It copies the subcircuit from the
 netlist that signoff supplies and makes one probed copy for each break. Each copy drives the
-real loads, the ``core`` on VB (codes 8 and 8) and ``term_in`` on VTI. The bench first wakes
+real loads, the ``core`` on VB (codes 8 and 8) and ``term_in`` on VTI, in a deck of its own.
+The bench first wakes
 the unprobed cell from power-down and then takes a plain operating point, which must give the
 woken feed current within 1%. Each probed copy is held at that point by a 1 GH inductor from a
 voltage source to pgate. The inductor is open at the lowest AC frequency (100 kHz). The bench
@@ -462,7 +463,7 @@ kick_ua is the sum of the drain currents of ``xmkick`` and ``xmhold``
 5 ns of the run in bias_dc and over 10.3 to 10.5 us in startup, where kick_pct relates it to the
 core branch current.
 
-The loops bench gave its figures at tt only. With the real loads each probed copy carries a whole
-core, and the run at tt took over 9 CPU minutes. The runs at slow_hot and fast_hot were stopped
-after 26 and 13 CPU minutes without a figure, and slow_cold was not run, so stability is shown
-at tt alone for this design. No mismatch run and no extracted run of the cell has been made.
+The loops bench runs each probed copy in a deck of its own, with its plain operating point
+unseeded, because seeds on every node of a deck with a whole core made each operating point
+fall back to gmin stepping. It then gives a figure at every corner in 2 to 5 CPU minutes. No
+mismatch run of the cell has been made, and the bias itself is never drawn.
