@@ -124,47 +124,56 @@ reset
 tran 20p 40n
 let stop_time = time[length(time) - 1]
 if stop_time < 40n*0.999
-  echo "the fast ramp stopped at $&stop_time, so no ramp_fast_feed_ua is given"
+  echo "the fast ramp stopped at $&stop_time, so no ramp figure is given"
 else
   meas tran ramp_fast avg i(vfeed) from=35n to=40n
   let ramp_fast_ua = ramp_fast * 1e6
   echo "ramp_fast_feed_ua = $&ramp_fast_ua"
+  let hi = vecmax(v(xbias.c4) - v(xbias.e4_0))
+  let next = vecmax(v(xbias.a) - v(xbias.e1))
+  let hi = (hi + next + abs(hi - next)) / 2
+  let next = vecmax(v(xbias.b) - v(xbias.e2))
+  let hi = (hi + next + abs(hi - next)) / 2
+  let next = vecmax(v(vb) - v(xbias.e5_0))
+  let hi = (hi + next + abs(hi - next)) / 2
+  let next = vecmax(v(xbias.ngate) - v(xbias.e6_0))
+  let hi = (hi + next + abs(hi - next)) / 2
+  let next = vecmax(v(xbias.c7) - v(xbias.e7))
+  let hi = (hi + next + abs(hi - next)) / 2
+  echo "vce_ramp_v = $&hi"
 end
-let hi = vecmax(v(xbias.c4) - v(xbias.e4_0))
-let next = vecmax(v(xbias.a) - v(xbias.e1))
-let hi = (hi + next + abs(hi - next)) / 2
-let next = vecmax(v(xbias.b) - v(xbias.e2))
-let hi = (hi + next + abs(hi - next)) / 2
-let next = vecmax(v(vb) - v(xbias.e5_0))
-let hi = (hi + next + abs(hi - next)) / 2
-let next = vecmax(v(xbias.ngate) - v(xbias.e6_0))
-let hi = (hi + next + abs(hi - next)) / 2
-let next = vecmax(v(xbias.c7) - v(xbias.e7))
-let hi = (hi + next + abs(hi - next)) / 2
-echo "vce_ramp_v = $&hi"
 
 * feed x rppd over temperature, each point from its own wake
 alterparam vfrom=1
 alterparam pdhi=1
 reset
 set products = ( )
+set stopped = 0
 foreach t 0 27 55 80 105
   option temp=$t
   tran 50p 25n
+  let stop_time = time[length(time) - 1]
+  if stop_time < 25n*0.999
+    set stopped = 1
+  end
   meas tran fr_t avg i(vfeed) from=22n to=25n
   meas tran rr_t avg v(rref) from=22n to=25n
   let fr = fr_t * rr_t
   set products = ( $products $&fr )
 end
-let fmax = 0
-let fmin = 1
-let fsum = 0
-foreach product $products
-  let fmax = (fmax + $product + abs(fmax - $product)) / 2
-  let fmin = (fmin + $product - abs(fmin - $product)) / 2
-  let fsum = fsum + $product
+if $stopped = 1
+  echo "a wake of the temperature sweep stopped early, so no feed_r_spread_pct is given"
+else
+  let fmax = 0
+  let fmin = 1
+  let fsum = 0
+  foreach product $products
+    let fmax = (fmax + $product + abs(fmax - $product)) / 2
+    let fmin = (fmin + $product - abs(fmin - $product)) / 2
+    let fsum = fsum + $product
+  end
+  let feed_r_spread_pct = 100 * (fmax - fmin) / (fsum / 5)
+  echo "feed_r_spread_pct = $&feed_r_spread_pct"
 end
-let feed_r_spread_pct = 100 * (fmax - fmin) / (fsum / 5)
-echo "feed_r_spread_pct = $&feed_r_spread_pct"
 .endc
 .end

@@ -267,8 +267,10 @@ Sizes
 Results
 -------
 
-All figures come from the schematic. Each table names the command that made it, run once at
-each corner (CORNER is tt, slow_cold, slow_hot or fast_hot). In bias_dc the cell drives the
+The loops table comes from the whole CI run with the extracted core. Every other table comes
+from the schematic, run once at each corner (CORNER is tt, slow_cold, slow_hot or fast_hot)
+by the command that it names, on the bias of this revision before the core was drawn, the
+gain cell's keeper raised to 0.39 Mohm and the VTI bypass tied to vcc. In bias_dc the cell drives the
 real ``core`` and ``term_in``. It wakes at 5 ns from a pd edge of 50 ps, runs, and is powered
 down again at 30 ns. It also starts from a 10 us and a 10 ns supply ramp with pd low, and wakes
 again at 0, 27, 55, 80 and 105 C for the temperature coefficient.

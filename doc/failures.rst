@@ -143,7 +143,8 @@ With the inputs idle on the 10 ns supply ramp, VTI follows the supply only throu
 1.1 Mohm divider, about 0.2 us, so it was 0.2 to 0.7 V when the bias started. The DACs then
 pulled the tails to vss and a pair HBT saw 1.85 to 1.88 V (vce_ramp, schematic, every
 corner). The VTI bypass capacitor is now tied to vcc instead of vss, so VTI rises with a
-fast ramp, and the idle case gives 1.14 to 1.33 V (vce_ramp, extracted core, every corner).
+fast ramp, and the idle case gives 1.25 to 1.35 V at the four corners (vce_ramp, extracted
+core, whole CI run of .ci/run).
 
 Emitter count parameter resolved against the device
 ---------------------------------------------------
@@ -196,3 +197,12 @@ Failed measure printed as a figure
 In the first run of the crossings, bias_dc printed ``ramp_slow_feed_ua = 0`` where the slow
 ramp had stopped with "timestep too small", because a failed measure keeps a value. Both
 ramps now print their figure only when the transient reached its end.
+
+Start-up ramp stalled again on the drawn core
+---------------------------------------------
+
+With the extracted core, the 0.39 Mohm keeper and the VTI bypass on vcc, the startup bench
+stopped at tt with "timestep too small" on the bias HBT xq1 at 6.4 us of its 10 us ramp, in
+the whole sign-off run before the CI run, while it had reached the end at every corner on the
+schematic. Its maximum time step is now 2 ns at every corner, and startup and kick are met at
+all four (381.6 mVppd worst, slow_hot) in 2.8 to 3 CPU minutes a corner.

@@ -57,7 +57,6 @@ rop out_p vcc 50
 ron out_n vcc 50
 cop out_p vcc 60f
 con out_n vcc 60f
-{nodeset}
 
 .control
 save {saves} v(mcode) v(lcode) v(msel) v(lsel) {probes}
@@ -133,9 +132,9 @@ def state_sources(msb_code, lsb_code, first, waves, vdd):
     return "\n".join(lines)
 
 
-def write_deck(label, states, control, saves="v(out_p) v(out_n)", nodeset=""):
+def write_deck(label, states, control, saves="v(out_p) v(out_n)"):
     text = DECK.format(label=label, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       root=ROOT, states=states, amplitude=AMPLITUDE, nodeset=nodeset,
+                       root=ROOT, states=states, amplitude=AMPLITUDE,
                        saves=saves, probes=" ".join(IREF_PROBES), control=control)
     path = os.path.join(os.environ["SIGNOFF_DIR"], f"{label}.sp")
     with open(path, "w") as handle:
@@ -167,8 +166,8 @@ def read_points(name):
     return points
 
 
-def read_nodeset(name):
-    """Return the reference current and .nodeset lines for every driver node of a one-row operating point."""
+def read_reference(name):
+    """Return the reference current of a one-row operating point."""
     path = waveform.data_path(name)
     rows = [line.split() for line in waveform.read_lines(path) if line.strip()]
     if len(rows) != 2 or len(rows[0]) != len(rows[1]):
@@ -180,13 +179,7 @@ def read_nodeset(name):
     missing = [probe for probe in IREF_PROBES if probe not in values]
     if missing:
         raise MeasurementError(f"{path} has no column {missing[0]}")
-    iref = abs(values[IREF_PROBES[0]] - sum(values[probe] for probe in IREF_PROBES[1:]))
-    nodes = [(name[2:-1] if name.startswith("v(") else name, value) for name, value in values.items()]
-    lines = [f".nodeset v({name})={value:.6g}" for name, value in nodes
-             if name.startswith("xdut.") and "#" not in name]
-    if not lines:
-        raise MeasurementError(f"{path} holds no node voltages of the driver")
-    return iref, "\n".join(lines)
+    return abs(values[IREF_PROBES[0]] - sum(values[probe] for probe in IREF_PROBES[1:]))
 
 
 def check_bias(results, report=False):
@@ -278,7 +271,7 @@ def main():
     # Check the first operating point
     # Later decks take a plain operating point, because the bias has one DC solution and a
     # deck seeded on every node fell back to gmin stepping for minutes.
-    seed_iref, _ = read_nodeset("trim_nodes.dat")
+    seed_iref = read_reference("trim_nodes.dat")
     check_bias({"seed": (0.0, seed_iref)})
     results = read_points("trim_sweep.dat")
     check_bias({"seed": (0.0, seed_iref), **results}, report=True)

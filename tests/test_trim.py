@@ -126,34 +126,35 @@ def test_read_points_fails_on_missing_column(tmp_path, monkeypatch):
         trim.read_points("points.dat")
 
 
-def test_nodeset_from_operating_point(tmp_path, monkeypatch):
+def test_reference_from_operating_point(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     probes = "  ".join(trim.IREF_PROBES)
     (tmp_path / "nodes.dat").write_text(
         f" v-sweep  xdut.vb  v(xdut.xbias.pgate)  xdut.xcore.xqr1.qnpn13g2#c  cm  vcc#branch  {probes}\n"
         " 0  0.85  0.63  0.84  1.55  -0.01  8.2e-4  4e-5  4e-5  4e-5\n")
-    iref, text = trim.read_nodeset("nodes.dat")
-    assert iref == pytest.approx(7e-4)
-    assert text.splitlines() == [".nodeset v(xdut.vb)=0.85", ".nodeset v(xdut.xbias.pgate)=0.63"]
+    assert trim.read_reference("nodes.dat") == pytest.approx(7e-4)
+
+    # a replica current larger than the feed must not pass as the same magnitude
+    (tmp_path / "nodes.dat").write_text(f" xdut.vb  {probes}\n 0.85  1e-4  4e-5  4e-5  4e-5\n")
+    assert trim.read_reference("nodes.dat") == pytest.approx(2e-5)
 
 
 @pytest.mark.parametrize("text", [
     " xdut.vb {probes}\n 0.85 8e-4 0 0 0\n 0.86 8e-4 0 0 0\n",
     " xdut.vb xdut.a {probes}\n 0.85 8e-4 0 0 0\n",
     " xdut.vb {probes}\n nan_value 8e-4 0 0 0\n",
-    " cm {probes}\n 1.55 8e-4 0 0 0\n",
     " xdut.vb\n 0.85\n"])
-def test_nodeset_refuses_garbled_point(tmp_path, monkeypatch, text):
+def test_reference_refuses_garbled_point(tmp_path, monkeypatch, text):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "nodes.dat").write_text(text.format(probes=" ".join(trim.IREF_PROBES)))
     with pytest.raises(MeasurementError):
-        trim.read_nodeset("nodes.dat")
+        trim.read_reference("nodes.dat")
 
 
-def test_nodeset_refuses_missing_file(tmp_path, monkeypatch):
+def test_reference_refuses_missing_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasurementError):
-        trim.read_nodeset("nodes.dat")
+        trim.read_reference("nodes.dat")
 
 
 def test_level_table_refuses_missing_point():
