@@ -24,7 +24,7 @@ The core (both gain cells, both tail DACs and the reference units) is drawn by l
 
 - run A, `signoff run signoff/cocpam.toml` in a clean clone, whole, at the four corners of the specification and 12 mismatch samples at tt;
 - run B, `signoff sim signoff/cocpam.toml BENCH --corner C` of eye20, eye25, startup and trim after the eye benches' hold was lengthened to 10 ns and the start-up ramp's time step cut to 2 ns;
-- run C, the whole `.ci/run` in a fresh clone of this revision with an empty HOME, which ended SIGNOFF PASS for the core and SIGNOFF OPEN for the driver with model_agreement alone open, in 25.8 minutes wall and 180 CPU minutes on 8 cores. Every figure of runs A and B above came out the same in run C.
+- run C, the whole `.ci/run` in a fresh clone of this revision with an empty HOME, which ended SIGNOFF PASS for the core and SIGNOFF OPEN for the driver with model_agreement alone open, in 25.8 minutes wall and 180 CPU minutes on 8 cores, and again on the final revision in 32.9 minutes and 222 CPU minutes. Every figure of runs A and B above came out the same in run C.
 
 Worst means the worst corner, or the worst of the 12 mismatch samples for RLM under mismatch.
 
