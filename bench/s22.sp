@@ -35,5 +35,8 @@ ac dec 40 0.1g 16g
 let s22 = 2*(v(out_p) - v(out_n)) - 1
 let rl = -db(s22)
 meas ac rl_min_db min rl
+set wr_singlescale
+set wr_vecnames
+wrdata s22.dat rl
 .endc
 .end
