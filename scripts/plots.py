@@ -26,8 +26,9 @@ def run_title(what, source, command):
     return f"{what}, {source}\n{command}"
 
 
-def save(drawing, png):
-    drawing.tight_layout()
+def save(drawing, png, tight=True):
+    if tight:
+        drawing.tight_layout()
     drawing.savefig(png, dpi=DPI)
     plt.close(drawing)
 
@@ -40,6 +41,7 @@ def save(drawing, png):
 
 def plot_response(folder, png, source, command):
     """|H| of both paths, and their group delay over the band."""
+    # Read both paths and take their delay on the band's points
     curves = {}
     for path in ("msb", "lsb"):
         frequency, response = groupdelay.read_response(os.path.join(folder, f"ac_{path}.dat"))
@@ -52,6 +54,7 @@ def plot_response(folder, png, source, command):
                         "delay_ps": groupdelay.in_log_frequency(frequency, delay, band) * 1e12,
                         "bandwidth": groupdelay.bandwidth(frequency, response)}
 
+    # Draw gain above, delay below
     drawing, (upper, lower) = plt.subplots(2, 1, figsize=(6, 6))
     for path, color in (("msb", "tab:blue"), ("lsb", "tab:orange")):
         curve = curves[path]
@@ -71,14 +74,20 @@ def plot_response(folder, png, source, command):
     lower.set_ylabel("group delay (ps)")
     lower.set_xlim(groupdelay.BAND[0] / 1e9, groupdelay.BAND[1] / 1e9)
     lower.grid(True, linewidth=0.3)
-    lower.legend(fontsize=8)
-    upper.set_title(run_title("MSB and LSB paths, out_p - out_n", source, command), fontsize=9)
+    # Name the largest delay difference in the legend
+    difference = curves["msb"]["delay_ps"] - np.interp(curves["msb"]["band"], curves["lsb"]["band"],
+                                                       curves["lsb"]["delay_ps"])
+    curves["largest_difference_ps"] = float(np.max(np.abs(difference)))
+    lower.legend(fontsize=8, title=f"largest difference {curves['largest_difference_ps']:.2f} ps",
+                 title_fontsize=8)
+    upper.set_title(run_title("MSB and LSB paths, out_p - out_n per volt of source", source, command), fontsize=9)
     save(drawing, png)
     return curves
 
 
 def plot_levels(folder, png, source, command):
     """Four static levels against each code, the other code at 8."""
+    # Rebuild the level table as the trim search does
     results = trim.read_points(os.path.join(folder, "trim_sweep.dat"))
     table = trim.level_table(results)
     codes = np.arange(16)
@@ -92,7 +101,8 @@ def plot_levels(folder, png, source, command):
                              for state in (2, 3)}},
     }
 
-    drawing, panels = plt.subplots(1, 2, figsize=(9, 4), sharey=True)
+    # Draw one panel for each swept code
+    drawing, panels = plt.subplots(1, 2, figsize=(9, 4.6), sharey=True)
     for axes, (path, sweep) in zip(panels, sweeps.items()):
         other = "lsb" if path == "msb" else "msb"
         for state in range(4):
@@ -105,14 +115,18 @@ def plot_levels(folder, png, source, command):
         axes.set_xticks(codes[::3])
         axes.grid(True, linewidth=0.3)
     panels[0].set_ylabel("out_p - out_n (mV)")
-    panels[0].legend(fontsize=8, title="lines by superposition,\ncircles are operating points", title_fontsize=7)
+    handles, labels = panels[0].get_legend_handles_labels()
+    drawing.legend(handles, labels, loc="lower center", ncol=4, fontsize=8,
+                   title="lines by superposition, circles are operating points", title_fontsize=8)
     drawing.suptitle(run_title("static levels against trim code", source, command), fontsize=9)
-    save(drawing, png)
+    drawing.tight_layout(rect=(0, 0.14, 1, 1))
+    save(drawing, png, tight=False)
     return {path: sweep["levels"] for path, sweep in sweeps.items()}
 
 
 def plot_wake(folder, png, source, command):
     """The four held outputs after the pd release, each with its 5% band."""
+    # Read the outputs and find the release
     path = os.path.join(folder, "wake.dat")
     names, table = waveform.read_table(path)
     time = waveform.column(path, names, table, "time")
@@ -160,6 +174,7 @@ def plot_wake(folder, png, source, command):
 
 def plot_return_loss(folder, png, source, command):
     """Output return loss up to the band's upper edge."""
+    # Read and check the sweep
     path = os.path.join(folder, "s22.dat")
     names, table = waveform.read_table(path)
     frequency = waveform.column(path, names, table, "frequency")
@@ -169,6 +184,7 @@ def plot_return_loss(folder, png, source, command):
     if frequency[-1] < groupdelay.BAND[1] * 0.999:
         raise MeasurementError(f"{path} stops at {frequency[-1] / 1e9:g} GHz, short of 16 GHz")
 
+    # Draw the loss and its least point
     drawing, axes = plt.subplots(figsize=(6.4, 4))
     axes.semilogx(frequency / 1e9, loss, color="tab:blue", label="return loss")
     axes.axhline(RETURN_LOSS_LIMIT, color="tab:red", linewidth=0.8, linestyle="--", label="10 dB")

@@ -83,6 +83,10 @@ def test_response(tmp_path, msb_delay, lsb_delay):
         assert band[0] >= 1e9 and band[-1] <= 16e9
         assert curves[path]["delay_ps"] == pytest.approx(expected, abs=0.05)
         assert curves[path]["bandwidth"] == pytest.approx(pole * np.sqrt(10 ** 0.3 - 1), rel=0.01)
+    band = curves["msb"]["band"]
+    difference = ((msb_delay + 1 / (2 * np.pi * 30e9) / (1 + (band / 30e9) ** 2))
+                  - (lsb_delay + 1 / (2 * np.pi * 12e9) / (1 + (band / 12e9) ** 2)))
+    assert curves["largest_difference_ps"] == pytest.approx(np.abs(difference).max() * 1e12, abs=0.05)
     assert curves["msb"]["gain_db"][0] == pytest.approx(20 * np.log10(0.8), abs=0.01)
     assert curves["lsb"]["gain_db"][0] == pytest.approx(20 * np.log10(0.4), abs=0.01)
 
