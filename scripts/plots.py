@@ -145,6 +145,7 @@ def plot_wake(folder, png, source, command):
     shown = time <= stop
     drawing, axes = plt.subplots(figsize=(7, 4.2))
     finals = []
+    bands = []
     settled = []
     for state, name in enumerate(outputs):
         values = waveform.column(path, names, table, name)
@@ -152,6 +153,7 @@ def plot_wake(folder, png, source, command):
         band = wake.BAND * abs(final)
         moment = wake.settling_time(time, values, final)
         finals.append(final)
+        bands.append(band)
         settled.append(moment)
         color = STATE_COLORS[state]
         axes.plot(time[shown] * 1e9, values[shown] * 1e3, color=color, linewidth=1, label=f"level {state}")
@@ -169,7 +171,7 @@ def plot_wake(folder, png, source, command):
                 title="bands are 5%\nof final, dots\nenter them", title_fontsize=7)
     axes.set_title(run_title("wake-up from power-down", source, command), fontsize=9, pad=14)
     save(drawing, png)
-    return {"release": release, "finals": finals, "settled": settled}
+    return {"release": release, "finals": finals, "bands": bands, "settled": settled}
 
 
 def plot_return_loss(folder, png, source, command):

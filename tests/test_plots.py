@@ -111,6 +111,7 @@ def test_wake(tmp_path, constants):
     check_png(tmp_path / "wake.png")
     assert result["release"] == pytest.approx(RELEASE + 25e-12, abs=1e-12)
     assert result["finals"] == pytest.approx(FINALS, abs=1e-4)
+    assert result["bands"] == pytest.approx([0.05 * abs(final) for final in FINALS], abs=1e-5)
 
     # An exponential enters its 5% band after ln(20) time constants
     expected = [RELEASE + 25e-12 + constant * np.log(20) for constant in constants]
