@@ -6,12 +6,12 @@ eye25 testbench, PRBS-7 PAM-4 at 25 GBaud
 vcc vcc 0 {vdd}
 vcm cm vcc -0.25
 
-* pd released at 0 with a 50 ps edge, codes 8 and 8
-vpd pd 0 pwl(0 {vdd} 50p 0)
+* pd low from the operating point, codes 8 and 8
+vpd pd 0 0
 vm3 m3 0 {vdd}
 vl3 l3 0 {vdd}
 
-* streams from 50 ohm sources, held until 10 ns, then the last 19 bits of a period and one whole period
+* streams from 50 ohm sources, held for 0.5 ns, then the last 19 bits of a period and one whole period
 xsrc msb_p msb_n lsb_p lsb_n cm stream_25g
 xdut vcc 0 msb_p msb_n lsb_p lsb_n out_p out_n pd 0 0 0 m3 0 0 0 l3 cocpam
 
@@ -23,17 +23,19 @@ con out_n vcc 60f
 
 .control
 save v(out_p) v(out_n) v(vcc) i(vcc) @n.xdut.xbias.xmpf.nsg13_hv_pmos[ids] @q.xdut.xbias.xq5_0.qnpn13g2[ic] @q.xdut.xbias.xq5_1.qnpn13g2[ic] @q.xdut.xbias.xq5_2.qnpn13g2[ic]
-tran 1p 16.14n 0 2.5p
+* Integrate by the trapezoidal rule, which needs fewer steps than gear for the same eye
+option method=trap
+tran 1p 6.64n 0 2.5p
 let stop_time = time[length(time) - 1]
-if stop_time < 16.14n*0.999
+if stop_time < 6.64n*0.999
   echo "the transient stopped at $&stop_time, so no figure is given"
   quit 1
 end
 let vd = v(out_p) - v(out_n)
 * current into VB, the bias feed less its PTAT replicas
 let iref = @n.xdut.xbias.xmpf.nsg13_hv_pmos[ids] - @q.xdut.xbias.xq5_0.qnpn13g2[ic] - @q.xdut.xbias.xq5_1.qnpn13g2[ic] - @q.xdut.xbias.xq5_2.qnpn13g2[ic]
-meas tran ivcc avg i(vcc) from=10.76n to=15.84n
-meas tran vsup avg v(vcc) from=10.76n to=15.84n
+meas tran ivcc avg i(vcc) from=1.26n to=6.34n
+meas tran vsup avg v(vcc) from=1.26n to=6.34n
 let power_mw = -1000*vsup*ivcc
 echo "power_mw = $&power_mw"
 set wr_singlescale
