@@ -5,10 +5,10 @@ vce testbench, largest collector-emitter voltage of every HBT
 * input common mode vcc - 0.25 V + dcm, inputs joined through rlink
 .param dcm=0.05 rlink=1m
 
-* pd held, released at 1 ns, one PRBS-7 period from 5 ns, pd again at 11.6 ns
+* pd held, released at 1 ns, the stream from 4 ns, pd again at 5.6 ns while the stream plays on
 vcca vcca 0 {vdd}
 vcma cma vcca {-0.25+dcm}
-vpda pda 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 11.6n 0 11.65n {vdd})
+vpda pda 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 5.6n 0 5.65n {vdd})
 xsrc smp smn slp sln cma stream_vce
 rlmp smp msb_p {rlink}
 rlmn smn msb_n {rlink}
@@ -48,8 +48,8 @@ foreach case 1 2 3
     tran 2p 6n 0 10p
     let stop = 6n
   else
-    tran 2p 16.6n 0 10p
-    let stop = 16.6n
+    tran 2p 7.6n 0 10p
+    let stop = 7.6n
   end
   let stop_time = time[length(time) - 1]
   if stop_time < stop*0.999

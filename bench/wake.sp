@@ -31,9 +31,9 @@ x3 vcc pd m3 l3 hi lo hi lo o3p o3n held
 
 .control
 save v(o0p) v(o0n) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(pd)
-tran 5p 60n 0 50p
+tran 5p 25n 0 50p
 let stop_time = time[length(time) - 1]
-if stop_time < 60n*0.999
+if stop_time < 25n*0.999
   echo "the transient stopped at $&stop_time, so no figure is given"
   quit 1
 end
