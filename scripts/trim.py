@@ -83,6 +83,7 @@ end
 """
 
 TRANSIENT = """\
+option method=trap
 tran 1p {stop}n 0 2.5p
 let stop_time = time[length(time) - 1]
 if stop_time < {stop}n*0.999
@@ -155,11 +156,12 @@ def read_points(name):
     path = waveform.data_path(name)
     names, table = waveform.read_table(path)
     columns = [waveform.column(path, names, table, column)
-               for column in ("v(mcode)", "v(lcode)", "v(msel)", "v(lsel)", "vd", "iref")]
+               for column in (names[0], "v(mcode)", "v(lcode)", "v(msel)", "v(lsel)", "vd", "iref")]
     points = {}
-    for msb_code, lsb_code, msb_bit, lsb_bit, vd, iref in np.column_stack(columns):
+    # Take only whole sweep steps, since the midpoint of a step from code 4 to 12 reads as code 8
+    for step, msb_code, lsb_code, msb_bit, lsb_bit, vd, iref in np.column_stack(columns):
         state = (msb_code, lsb_code, msb_bit, lsb_bit)
-        if all(abs(value - round(value)) < 1e-6 for value in state):
+        if all(abs(value - round(value)) < 1e-6 for value in (step, *state)):
             points[tuple(int(round(value)) for value in state)] = (float(vd), abs(float(iref)))
     if not points:
         raise MeasurementError(f"{path} holds no operating point at whole codes and states")
@@ -197,11 +199,43 @@ def check_bias(results, report=False):
         waveform.figure("iref_max_ua", currents[-1] * 1e6)
 
 
+def gray_codes():
+    """The 16 codes from NOMINAL on, each one gate bit away from the last."""
+    codes = [code ^ (code >> 1) for code in range(16)]
+    start = codes.index(NOMINAL)
+    return codes[start:] + codes[:start]
+
+
 def sweep_requests():
-    requests = [(NOMINAL, NOMINAL, state >> 1, state & 1) for state in range(4)]
-    for code in range(16):
-        requests += [(code, NOMINAL, 0, 1), (code, NOMINAL, 1, 1), (NOMINAL, code, 1, 0), (NOMINAL, code, 1, 1)]
-    return list(dict.fromkeys(requests))
+    requests = [(NOMINAL, NOMINAL, state >> 1, state & 1) for state in (1, 0, 2, 3)]
+    for index, code in enumerate(gray_codes()):
+        states = [(1, 1), (0, 1)] if index % 2 == 0 else [(0, 1), (1, 1)]
+        requests += [(code, NOMINAL, *state) for state in states]
+    for index, code in enumerate(gray_codes()):
+        states = [(1, 1), (1, 0)] if index % 2 == 0 else [(1, 0), (1, 1)]
+        requests += [(NOMINAL, code, *state) for state in states]
+    return requests
+
+
+def single_steps(requests):
+    """Visit the requests in order, changing one gate bit or one input state a step.
+
+    A sweep that changed several DAC gates at once fell back to gmin stepping for
+    minutes at 105 C.
+    """
+    path = [tuple(requests[0])]
+    for target in requests[1:]:
+        current = list(path[-1])
+        for position in (0, 1):
+            for bit in range(4):
+                if (current[position] ^ target[position]) >> bit & 1:
+                    current[position] ^= 1 << bit
+                    path.append(tuple(current))
+        for position in (2, 3):
+            if current[position] != target[position]:
+                current[position] = target[position]
+                path.append(tuple(current))
+    return path
 
 
 def level_table(results):
@@ -259,7 +293,7 @@ def main():
     # Sweep each code alone, the other at 8, from the state that starts the PRBS-7 run
     streams = (prbs.prbs7(), prbs.lsb_bits())
     first = [int(bits[bits.size - LEAD]) for bits in streams]
-    requests = list(dict.fromkeys([(NOMINAL, NOMINAL, *first)] + sweep_requests()))
+    requests = single_steps([(NOMINAL, NOMINAL, *first)] + sweep_requests())
     control = ("set wr_singlescale\nset wr_vecnames\nop\nwrdata trim_nodes.dat all\n"
                + STARVED.format(iref=IREF, limit=IREF_NOMINAL / 2)
                + f"dc vstep 0 {len(requests) - 1} {1 / SUBSTEPS}\n"

@@ -112,6 +112,14 @@ def test_read_points_keeps_whole_states(tmp_path, monkeypatch):
     assert points == {(8, 8, 0, 0): (-0.2, 7e-4), (3, 8, 1, 1): (0.19, 6.9e-4)}
 
 
+def test_read_points_skips_midpoints_that_look_whole(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_points(tmp_path, [(19, 4, 8, 0, 1, -0.05, 7e-4), (19.5, 8, 8, 0, 1, -0.08, 7e-4),
+                            (20, 12, 8, 0, 1, -0.09, 7e-4), (21, 8, 8, 0, 1, -0.065, 7e-4)])
+    points = trim.read_points("points.dat")
+    assert points[(8, 8, 0, 1)] == (-0.065, 7e-4) and len(points) == 3
+
+
 def test_read_points_fails_without_whole_state(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     write_points(tmp_path, [(0.5, 8, 8, 0.5, 0, 0.0, 7e-4), (1.5, 8, 8, 1, 0.5, 0.1, 7e-4)])
@@ -183,3 +191,28 @@ def test_eye_figures_fail_without_data(tmp_path, monkeypatch):
     results, _ = linear_results()
     with pytest.raises(MeasurementError, match="eye of trim_prbs failed"):
         trim.eye_figures("trim_prbs", results)
+
+
+def test_sweep_steps_one_gate_or_one_state_at_a_time():
+    needed = {(8, 8, state >> 1, state & 1) for state in range(4)}
+    for code in range(16):
+        needed |= {(code, 8, 0, 1), (code, 8, 1, 1), (8, code, 1, 0), (8, code, 1, 1)}
+    for start in ((8, 8, 0, 0), (8, 8, 1, 0), (8, 8, 0, 1)):
+        requests = trim.single_steps([start] + trim.sweep_requests())
+        assert requests[0] == start and needed <= set(requests)
+        assert len(requests) < len(needed) + 8
+        for before, after in zip(requests, requests[1:]):
+            gate_bits = bin(before[0] ^ after[0]).count("1") + bin(before[1] ^ after[1]).count("1")
+            states = abs(before[2] - after[2]) + abs(before[3] - after[3])
+            assert gate_bits + states == 1, (before, after)
+
+
+def test_single_steps_bridge_a_jump():
+    path = trim.single_steps([(8, 8, 1, 1), (7, 8, 0, 1)])
+    assert path == [(8, 8, 1, 1), (9, 8, 1, 1), (11, 8, 1, 1), (15, 8, 1, 1), (7, 8, 1, 1), (7, 8, 0, 1)]
+
+
+def test_gray_codes_start_at_nominal_and_cover_every_code():
+    codes = trim.gray_codes()
+    assert codes[0] == trim.NOMINAL and sorted(codes) == list(range(16))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(codes, codes[1:]))
