@@ -7,19 +7,20 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS = signoff/core.toml $(filter-out signoff/core.toml %.limits.toml,$(wildcard signoff/*.toml))
 STREAMS = tests/cases/stream_20g.inc tests/cases/stream_25g.inc tests/cases/stream_vce.inc
 EYE_DIR = build/signoff/cocpam.sim.eye20/spec/eye20/tt
+PLOTS_DIR = build/plots
 DEPS = build/python-deps.stamp
 
-.PHONY: all lock layout picture eye test pytest signoff crossings clean
+.PHONY: all lock layout picture eye plots test pytest signoff crossings clean
 
 all: $(STREAMS) lock
 
 # stream stimulus, committed and rebuilt from the generator
 tests/cases/stream_20g.inc: scripts/prbs.py
-	$(PYTHON) scripts/prbs.py --baud 20e9 --hold 10e-9 --lead 19 --periods 1 --out $@
+	$(PYTHON) scripts/prbs.py --baud 20e9 --hold 0.5e-9 --lead 19 --periods 1 --out $@
 tests/cases/stream_25g.inc: scripts/prbs.py
-	$(PYTHON) scripts/prbs.py --baud 25e9 --hold 10e-9 --lead 19 --periods 1 --out $@
+	$(PYTHON) scripts/prbs.py --baud 25e9 --hold 0.5e-9 --lead 19 --periods 1 --out $@
 tests/cases/stream_vce.inc: scripts/prbs.py
-	$(PYTHON) scripts/prbs.py --baud 20e9 --hold 5e-9 --periods 1 --name stream_vce --out $@
+	$(PYTHON) scripts/prbs.py --baud 20e9 --hold 4e-9 --periods 1 --name stream_vce --out $@
 
 # Python packages of the measurements, tests and plots
 $(DEPS): requirements.txt
@@ -42,8 +43,13 @@ lock:
 # main job, the 20 GBaud eye at the typical corner
 eye: $(STREAMS) layout $(DEPS)
 	$(SIGNOFF) sim signoff/cocpam.toml eye20 --corner tt
-	SIGNOFF_DIR=$(EYE_DIR) $(PYTHON) scripts/eye.py --data eye20.dat --baud 20e9 --hold 10e-9 --lead 19 \
+	SIGNOFF_DIR=$(EYE_DIR) $(PYTHON) scripts/eye.py --data eye20.dat --baud 20e9 --hold 0.5e-9 --lead 19 \
 	    --png doc/eye20_tt.png --label "extracted core, tt"
+
+# datasheet plots at the typical corner, committed with this generator
+plots: $(STREAMS) layout $(DEPS)
+	$(SIGNOFF) sim signoff/cocpam.toml ac s22 wake trim --corner tt --samples 0 $(if $(JOBS),-j $(JOBS)) --out $(PLOTS_DIR)
+	$(PYTHON) scripts/plots.py --runs $(PLOTS_DIR)/spec --corner tt --source "extracted core" --out doc
 
 test: pytest signoff
 
