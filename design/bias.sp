@@ -75,15 +75,16 @@ xmng ngate run_n vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.6
 xmcl c4 pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps the Q4 collectors from floating while the cascode is open
 
 * start-up device
-* It sinks 0.5 to 0.9 mA from the gate line, far more than the 61 to 82 uA that the core needs
-* anywhere below its unstable point.
-xmkick pgate start vss vss sg13_hv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ see above
+* It sinks 0.17 to 0.41 mA from the gate line, twice or more the 61 to 82 uA that the core needs
+* anywhere below its unstable point. A 6/0.5 um device sank 0.5 to 1.2 mA and drove the reference
+* current to twice its value for several ns after each pd release.
+xmkick pgate start vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1 um long, limits the kick to the currents above
 
 * supply hold
 * A second start-up device holds the core up while the supply detector sees too little supply.
 * Its gate follows vlow without a buffer, so it lets go gradually on a slow ramp. A fast release
 * there stalled ngspice in the self-heating of the core HBTs.
-xmhold pgate vlow vss vss sg13_hv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xmkick
+xmhold pgate vlow vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xmkick
 
 * run detector
 * Q7 copies the delta-VBE current, which is below 3 uA at the unstable point of the core and 34 to 65 uA
