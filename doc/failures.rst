@@ -206,3 +206,32 @@ stopped at tt with "timestep too small" on the bias HBT xq1 at 6.4 us of its 10 
 the whole sign-off run before the CI run, while it had reached the end at every corner on the
 schematic. Its maximum time step is now 2 ns at every corner, and startup and kick are met at
 all four (381.6 mVppd worst, slow_hot) in 2.8 to 3 CPU minutes a corner.
+
+Trim sweep stalled at 105 C
+---------------------------
+
+The trim's DC sweep took 15 minutes at slow_hot and 6.5 at fast_hot in the CI run, against
+20 seconds at tt. Its requests changed up to five DAC gates and an input state between two
+points, and at 105 C ngspice fell back to dynamic gmin stepping at 31 of its 127 points. The
+sweep now walks the codes in Gray order and bridges any other jump one gate bit or one input
+state at a time. The same sweep at slow_hot then takes about 4 minutes, with the same RLM
+(0.98178) and codes (`signoff sim signoff/cocpam.toml trim --corner slow_hot --samples 0`,
+extracted core).
+
+Midpoint read as a whole code
+-----------------------------
+
+In a first trial of the Gray walk, the sweep's half step from code 4 to code 12 read as code 8
+with both gate levels halfway, and the level table took it for the code 8 level (15 mV off at
+slow_hot). The table now keeps only points at whole steps of the sweep source.
+
+Reference current overshoot at the pd release
+---------------------------------------------
+
+The start-up and supply-hold devices were 6/0.5 um and sank 0.5 to 1.2 mA from the PMOS gate
+line. After every pd release they drove the reference current to about twice its value for 3
+to 7 ns, and the outputs of the wake bench peaked at 1.93 times their final levels at tt
+(410 mV against 212 mV on the outer level). Both devices are now 4/1 um and sink 0.17 to
+0.41 mA, still twice or more the 82 uA that the core needs to leave its unstable point. The
+peak is now 1.20 times the final level at tt and 1.14 at slow_hot, and the wake time fell from
+4.26 to 3.87 ns at tt (`signoff sim signoff/cocpam.toml wake`, extracted core).
