@@ -51,6 +51,7 @@ module cocpam #(
     logic [3:0] msb_held = 4'd8;
     logic [3:0] lsb_held = 4'd8;
     logic msb_seen, lsb_seen;
+    real msb_amplitude, lsb_amplitude, msb_nominal, lsb_nominal;
 
     // Power-down state
     bit asleep;
@@ -208,12 +209,12 @@ module cocpam #(
     endfunction
 
     // Switch the pair, which follows the small-signal gain until its tail is fully steered
-    function automatic real pair(input bit is_msb, input real voltage, input logic [3:0] code);
+    function automatic real pair(input bit is_msb, input real voltage);
         real steered;
-        steered = (is_msb ? msb_gain : lsb_gain) * voltage / amplitude(is_msb, 4'd8);
+        steered = is_msb ? msb_gain * voltage / msb_nominal : lsb_gain * voltage / lsb_nominal;
         if (steered > 1.0) steered = 1.0;
         if (steered < -1.0) steered = -1.0;
-        return amplitude(is_msb, code) * steered;
+        return (is_msb ? msb_amplitude : lsb_amplitude) * steered;
     endfunction
 
     // Discretise wn^2 / (s^2 + 2 z wn s + wn^2) exactly for an input held over one step
@@ -286,7 +287,7 @@ module cocpam #(
     // Supply current
     function automatic real supply(input real share);
         real running;
-        running = supply_base + supply_slope * (amplitude(1'b1, msb_held) + amplitude(1'b0, lsb_held));
+        running = supply_base + supply_slope * (msb_amplitude + lsb_amplitude);
         return supply_pd + share * (running - supply_pd);
     endfunction
 
@@ -303,8 +304,14 @@ module cocpam #(
     // Follow the inputs, starting each change at the step boundary before it is seen
     // An unknown stream bit or code keeps its last value, and an unknown pd counts as asserted.
     task automatic follow_inputs(input real boundary);
-        if (!$isunknown(msb_code)) msb_held = msb_code;
-        if (!$isunknown(lsb_code)) lsb_held = lsb_code;
+        if (msb_code !== msb_held && !$isunknown(msb_code)) begin
+            msb_held = msb_code;
+            msb_amplitude = amplitude(1'b1, msb_held);
+        end
+        if (lsb_code !== lsb_held && !$isunknown(lsb_code)) begin
+            lsb_held = lsb_code;
+            lsb_amplitude = amplitude(1'b0, lsb_held);
+        end
         if (msb !== msb_seen) begin
             msb_from = source(msb_from, msb_target, msb_since, boundary);
             msb_since = boundary;
@@ -329,6 +336,10 @@ module cocpam #(
         real msb_out, lsb_out;
         if (!$isunknown(msb_code)) msb_held = msb_code;
         if (!$isunknown(lsb_code)) lsb_held = lsb_code;
+        msb_amplitude = amplitude(1'b1, msb_held);
+        lsb_amplitude = amplitude(1'b0, lsb_held);
+        msb_nominal = amplitude(1'b1, 4'd8);
+        lsb_nominal = amplitude(1'b0, 4'd8);
         msb_seen = msb;
         lsb_seen = lsb;
         msb_target = level_of(msb, -INPUT_V);
@@ -337,8 +348,8 @@ module cocpam #(
         lsb_from = lsb_target;
         msb_since = 0.0;
         lsb_since = 0.0;
-        msb_out = pair(1'b1, msb_target, msb_held);
-        lsb_out = pair(1'b0, lsb_target, lsb_held);
+        msb_out = pair(1'b1, msb_target);
+        lsb_out = pair(1'b0, lsb_target);
         msb_state[0] = msb_out;
         msb_state[1] = 0.0;
         lsb_state[0] = lsb_out;
@@ -359,8 +370,8 @@ module cocpam #(
         real middle, msb_in, lsb_in, msb_next, lsb_next;
         middle = now_s() - 0.5 * STEP_S;
         follow_inputs(middle);
-        msb_in = pair(1'b1, source(msb_from, msb_target, msb_since, middle), msb_held);
-        lsb_in = pair(1'b0, source(lsb_from, lsb_target, lsb_since, middle), lsb_held);
+        msb_in = pair(1'b1, source(msb_from, msb_target, msb_since, middle));
+        lsb_in = pair(1'b0, source(lsb_from, lsb_target, lsb_since, middle));
         msb_next = msb_phi[0] * msb_state[0] + msb_phi[1] * msb_state[1] + msb_gamma[0] * msb_in;
         msb_state[1] = msb_phi[2] * msb_state[0] + msb_phi[3] * msb_state[1] + msb_gamma[1] * msb_in;
         msb_state[0] = msb_next;

@@ -16,11 +16,11 @@ PARAMETERS = (
     ("msb_segment[k]", "V", "MSB amplitude added by the tail segment of code bit k, k = 0 to 3"),
     ("lsb_fixed", "V", "LSB amplitude of the 24 fixed tail units"),
     ("lsb_segment[k]", "V", "LSB amplitude added by the tail segment of code bit k, k = 0 to 3"),
-    ("msb_gain", "V/V", "MSB small-signal gain at 1 GHz, vd over the differential source voltage"),
+    ("msb_gain", "V/V", "MSB low-frequency small-signal gain, vd over the differential source voltage"),
     ("msb_natural_hz", "Hz", "natural frequency of the MSB second-order response"),
     ("msb_damping", "1", "damping ratio of the MSB second-order response"),
     ("msb_delay_s", "s", "MSB delay besides that of its second-order response"),
-    ("lsb_gain", "V/V", "LSB small-signal gain at 1 GHz"),
+    ("lsb_gain", "V/V", "LSB low-frequency small-signal gain"),
     ("lsb_natural_hz", "Hz", "natural frequency of the LSB second-order response"),
     ("lsb_damping", "1", "damping ratio of the LSB second-order response"),
     ("lsb_delay_s", "s", "LSB delay besides that of its second-order response"),
@@ -61,6 +61,7 @@ WAKE_BAND = 0.05
 FINAL_WINDOW = 1e-9
 PD_WINDOW = 0.5e-9
 SMALLEST_SWING = 1e-3
+DRIFT = 0.01
 FALL_HIGH = 0.8
 FALL_LOW = 0.2
 
@@ -240,7 +241,7 @@ def response_arrays(name, data):
 
 
 def grid_fit(frequency, target_db, natural_span, damping_span):
-    """Return the natural frequency and damping whose magnitude fits target_db best.
+    """Return the natural frequency and damping whose magnitude, relative to 1 GHz, fits target_db best.
 
     The search is a log grid of natural frequency against a linear grid of damping,
     narrowed about the best point a fixed number of times.
@@ -252,6 +253,8 @@ def grid_fit(frequency, target_db, natural_span, damping_span):
         dampings = np.linspace(damping_low, damping_high, GRID_POINTS)
         ratio = frequency[None, None, :] / naturals[:, None, None]
         model = -10 * np.log10((1 - ratio ** 2) ** 2 + (2 * dampings[None, :, None] * ratio) ** 2)
+        reference = GAIN_FREQUENCY / naturals[:, None, None]
+        model += 10 * np.log10((1 - reference ** 2) ** 2 + (2 * dampings[None, :, None] * reference) ** 2)
         cost = np.sum((model - target_db) ** 2, axis=2)
         row, column = np.unravel_index(np.argmin(cost), cost.shape)
         natural, damping = naturals[row], dampings[column]
@@ -287,6 +290,7 @@ def fit_path(name, data):
     band = slice(low, stop + 1)
     span = (NATURAL_SPAN[0] * frequency[stop], NATURAL_SPAN[1] * frequency[stop])
     natural, damping = grid_fit(frequency[band], relative_db[band], span, DAMPING_SPAN)
+    gain = gain / 10 ** (second_order_magnitude_db(GAIN_FREQUENCY, natural, damping) / 20)
     if not (span[0] * 1.01 < natural < span[1] / 1.01 and DAMPING_SPAN[0] < damping < DAMPING_SPAN[1]):
         raise ValueError(f"{name} fits no second-order response inside the search range")
 
@@ -356,6 +360,13 @@ def fit_wake(data):
     final = float(np.mean(np.interp(final_grid, time, vd)))
     if abs(final - pd_level) < SMALLEST_SWING:
         raise ValueError(f"wake: the output moves {abs(final - pd_level) * 1e3:.3f} mV, so it never wakes")
+
+    # Refuse an output still moving in the final window
+    tenth = FINAL_WINDOW / 10
+    early = np.mean(np.interp(np.linspace(assertion - FINAL_WINDOW, assertion - FINAL_WINDOW + tenth, 21), time, vd))
+    late = np.mean(np.interp(np.linspace(assertion - tenth, assertion, 21), time, vd))
+    if abs(late - early) > DRIFT * abs(final - pd_level):
+        raise ValueError("wake: the output is still outside its final value, moving in the last 1 ns before the assertion")
 
     # Sample the form of the settling up to the final window
     count = ARRAY_SIZES["wake_form"]
