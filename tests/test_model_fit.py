@@ -1,11 +1,13 @@
 """Model parameter fit tests"""
 
 import math
+import subprocess
 
 import numpy as np
 import pytest
 
 import model_fit
+from conftest import ROOT
 
 RELEASE = 1e-9
 ASSERTION = 16e-9
@@ -331,3 +333,29 @@ def test_write_refuses_missing_name(tmp_path):
     del params["supply_pd"]
     with pytest.raises(ValueError, match="supply_pd"):
         model_fit.write_params(params, tmp_path / "model.params")
+
+
+# Model on a written file
+
+def test_model_settles_on_written_levels(tmp_path):
+    """The model reads what write_params writes and settles on the levels that the fit implies."""
+    params = model_fit.fit(measurements())
+    model_fit.write_params(params, tmp_path / "model.params")
+    states = [(1, 1)] * 12 + [(0, 1)] * 12 + [(1, 0)] * 12
+    (tmp_path / "bits.txt").write_text("".join(f"{msb} {lsb}\n" for msb, lsb in states))
+    subprocess.run(["iverilog", "-g2012", "-o", "stream.vvp", str(ROOT / "model" / "cocpam.sv"),
+                    str(ROOT / "model" / "cocpam_stream.sv")], cwd=tmp_path, check=True, timeout=60)
+    result = subprocess.run(["vvp", "-n", "stream.vvp", "+params=model.params", "+bits=bits.txt", "+ui=50e-12",
+                             "+msb_code=3", "+lsb_code=12", "+out=stream.dat"],
+                            cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    print(result.stdout)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = (tmp_path / "stream.dat").read_text().splitlines()
+    assert lines[0] == "time vd"
+    table = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+
+    # Compare the end of each held state, 600 ps after its edge
+    for index, (msb, lsb) in enumerate(((1, 1), (0, 1), (1, 0))):
+        moment = (12 * (index + 1) - 0.5) * 50e-12
+        value = np.interp(moment, table[:, 0], table[:, 1])
+        assert value == pytest.approx(model_fit.static_level(params, 3, 12, msb, lsb), abs=1e-6)
