@@ -10,7 +10,7 @@ EYE_DIR = build/signoff/cocpam.sim.eye20/spec/eye20/tt
 PLOTS_DIR = build/plots
 DEPS = build/python-deps.stamp
 
-.PHONY: all lock layout picture eye plots test pytest signoff crossings clean
+.PHONY: all lock layout picture eye plots test pytest model-test signoff crossings clean
 
 all: $(STREAMS) lock
 
@@ -51,10 +51,14 @@ plots: $(STREAMS) layout $(DEPS)
 	$(SIGNOFF) sim signoff/cocpam.toml ac s22 wake trim --corner tt --samples 0 $(if $(JOBS),-j $(JOBS)) --out $(PLOTS_DIR)
 	$(PYTHON) scripts/plots.py --runs $(PLOTS_DIR)/spec --corner tt --source "extracted core" --out doc
 
-test: pytest signoff
+test: pytest model-test signoff
 
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
+
+# real-number model: Verilator lint, the self-checking testbench and refused inputs
+model-test:
+	tests/model/run.sh
 
 signoff: all layout $(DEPS)
 	@for config in $(CONFIGS); do \
