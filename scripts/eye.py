@@ -85,6 +85,21 @@ def reference_current(time, iref, start, stop):
     return np.abs(np.interp(grid, time, iref)).mean()
 
 
+def check_reference(time, iref, start, unit_interval):
+    """Print the reference current at both ends of the folded period, and refuse it if it moved."""
+    period = prbs.PERIOD * unit_interval
+    iref_start = reference_current(time, iref, start, start + IREF_WINDOW)
+    iref_end = reference_current(time, iref, start + period - IREF_WINDOW, start + period)
+    waveform.figure("iref_start_ua", iref_start * 1e6)
+    waveform.figure("iref_end_ua", iref_end * 1e6)
+    if iref_end == 0:
+        raise MeasurementError("DAC reference current is zero at the end of the folded period")
+    if abs(iref_start - iref_end) > IREF_TOLERANCE * iref_end:
+        raise MeasurementError(
+            f"DAC reference current moved from {iref_start * 1e6:.3f} uA to {iref_end * 1e6:.3f} uA"
+            " across the folded period, so the bias had not settled")
+
+
 def plot_eye(path, label, time, vd, start, phase, unit_interval, levels):
     import matplotlib
     matplotlib.use("Agg")
@@ -111,6 +126,8 @@ def plot_eye(path, label, time, vd, start, phase, unit_interval, levels):
 def main():
     parser = argparse.ArgumentParser(description="Fold the PAM-4 eye of the last PRBS-7 period.")
     parser.add_argument("--data", required=True, help="wrdata file with vd and iref, in SIGNOFF_DIR")
+    parser.add_argument("--no-iref", action="store_true",
+                        help="the data is the real-number model's, which has no reference current to check")
     parser.add_argument("--baud", type=float, required=True, help="symbol rate, for example 20e9")
     parser.add_argument("--hold", type=float, default=20e-9, help="time the stimulus holds its first bit (s)")
     parser.add_argument("--lead", type=int, default=0, help="bits played between the hold and the first whole period")
@@ -132,7 +149,7 @@ def main():
     names, table = waveform.read_table(path)
     time = waveform.column(path, names, table, "time")
     vd = waveform.column(path, names, table, "vd")
-    iref = waveform.column(path, names, table, "iref")
+    iref = None if args.no_iref else waveform.column(path, names, table, "iref")
     waveform.check_increasing(path, time, "time")
     if time[0] > args.hold:
         raise MeasurementError(f"data begins at {time[0] * 1e9:.3f} ns, after the hold")
@@ -161,17 +178,8 @@ def main():
         raise MeasurementError(str(error)) from None
 
     # Check that the bias had settled across the window
-    period = prbs.PERIOD * unit_interval
-    iref_start = reference_current(time, iref, start, start + IREF_WINDOW)
-    iref_end = reference_current(time, iref, start + period - IREF_WINDOW, start + period)
-    waveform.figure("iref_start_ua", iref_start * 1e6)
-    waveform.figure("iref_end_ua", iref_end * 1e6)
-    if iref_end == 0:
-        raise MeasurementError("DAC reference current is zero at the end of the folded period")
-    if abs(iref_start - iref_end) > IREF_TOLERANCE * iref_end:
-        raise MeasurementError(
-            f"DAC reference current moved from {iref_start * 1e6:.3f} uA to {iref_end * 1e6:.3f} uA"
-            " across the folded period, so the bias had not settled")
+    if iref is not None:
+        check_reference(time, iref, start, unit_interval)
 
     waveform.figure("eye_min_mv", min(heights) * 1e3)
     waveform.figure("eye_lower_mv", heights[0] * 1e3)

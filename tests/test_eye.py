@@ -199,3 +199,29 @@ def test_empty_class_fails():
     symbols[symbols == 2] = 1
     with pytest.raises(MeasurementError, match="class 2"):
         eye.class_samples(np.zeros(127), symbols)
+
+
+def test_model_table_without_reference_current(script):
+    time, vd = pam4(20e9, 37e-12, SPREADS_LOWER_WORST)
+    write_table(script.folder / "model.dat", ["time", "vd"], [time, vd])
+    result = script("eye", "--data", "model.dat", "--baud", 20e9, "--no-iref")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    heights, means = expected(SPREADS_LOWER_WORST)
+    assert values["eye_min_mv"] == pytest.approx(min(heights) * 1e3, abs=0.01)
+    assert values["outer_mvppd"] == pytest.approx((means[3] - means[0]) * 1e3, abs=0.01)
+    assert "iref_start_ua" not in values and "iref_end_ua" not in values
+
+    # Without the flag the same table must still be refused for its missing current
+    assert_failed(script("eye", "--data", "model.dat", "--baud", 20e9), "iref")
+
+
+def test_model_flag_ignores_a_drifting_current(script):
+    time, vd = pam4(20e9, 37e-12, SPREADS_UPPER_WORST)
+    ramp = np.clip((time - HOLD) / (time[-1] - HOLD), 0, 1)
+    write_eye(script.folder, time, vd, IREF * (1 + 0.04 * ramp))
+    result = script("eye", "--data", "eye.dat", "--baud", 20e9, "--no-iref")
+    assert result.returncode == 0, result.stderr
+    heights, _ = expected(SPREADS_UPPER_WORST)
+    assert figures(result.stdout)["eye_min_mv"] == pytest.approx(min(heights) * 1e3, abs=0.01)
+    assert script("eye", "--data", "eye.dat", "--baud", 20e9).returncode != 0
