@@ -1,0 +1,549 @@
+#!/usr/bin/env python3
+"""Real-number model bench"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+import groupdelay
+import prbs
+import trim
+import wake
+import waveform
+from waveform import MeasurementError
+
+NOMINAL = 8
+BAUD = 20e9
+LEAD = 19
+HOLD = 0.5e-9
+EYE_STOP = 8.1e-9
+AC_STOP = 100e9
+MAX_REQUESTS = 130
+SUBSTEPS = 2
+SUPPLY_CODES = ((0, 0), (8, 8), (15, 15))
+SUPPLY_STATE = (1, 1)
+RELEASE = 1e-9
+ASSERT = 16e-9
+WAKE_STOP = 20e-9
+EDGE_BOUND = 0.1e-9
+PD_WINDOWS = ((0.2e-9, 0.55e-9), (0.55e-9, 0.95e-9))
+PD_DRIFT = 0.05
+RUN_WINDOW = (15e-9, 15.95e-9)
+IREF_NOMINAL = trim.IREF_NOMINAL
+IREF_SPREAD = 0.05
+IREF_OFF = 0.05
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
+
+# Fitted parameters for the datasheet: figure, parameter, scale, decimals
+DATASHEET = (
+    ("model_msb_gain", "msb_gain", 1, 4),
+    ("model_msb_fn_ghz", "msb_natural_hz", 1e-9, 2),
+    ("model_msb_zeta", "msb_damping", 1, 3),
+    ("model_msb_delay_ps", "msb_delay_s", 1e12, 2),
+    ("model_lsb_gain", "lsb_gain", 1, 4),
+    ("model_lsb_fn_ghz", "lsb_natural_hz", 1e-9, 2),
+    ("model_lsb_zeta", "lsb_damping", 1, 3),
+    ("model_lsb_delay_ps", "lsb_delay_s", 1e12, 2),
+    ("model_wake_ns", "wake_time_s", 1e9, 3),
+    ("model_fall_tau_ns", "fall_tau_s", 1e9, 3),
+    ("model_supply_pd_ua", "supply_pd", 1e6, 3),
+)
+
+HEADER = """\
+.include {header}
+.include {netlist}
+.include {root}/design/cocpam.sp
+"""
+
+LOAD = """\
+* modulator driver input, 50 ohm and 60 fF per side to vcc
+rop out_p vcc 50
+ron out_n vcc 50
+cop out_p vcc 60f
+con out_n vcc 60f
+"""
+
+SWEEP_DECK = """\
+model level sweep
+{header}
+* supply through an ammeter in the macro's own pin, so the load's share is not counted
+vcc vcc 0 {{vdd}}
+vamm vcc dvcc 0
+vcm cm vcc -0.25
+vpd pd 0 0
+
+* codes and input states of each request, 50 ohm sources of 400 mVppd about vcc - 0.25 V
+{sources}
+bmp smp cm v = 0.2*(2*v(msel) - 1)
+bmn smn cm v = -0.2*(2*v(msel) - 1)
+blp slp cm v = 0.2*(2*v(lsel) - 1)
+bln sln cm v = -0.2*(2*v(lsel) - 1)
+rmp smp msb_p 50
+rmn smn msb_n 50
+rlp slp lsb_p 50
+rln sln lsb_n 50
+xdut dvcc 0 msb_p msb_n lsb_p lsb_n out_p out_n pd m0 m1 m2 m3 l0 l1 l2 l3 cocpam
+
+{load}
+.control
+save v(out_p) v(out_n) v(step) v(mcode) v(lcode) v(msel) v(lsel) i(vamm) {probes}
+set wr_singlescale
+set wr_vecnames
+
+* bias at the first request
+op
+wrdata model_sweep_op.dat {probes}
+let iref = {iref}
+if abs(iref) < {limit}
+  echo "the bias is starved at the first operating point, so no sweep follows"
+  quit 1
+end
+
+* every request, with substeps between them
+dc vstep 0 {last} {step}
+let vd = v(out_p) - v(out_n)
+let iref = {iref}
+let isupply = i(vamm)
+wrdata model_sweep.dat v(step) v(mcode) v(lcode) v(msel) v(lsel) vd iref isupply
+.endc
+.end
+"""
+
+AC_DECK = """\
+model ac, each path alone at balance
+{header}
+* supply, codes 8 and 8, pd low
+vcc vcc 0 {{vdd}}
+vcm cm vcc -0.25
+vpd pd 0 0
+vm3 m3 0 {{vdd}}
+vl3 l3 0 {{vdd}}
+
+* streams at balance from 50 ohm sources
+vmp smp cm dc 0 ac 0.5
+vmn smn cm dc 0 ac 0.5 180
+vlp slp cm dc 0 ac 0
+vln sln cm dc 0 ac 0 180
+rmp smp msb_p 50
+rmn smn msb_n 50
+rlp slp lsb_p 50
+rln sln lsb_n 50
+xdut vcc 0 msb_p msb_n lsb_p lsb_n out_p out_n pd 0 0 0 m3 0 0 0 l3 cocpam
+
+{load}
+.control
+save v(out_p) v(out_n) {probes}
+set wr_singlescale
+set wr_vecnames
+op
+wrdata model_ac_op.dat {probes}
+let iref = {iref}
+if abs(iref) < {limit}
+  echo "the bias is starved at the operating point, so no AC run follows"
+  quit 1
+end
+
+* MSB path
+ac dec 40 0.1g 100g
+let h = v(out_p) - v(out_n)
+wrdata model_ac_msb.dat h
+
+* LSB path
+alter @vmp[acmag] = 0
+alter @vmn[acmag] = 0
+alter @vlp[acmag] = 0.5
+alter @vln[acmag] = 0.5
+ac dec 40 0.1g 100g
+let h = v(out_p) - v(out_n)
+wrdata model_ac_lsb.dat h
+.endc
+.end
+"""
+
+WAKE_DECK = """\
+model wake, pd released and asserted again with the outer state held
+{header}
+* supply through an ammeter in the macro's own pin, codes 8 and 8
+vcc vcc 0 {{vdd}}
+vamm vcc dvcc 0
+vcm cm vcc -0.25
+vm3 m3 0 {{vdd}}
+vl3 l3 0 {{vdd}}
+
+* pd released at 1 ns and asserted at 16 ns, 50 ps edges
+vpd pd 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0 16n 0 16.05n {{vdd}})
+
+* streams held at the outer high state
+vmp smp cm 0.2
+vmn smn cm -0.2
+vlp slp cm 0.2
+vln sln cm -0.2
+rmp smp msb_p 50
+rmn smn msb_n 50
+rlp slp lsb_p 50
+rln sln lsb_n 50
+xdut dvcc 0 msb_p msb_n lsb_p lsb_n out_p out_n pd 0 0 0 m3 0 0 0 l3 cocpam
+
+{load}
+.control
+save v(out_p) v(out_n) v(pd) i(vamm) {probes}
+tran 5p 20n 0 20p
+let stop_time = time[length(time) - 1]
+if stop_time < 20n*0.999
+  echo "the transient stopped at $&stop_time"
+  quit 1
+end
+let vd = v(out_p) - v(out_n)
+let iref = {iref}
+let isupply = i(vamm)
+set wr_singlescale
+set wr_vecnames
+wrdata model_wake.dat vd iref isupply v(pd)
+.endc
+.end
+"""
+
+EYE_DECK = """\
+model eye, transistors on the model's PRBS-7 stream
+{header}.include {root}/tests/cases/stream_model.inc
+
+* supply and stream common mode
+vcc vcc 0 {{vdd}}
+vcm cm vcc -0.25
+
+* pd low from the operating point, codes 8 and 8
+vpd pd 0 0
+vm3 m3 0 {{vdd}}
+vl3 l3 0 {{vdd}}
+
+* streams from 50 ohm sources, held until 0.5 ns, then the last 19 bits of a period and one whole period
+xsrc msb_p msb_n lsb_p lsb_n cm stream_model
+xdut vcc 0 msb_p msb_n lsb_p lsb_n out_p out_n pd 0 0 0 m3 0 0 0 l3 cocpam
+
+{load}
+.control
+save v(out_p) v(out_n) {probes}
+
+* Integrate with trap here, because gear damps the line's ringing that the model is fitted to.
+option method=trap
+tran 1p 8.1n 0 2.5p
+let stop_time = time[length(time) - 1]
+if stop_time < 8.1n*0.999
+  echo "the transient stopped at $&stop_time"
+  quit 1
+end
+let vd = v(out_p) - v(out_n)
+let iref = {iref}
+set wr_singlescale
+set wr_vecnames
+wrdata model_eye_transistors.dat vd iref
+.endc
+.end
+"""
+
+
+def load_fit():
+    """Return the model's fit module, or fail when the model is not there."""
+    try:
+        import model_fit
+    except ImportError as error:
+        raise MeasurementError(f"cannot import scripts/model_fit.py: {error}") from None
+    return model_fit
+
+
+def check_requests(requests):
+    """Return the fit's level requests as 4-tuples of integers, or fail on a garbled list."""
+    checked = []
+    for request in requests:
+        try:
+            values = tuple(int(value) for value in request)
+        except (TypeError, ValueError):
+            raise MeasurementError(f"level request {request!r} is not four integers") from None
+        if (len(values) != 4 or values != tuple(request) or not all(0 <= code <= 15 for code in values[:2])
+                or not all(bit in (0, 1) for bit in values[2:])):
+            raise MeasurementError(f"level request {request!r} is not (msb_code, lsb_code, msb_bit, lsb_bit)")
+        checked.append(values)
+    if not checked:
+        raise MeasurementError("the fit asks for no level")
+    if len(checked) > MAX_REQUESTS:
+        raise MeasurementError(f"the fit asks for {len(checked)} levels, more than {MAX_REQUESTS}")
+    return checked
+
+
+def sweep_requests(requests):
+    """Return the fit's requests followed by the supply points that it lacks."""
+    supply = [(msb_code, lsb_code, *SUPPLY_STATE) for msb_code, lsb_code in SUPPLY_CODES]
+    return list(dict.fromkeys(list(requests) + supply))
+
+
+def deck_text(template, **fields):
+    header = HEADER.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT)
+    return template.format(header=header, load=LOAD, root=ROOT, probes=" ".join(trim.IREF_PROBES),
+                           iref=trim.IREF, limit=IREF_NOMINAL / 2, **fields)
+
+
+def sweep_deck(requests, vdd):
+    return deck_text(SWEEP_DECK, sources=trim.table_sources(requests, vdd), last=len(requests) - 1,
+                     step=1 / SUBSTEPS)
+
+
+def run_deck(label, text):
+    """Write and run one deck in SIGNOFF_DIR, and report its CPU time."""
+    folder = os.environ["SIGNOFF_DIR"]
+    with open(os.path.join(folder, f"{label}.sp"), "w") as handle:
+        handle.write(text)
+    run_tool(["ngspice", "-b", f"{label}.sp"], label, r"^\s*Error")
+
+
+def run_tool(command, label, failure=None):
+    """Run a simulator in SIGNOFF_DIR with its output in LABEL.log, and fail on an error."""
+    folder = os.environ["SIGNOFF_DIR"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise MeasurementError(f"cannot run {command[0]}: {error.strerror}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{label}.log"), "w") as handle:
+        handle.write(output)
+    seconds = after.ru_utime - before.ru_utime
+    waveform.progress("model", f"{label} took {seconds:.1f} s of CPU")
+    if result.returncode != 0 or (failure and re.search(failure, output, re.M)):
+        raise MeasurementError(f"{command[0]} failed on {label}, see {label}.log")
+
+
+def read_sweep(name, requests):
+    """Return {request: (vd, iref, isupply)} from the whole steps of the level sweep."""
+    path = waveform.data_path(name)
+    names, table = waveform.read_table(path)
+    columns = [waveform.column(path, names, table, column)
+               for column in ("v(step)", "v(mcode)", "v(lcode)", "v(msel)", "v(lsel)", "vd", "iref", "isupply")]
+    results = {}
+    for step, *state, vd, iref, isupply in np.column_stack(columns):
+        index = int(round(step))
+        if abs(step - index) > 1e-6:
+            continue
+        if not 0 <= index < len(requests):
+            raise MeasurementError(f"{path}: step {index} lies outside the {len(requests)} requests")
+
+        # Take a row only where its sources hold the request of its step
+        request = requests[index]
+        if any(abs(value - wanted) > 1e-6 for value, wanted in zip(state, request)):
+            raise MeasurementError(f"{path}: step {index} does not hold request {request}")
+        results[request] = (float(vd), abs(float(iref)), float(isupply))
+    if len(results) < len(requests):
+        missing = next(request for request in requests if request not in results)
+        raise MeasurementError(f"{path} holds {len(results)} of {len(requests)} requests, first missing {missing}")
+    return results
+
+
+def read_response(name):
+    """Return the frequency and complex response of one AC run over the whole sweep."""
+    frequency, response = groupdelay.read_response(name)
+    if frequency[-1] < AC_STOP * 0.999:
+        raise MeasurementError(f"{name} ends at {frequency[-1] / 1e9:g} GHz, short of {AC_STOP / 1e9:g} GHz")
+    return frequency, response
+
+
+def window_mean(time, values, window):
+    grid = np.linspace(window[0], window[1], 201)
+    return np.interp(grid, time, values).mean()
+
+
+def read_wake(name):
+    """Return the wake waveform for the fit, the power-down current and the running reference current."""
+    path = waveform.data_path(name)
+    names, table = waveform.read_table(path)
+    time, vd, iref, isupply, pd = (waveform.column(path, names, table, column)
+                                   for column in ("time", "vd", "iref", "isupply", "v(pd)"))
+    waveform.check_increasing(path, time, "time")
+    if time[-1] < WAKE_STOP * 0.999:
+        raise MeasurementError(f"{path} ends at {time[-1] * 1e9:.3f} ns, short of {WAKE_STOP * 1e9:g} ns")
+
+    # Check both pd edges against the deck's
+    release = wake.release_time(path, time, pd)
+    if abs(release - RELEASE) > EDGE_BOUND:
+        raise MeasurementError(f"{path}: pd falls at {release * 1e9:.3f} ns, not at {RELEASE * 1e9:g} ns")
+    rising = np.nonzero((time > release) & (pd > pd[0] / 2))[0]
+    if rising.size == 0 or abs(time[rising[0]] - ASSERT) > EDGE_BOUND:
+        raise MeasurementError(f"{path}: pd does not rise again at {ASSERT * 1e9:g} ns")
+
+    # Take the power-down current from the first nanosecond, where it must hold still
+    halves = [window_mean(time, isupply, window) for window in PD_WINDOWS]
+    ipd = sum(halves) / 2
+    if ipd <= 0:
+        raise MeasurementError(f"{path}: power-down supply current {ipd * 1e6:.3f} uA is not positive")
+    if abs(halves[0] - halves[1]) > PD_DRIFT * ipd:
+        raise MeasurementError(f"{path}: power-down supply current moves from {halves[0] * 1e6:.3f} uA"
+                               f" to {halves[1] * 1e6:.3f} uA before the release")
+    iref_pd = abs(window_mean(time, iref, (PD_WINDOWS[0][0], PD_WINDOWS[-1][1])))
+    if iref_pd > IREF_OFF * IREF_NOMINAL:
+        raise MeasurementError(f"{path}: reference current {iref_pd * 1e6:.1f} uA in power-down, so pd had no effect")
+    iref_run = abs(window_mean(time, iref, RUN_WINDOW))
+    return (time, vd, RELEASE, ASSERT), ipd, iref_run
+
+
+def check_references(currents):
+    """Refuse the runs unless every reference current is the running bias's, within 5% of the others."""
+    values = sorted(currents.values())
+    median = values[len(values) // 2]
+    waveform.progress("model", f"reference current {values[0] * 1e6:.1f} to {values[-1] * 1e6:.1f} uA"
+                               f" over {len(values)} operating points and windows")
+    if median < IREF_NOMINAL / 2:
+        raise MeasurementError(f"reference current {median * 1e6:.1f} uA: the bias is not running")
+    for label, current in currents.items():
+        if abs(current - median) > IREF_SPREAD * median:
+            raise MeasurementError(f"reference current of {label}, {current * 1e6:.1f} uA,"
+                                   f" is off the median {median * 1e6:.1f} uA by more than 5%")
+
+
+def measurements(requests, sweep, ac_msb, ac_lsb, wake_run, ipd):
+    """Return the fit's input from the block runs."""
+    levels = {request: sweep[request][0] for request in requests}
+    active = {}
+    for msb_code, lsb_code in SUPPLY_CODES:
+        current = sweep[(msb_code, lsb_code, *SUPPLY_STATE)][2]
+        if current <= 0:
+            raise MeasurementError(f"supply current {current * 1e3:.3f} mA at codes {msb_code} and {lsb_code}"
+                                   " is not positive")
+        active[(msb_code, lsb_code)] = current
+    return {"levels": levels, "ac_msb": ac_msb, "ac_lsb": ac_lsb, "wake": wake_run,
+            "supply": {"active": active, "pd": ipd}, "corner": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
+
+
+def stream_bits():
+    """Return the (msb, lsb) bits of the last LEAD bits of a period, one whole period and one more UI.
+
+    The transistors' stream holds its last bit to the end of the run, so the model plays it
+    for one more UI. The folded period then ends before the model does, whatever its delay.
+    """
+    streams = [prbs.prbs7(), prbs.lsb_bits()]
+    msb, lsb = (np.concatenate([bits[bits.size - LEAD:], bits, bits[-1:]]) for bits in streams)
+    return list(zip(msb.tolist(), lsb.tolist()))
+
+
+def write_bits(path):
+    with open(path, "w") as handle:
+        handle.writelines(f"{msb} {lsb}\n" for msb, lsb in stream_bits())
+
+
+def run_model(params, bits, out):
+    """Compile the stream top and play the bits through the model."""
+    sources = [os.path.join(ROOT, "model", name) for name in ("cocpam.sv", "cocpam_stream.sv")]
+    for source in sources:
+        if not os.path.isfile(source):
+            raise MeasurementError(f"{source} is missing")
+    run_tool(["iverilog", "-g2012", "-o", "cocpam_stream.vvp", *sources], "model_compile")
+    run_tool(["vvp", "-n", "cocpam_stream.vvp", f"+params={params}", f"+bits={bits}",
+              f"+ui={1e12 / BAUD:g}e-12", f"+msb_code={NOMINAL}", f"+lsb_code={NOMINAL}", f"+out={out}"],
+             "model_stream", r"^\s*(FATAL|ERROR)")
+
+
+def eye_figures(name, hold, model):
+    """Run the eye measurement on one table and return its figures."""
+    command = [sys.executable, os.path.join(ROOT, "scripts", "eye.py"), "--data", name, "--baud", f"{BAUD:g}",
+               "--hold", f"{hold:g}", "--lead", str(LEAD)]
+    if model:
+        command.append("--no-iref")
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasurementError(f"eye of {name} failed: {result.stderr.strip()}")
+    values = {}
+    for line in result.stdout.splitlines():
+        label, equals, number = line.partition(" = ")
+        if equals:
+            values[label.strip()] = float(number)
+    wanted = ("eye_min_mv", "outer_mvppd", "rlm") + (() if model else ("iref_end_ua",))
+    for label in wanted:
+        if label not in values:
+            raise MeasurementError(f"eye of {name} printed no {label}")
+    waveform.progress("model", f"{name}: eye {values['eye_min_mv']:.1f} mV, outer {values['outer_mvppd']:.1f} mVppd")
+    return values
+
+
+def outer_error(model_outer, transistor_outer):
+    """Return the model's outer eye amplitude error against the transistors', in percent."""
+    if not transistor_outer > 0:
+        raise MeasurementError(f"the transistors' outer eye amplitude is {transistor_outer:g}, not positive")
+    return 100 * abs(model_outer - transistor_outer) / transistor_outer
+
+
+def datasheet(params):
+    """Return the datasheet figures of the fitted parameters."""
+    figures = {}
+    for figure, name, scale, decimals in DATASHEET:
+        if name not in params:
+            raise MeasurementError(f"the fit gives no parameter {name}")
+        figures[figure] = (float(params[name]) * scale, decimals)
+    return figures
+
+
+def main():
+    for name in ENVIRONMENT:
+        if not os.environ.get(name):
+            raise MeasurementError(f"{name} is not set; run this as a signoff command bench")
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    fit = load_fit()
+
+    # Sweep the fit's levels and the supply points in one DC run
+    requests = check_requests(fit.level_requests())
+    points = sweep_requests(requests)
+    waveform.progress("model", f"{len(points)} operating points in one DC sweep")
+    run_deck("model_sweep", sweep_deck(points, vdd))
+    currents = {"sweep operating point": trim.read_reference("model_sweep_op.dat")}
+    sweep = read_sweep("model_sweep.dat", points)
+    currents.update({f"level {request}": result[1] for request, result in sweep.items()})
+
+    # Run both paths' AC response
+    run_deck("model_ac", deck_text(AC_DECK))
+    currents["AC operating point"] = trim.read_reference("model_ac_op.dat")
+    ac_msb = read_response("model_ac_msb.dat")
+    ac_lsb = read_response("model_ac_lsb.dat")
+
+    # Release pd and assert it again
+    run_deck("model_wake", deck_text(WAKE_DECK))
+    wake_run, ipd, currents["wake before pd"] = read_wake("model_wake.dat")
+    check_references(currents)
+
+    # Fit and write the parameters
+    params_path = os.path.join(folder, f"model_{os.environ['SIGNOFF_CORNER']}.params")
+    try:
+        params = fit.fit(measurements(requests, sweep, ac_msb, ac_lsb, wake_run, ipd))
+        fit.write_params(params, params_path)
+    except (ValueError, OSError) as error:
+        raise MeasurementError(f"the fit failed: {error}") from None
+    waveform.progress("model", f"wrote {len(params)} parameters into {os.path.basename(params_path)}")
+    sheet = datasheet(params)
+
+    # Play the stream through the model
+    bits_path = os.path.join(folder, "model_bits.txt")
+    write_bits(bits_path)
+    run_model(params_path, bits_path, os.path.join(folder, "model_eye.dat"))
+    model_eye = eye_figures("model_eye.dat", 0, model=True)
+
+    # Play the same stream through the transistors
+    run_deck("model_eye", deck_text(EYE_DECK))
+    transistor_eye = eye_figures("model_eye_transistors.dat", HOLD, model=False)
+    currents["transistor eye"] = transistor_eye["iref_end_ua"] * 1e-6
+    check_references(currents)
+
+    error = outer_error(model_eye["outer_mvppd"], transistor_eye["outer_mvppd"])
+    waveform.figure("outer_err_pct", error)
+    for prefix, values in (("model", model_eye), ("transistor", transistor_eye)):
+        waveform.figure(f"{prefix}_eye_min_mv", values["eye_min_mv"])
+        waveform.figure(f"{prefix}_rlm", values["rlm"], 5)
+        waveform.figure(f"{prefix}_outer_mvppd", values["outer_mvppd"])
+    for figure, (value, decimals) in sheet.items():
+        waveform.figure(figure, value, decimals)
+
+
+if __name__ == "__main__":
+    waveform.run("model", main)
