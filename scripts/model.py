@@ -510,7 +510,7 @@ def main():
 
     # Release pd and assert it again
     run_deck("model_wake", deck_text(WAKE_DECK))
-    wake_run, ipd, currents["wake before pd"] = read_wake("model_wake.dat")
+    wake_run, ipd, currents["wake run"] = read_wake("model_wake.dat")
     check_references(currents)
 
     # Fit and write the parameters

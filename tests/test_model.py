@@ -421,3 +421,17 @@ def test_bench_fails_without_the_model(signoff, monkeypatch):
     monkeypatch.setitem(model.sys.modules, "model_fit", None)
     with pytest.raises(MeasurementError, match="model_fit"):
         model.load_fit()
+
+
+def test_measurements_refuse_a_reversed_supply(signoff):
+    points = model.sweep_requests(REQUESTS)
+    sweep = {point: (level(*point), IREF, 9e-3) for point in points}
+    sweep[(15, 15, 1, 1)] = (level(15, 15, 1, 1), IREF, -9e-3)
+    frequency = ac_frequency()
+    ac = (frequency, second_order(frequency, 0.28, 41e9, 0.62, 0))
+    with pytest.raises(MeasurementError, match="not positive"):
+        model.measurements(REQUESTS, sweep, ac, ac, (np.zeros(2), np.zeros(2), 1e-9, 16e-9), PD_CURRENT)
+    sweep[(15, 15, 1, 1)] = (level(15, 15, 1, 1), IREF, 9e-3)
+    measured = model.measurements(REQUESTS, sweep, ac, ac, (np.zeros(2), np.zeros(2), 1e-9, 16e-9), PD_CURRENT)
+    assert set(measured["levels"]) == set(REQUESTS)
+    assert measured["supply"] == {"active": {(0, 0): 9e-3, (8, 8): 9e-3, (15, 15): 9e-3}, "pd": PD_CURRENT}
