@@ -435,3 +435,25 @@ def test_measurements_refuse_a_reversed_supply(signoff):
     measured = model.measurements(REQUESTS, sweep, ac, ac, (np.zeros(2), np.zeros(2), 1e-9, 16e-9), PD_CURRENT)
     assert set(measured["levels"]) == set(REQUESTS)
     assert measured["supply"] == {"active": {(0, 0): 9e-3, (8, 8): 9e-3, (15, 15): 9e-3}, "pd": PD_CURRENT}
+
+
+# Simulator runs
+
+@pytest.mark.parametrize("code, failure", [
+    ("import sys; sys.exit(3)", None), ("print('Error: no such vector vd')", r"^\s*Error"),
+    ("print('FATAL: cocpam.sv:12: no +params given')", r"^\s*(FATAL|ERROR)")])
+def test_tool_failure_is_caught(signoff, code, failure):
+    with pytest.raises(MeasurementError, match="failed on trial"):
+        model.run_tool([model.sys.executable, "-c", code], "trial", failure)
+    assert (signoff / "trial.log").exists()
+
+
+def test_tool_runs_clean_and_missing_tool_fails(signoff):
+    model.run_tool([model.sys.executable, "-c", "print('Note: gmin stepping completed')"], "trial", r"^\s*Error")
+    with pytest.raises(MeasurementError, match="cannot run"):
+        model.run_tool(["no-such-simulator-here"], "trial")
+
+
+def test_eye_fails_without_data(signoff):
+    with pytest.raises(MeasurementError, match="eye of model_eye.dat failed"):
+        model.eye_figures("model_eye.dat", 0, model=True)
