@@ -146,7 +146,7 @@ class StandIn:
         elif label == "model_wake":
             write_wake(folder, wake_table())
         elif label == "model_eye":
-            time, vd = pam4_table(TRANSISTOR_LEVELS, model.HOLD, model.EYE_STOP)
+            time, vd = pam4_table(TRANSISTOR_LEVELS, model.HOLD, 8.1e-9)
             write_table(folder / "model_eye_transistors.dat", ["time", "vd", "iref"],
                         [time, vd, np.full(time.size, -IREF)])
 
