@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # the drawn core first, so that a layout fault stops the run before the long benches
 CONFIGS = signoff/core.toml $(filter-out signoff/core.toml %.limits.toml,$(wildcard signoff/*.toml))
-STREAMS = tests/cases/stream_20g.inc tests/cases/stream_25g.inc tests/cases/stream_vce.inc
+STREAMS = tests/cases/stream_20g.inc tests/cases/stream_25g.inc tests/cases/stream_vce.inc tests/cases/stream_model.inc
 EYE_DIR = build/signoff/cocpam.sim.eye20/spec/eye20/tt
 PLOTS_DIR = build/plots
 DEPS = build/python-deps.stamp
@@ -19,6 +19,8 @@ tests/cases/stream_20g.inc: scripts/prbs.py
 	$(PYTHON) scripts/prbs.py --baud 20e9 --hold 0.5e-9 --lead 19 --periods 1 --out $@
 tests/cases/stream_25g.inc: scripts/prbs.py
 	$(PYTHON) scripts/prbs.py --baud 25e9 --hold 0.5e-9 --lead 19 --periods 1 --out $@
+tests/cases/stream_model.inc: scripts/prbs.py
+	$(PYTHON) scripts/prbs.py --baud 20e9 --hold 0.5e-9 --lead 19 --periods 1 --name stream_model --out $@
 tests/cases/stream_vce.inc: scripts/prbs.py
 	$(PYTHON) scripts/prbs.py --baud 20e9 --hold 4e-9 --periods 1 --name stream_vce --out $@
 

@@ -108,7 +108,7 @@ alterparam vfrom=0
 alterparam tramp=10u
 alterparam pdhi=0
 reset
-tran 1n 14u 0 20n
+tran 1n 14u 0 2n
 let stop_time = time[length(time) - 1]
 if stop_time < 14u*0.999
   echo "the slow ramp stopped at $&stop_time, so no ramp_slow_feed_ua is given"

@@ -103,8 +103,12 @@ the unit current does not.
      - 114, 51
      - 138, 65
 
-The start-up device ``xmkick`` pulls pgate down with 0.5 to 0.9 mA while ``start`` is high,
-far more than the core needs below its unstable point. The run detector decides when it lets go,
+The start-up device ``xmkick`` pulls pgate down with 0.17 to 0.41 mA while ``start`` is high,
+twice or more what the core needs below its unstable point. It is 1 um long to hold the kick to
+that: at 6/0.5 um it sank 0.5 to 1.2 mA, and after each pd release the reference current rose to
+twice its final value and the outputs to 1.93 times their final levels at tt. At 4/1 um the
+outputs peak at 1.20 times their final levels at tt and 1.14 at slow_hot
+(``signoff sim signoff/cocpam.toml wake``, extracted core). The run detector decides when it lets go,
 and a supply detector holds the core up on a slow supply ramp.
 
 The run detector copies I\ :sub:`C` with Q7, a replica of Q1 on B. Its collector current
@@ -252,8 +256,8 @@ Sizes
      - 0.5/0.5 um, 60 kohm, 1/0.5 um, 70 kohm
      - replica at the density of a mirror unit, trip between 1.48 and 1.64 V
    * - xmkick, xmhold
-     - 6/0.5 um each
-     - 0.5 to 0.9 mA, against at most 82 uA that the core needs below its unstable point
+     - 4/1 um each
+     - 0.17 to 0.41 mA, against at most 82 uA that the core needs below its unstable point
    * - NMOS sink unit
      - 1.6/1 um, 14 in the diode and 15 at the output
      - 1 um long for the 0.5 V more Vds at the output
