@@ -249,9 +249,12 @@ change, looking for ordinary operation, limits and mode changes, and budgets.
        A supply dip or a mismatched replica that crosses it turns the hold device on while
        the core runs, and its 0.5 to 0.9 mA on the gate line raises both tails together.
      - minor
-     - None yet. The crossing of ss devices with bcs passives at 105 C shows it at 1.71 V
-       with no dip: the hold stays on and the feed is 911 uA (see the corner crossings note).
-     - bias_dc at the crossings; open in signoff/pending.
+     - The crossing of ss devices with bcs passives at 105 C showed it at 1.71 V with no dip:
+       the hold stayed on and the feed was 911 uA. The detector's resistors are now rppd
+       (38 and 69 kohm) in place of rhigh, whose resistance falls steeply with temperature.
+       The trip point is 1.33 to 1.48 V at the corners and 1.23 to 1.60 V over the crossings
+       (DC sweep of the detector alone, schematic), and each hold device sinks at most 0.41 mA.
+     - startup at every corner; bias_dc at the crossings (see the corner crossings note).
    * - B2
      - The hold device follows the detector's first gate without a buffer, so near the trip
        point it is partly on at 1.71 V and adds a standing current to the gate line.
@@ -263,6 +266,9 @@ change, looking for ordinary operation, limits and mode changes, and budgets.
        to 1.0 to 1.6 mA, about twice its final value, for 3 to 7 ns (eye20, every corner,
        extracted core). The eye benches, which folded from 2.95 ns, refused their figures.
      - minor
-     - The eye benches hold their inputs for 10 ns. The overshoot itself is not mended yet.
-     - wake at every corner, and eye20 and eye25, which print the reference current at both
-       ends of the folded period; open in signoff/pending.
+     - The start-up and hold devices are now 4/1 um and sink 0.17 to 0.41 mA, twice or more
+       the 82 uA that the core needs to leave its unstable point. The outputs peak at 1.20
+       times their final levels at tt and 1.14 at slow_hot, against 1.93 before, and the wake
+       time at tt fell from 4.26 to 3.87 ns (wake, extracted core). The eye benches now start
+       from the operating point with pd low.
+     - wake and startup at every corner.

@@ -274,10 +274,27 @@ def check_requests(requests):
     return checked
 
 
+def changes(before, after):
+    """Return how many gate bits and input states differ between two requests."""
+    return (bin(before[0] ^ after[0]).count("1") + bin(before[1] ^ after[1]).count("1")
+            + abs(before[2] - after[2]) + abs(before[3] - after[3]))
+
+
 def sweep_requests(requests):
-    """Return the fit's requests followed by the supply points that it lacks."""
+    """Return a walk through the fit's requests and the supply points, one change a step.
+
+    Each next request is the nearest of those left, and trim.single_steps bridges what
+    remains, because a sweep that switched several DAC gates at once fell back to gmin
+    stepping at 105 C.
+    """
     supply = [(msb_code, lsb_code, *SUPPLY_STATE) for msb_code, lsb_code in SUPPLY_CODES]
-    return list(dict.fromkeys(list(requests) + supply))
+    left = list(dict.fromkeys(list(requests) + supply))
+    order = [left.pop(0)]
+    while left:
+        nearest = min(left, key=lambda request: changes(order[-1], request))
+        left.remove(nearest)
+        order.append(nearest)
+    return trim.single_steps(order)
 
 
 def deck_text(template, **fields):
@@ -336,7 +353,7 @@ def read_sweep(name, requests):
         if any(abs(value - wanted) > 1e-6 for value, wanted in zip(state, request)):
             raise MeasurementError(f"{path}: step {index} does not hold request {request}")
         results[request] = (float(vd), abs(float(iref)), float(isupply))
-    if len(results) < len(requests):
+    if len(results) < len(set(requests)):
         missing = next(request for request in requests if request not in results)
         raise MeasurementError(f"{path} holds {len(results)} of {len(requests)} requests, first missing {missing}")
     return results

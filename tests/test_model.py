@@ -197,7 +197,7 @@ def stream_bits_of(path, hold, port):
     return (np.interp(centres, time, value) > 0).astype(int).tolist()
 
 
-@pytest.mark.parametrize("name, hold", [("stream_20g.inc", 10e-9), ("stream_model.inc", 0.5e-9)])
+@pytest.mark.parametrize("name, hold", [("stream_20g.inc", 0.5e-9), ("stream_model.inc", 0.5e-9)])
 def test_bits_are_the_streams(tmp_path, name, hold):
     path = ROOT / "tests" / "cases" / name
     model.write_bits(tmp_path / "bits.txt")
@@ -231,7 +231,16 @@ def test_stream_include_is_generated():
 def test_requests_pass_and_supply_points_follow():
     requests = model.check_requests([(8, 8, 1, 1), (np.int64(3), 8, 0, 1)])
     assert requests == [(8, 8, 1, 1), (3, 8, 0, 1)]
-    assert model.sweep_requests(requests) == [(8, 8, 1, 1), (3, 8, 0, 1), (0, 0, 1, 1), (15, 15, 1, 1)]
+    points = model.sweep_requests(requests)
+    assert points[0] == (8, 8, 1, 1)
+    assert {(8, 8, 1, 1), (3, 8, 0, 1), (0, 0, 1, 1), (15, 15, 1, 1)} <= set(points)
+    assert all(model.changes(before, after) == 1 for before, after in zip(points, points[1:]))
+
+
+def test_sweep_takes_the_nearest_request_next():
+    points = model.sweep_requests([(8, 8, 1, 1), (0, 0, 0, 0), (9, 8, 1, 1)])
+    assert points.index((9, 8, 1, 1)) < points.index((0, 0, 0, 0))
+    assert model.changes((8, 8, 1, 1), (0, 0, 0, 0)) == 4 and model.changes((0, 0, 0, 0), (8, 8, 1, 1)) == 4
 
 
 @pytest.mark.parametrize("requests", [
