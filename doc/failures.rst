@@ -235,3 +235,56 @@ to 7 ns, and the outputs of the wake bench peaked at 1.93 times their final leve
 0.41 mA, still twice or more the 82 uA that the core needs to leave its unstable point. The
 peak is now 1.20 times the final level at tt and 1.14 at slow_hot, and the wake time fell from
 4.26 to 3.87 ns at tt (`signoff sim signoff/cocpam.toml wake`, extracted core).
+
+Icarus and Verilator on the model
+---------------------------------
+
+Icarus refused task ports with unpacked array dimensions, so the parameter reader writes the
+module's arrays itself. vvp crashed on a ``case`` over strings, so names are matched by string
+equality in a loop. Verilator flagged ``always @(msb)`` with msb also read as data
+(SYNCASYNCNET), so the model polls its inputs in its stepping loop, half a step off the unit
+boundaries, which also keeps a bit that changes on a boundary from racing the step.
+
+Damped fit biased by its reference point
+----------------------------------------
+
+The first AC fit normalised every candidate response by the measured gain at 1 GHz, which put
+an overdamped response 3% off its natural frequency (29.0 against 30 GHz at a damping of 1.3
+in the fit's own tests). Each candidate is now compared relative to its own value at 1 GHz,
+and the gain is taken at DC.
+
+Wake form read before it settled
+--------------------------------
+
+The fit first read the final output of the wake run from a window where the output was still
+rising. It now refuses a final window that drifts by more than 1%.
+
+Model run ended before the folded period
+----------------------------------------
+
+The model's stream player stopped at the end of the last bit, and the eye measurement then
+had no whole period to fold, because the model's output lags its input by about 25 ps. The
+bits file holds the last bit for one more unit interval, as the transistor stream does.
+
+Model sweep at 105 C
+--------------------
+
+The model bench's first level sweep visited the code pairs in the fit's order, so a step could
+switch five DAC gates and both inputs, and at fast_hot the sweep had not ended after 10 minutes.
+It now takes the nearest remaining request next and bridges every step one gate bit or one
+input state at a time, as the trim sweep does.
+
+Table without a header
+----------------------
+
+ngspice's wrdata writes no header line unless wr_vecnames is set, and the project's table
+reader refuses such a table. The s22 bench sets it before it writes its return loss table.
+
+Two DC points a sweep step
+--------------------------
+
+Even when each step of the trim and model sweeps changed one gate bit or one input state, two
+DC points a step left ngspice in gmin stepping for minutes at fast_hot: the trim's sweep had not
+ended after 3.5 minutes, against 42 seconds with four points a step and 52 seconds with eight,
+which gave the same levels within 0.02 uV (ngspice on the trim deck alone, extracted core).
+Both sweeps now take four points a step.

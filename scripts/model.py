@@ -22,7 +22,8 @@ LEAD = 19
 HOLD = 0.5e-9
 AC_STOP = 100e9
 MAX_REQUESTS = 130
-SUBSTEPS = 2
+# Four DC points a step, since with two the sweep fell back to gmin stepping for minutes at 105 C
+SUBSTEPS = 4
 SUPPLY_CODES = ((0, 0), (8, 8), (15, 15))
 SUPPLY_STATE = (1, 1)
 RELEASE = 1e-9

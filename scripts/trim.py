@@ -21,7 +21,8 @@ MAX_ROUNDS = 2
 RLM_TOLERANCE = 0.005
 BAUD = 20e9
 LEAD = 19
-SUBSTEPS = 2
+# Four DC points a step, since with two the sweep fell back to gmin stepping for minutes at 105 C
+SUBSTEPS = 4
 TAIL = 0.15e-9
 AMPLITUDE = 0.2
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

@@ -396,7 +396,7 @@ def test_bench_on_stand_ins(stand_in, capsys):
     assert stand_in.params_text.startswith("msb_gain ")
     assert stand_in.bits.splitlines()[model.LEAD] == f"{prbs.prbs7()[0]} {prbs.lsb_bits()[0]}"
     assert "option method=trap\ntran 1p 8.1n 0 2.5p" in stand_in.decks["model_eye"]
-    assert f"dc vstep 0 {len(model.sweep_requests(REQUESTS)) - 1} 0.5" in stand_in.decks["model_sweep"]
+    assert f"dc vstep 0 {len(model.sweep_requests(REQUESTS)) - 1} {1 / model.SUBSTEPS:g}" in stand_in.decks["model_sweep"]
 
 
 def test_bench_catches_a_halved_model(stand_in, capsys):
