@@ -284,13 +284,17 @@ def changes(before, after):
 def sweep_requests(requests):
     """Return a walk through the fit's requests and the supply points, one change a step.
 
-    Each next request is the nearest of those left, and trim.single_steps bridges what
-    remains, because a sweep that switched several DAC gates at once fell back to gmin
-    stepping at 105 C.
+    The walk starts at codes 8 and 8, each next request is the nearest of those left, and
+    trim.single_steps bridges what remains, because a sweep that switched several DAC gates
+    at once fell back to gmin stepping at 105 C.
     """
     supply = [(msb_code, lsb_code, *SUPPLY_STATE) for msb_code, lsb_code in SUPPLY_CODES]
     left = list(dict.fromkeys(list(requests) + supply))
-    order = [left.pop(0)]
+
+    # Start at codes 8 and 8, since the operating point at code 0 failed every stepping method at fast_hot
+    nominal = [request for request in left if request[:2] == (trim.NOMINAL, trim.NOMINAL)]
+    order = [nominal[0] if nominal else left[0]]
+    left.remove(order[0])
     while left:
         nearest = min(left, key=lambda request: changes(order[-1], request))
         left.remove(nearest)

@@ -466,3 +466,8 @@ def test_tool_runs_clean_and_missing_tool_fails(signoff):
 def test_eye_fails_without_data(signoff):
     with pytest.raises(MeasurementError, match="eye of model_eye.dat failed"):
         model.eye_figures("model_eye.dat", 0, model=True)
+
+
+def test_sweep_starts_at_the_nominal_codes():
+    points = model.sweep_requests([(0, 8, 0, 0), (15, 15, 1, 1), (8, 8, 0, 1)])
+    assert points[0] == (8, 8, 0, 1) and {(0, 8, 0, 0), (15, 15, 1, 1)} <= set(points)
