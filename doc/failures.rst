@@ -288,3 +288,11 @@ DC points a step left ngspice in gmin stepping for minutes at fast_hot: the trim
 ended after 3.5 minutes, against 42 seconds with four points a step and 52 seconds with eight,
 which gave the same levels within 0.02 uV (ngspice on the trim deck alone, extracted core).
 Both sweeps now take four points a step.
+
+Model sweep started at code 0
+-----------------------------
+
+The model bench's sweep first took its operating point at MSB code 0, and at fast_hot ngspice
+failed dynamic gmin stepping, true gmin stepping and source stepping there and fell back to a
+transient operating point. The walk now starts at codes 8 and 8, where the trim's operating
+point converges at every corner.
