@@ -296,3 +296,12 @@ The model bench's sweep first took its operating point at MSB code 0, and at fas
 failed dynamic gmin stepping, true gmin stepping and source stepping there and fell back to a
 transient operating point. The walk now starts at codes 8 and 8, where the trim's operating
 point converges at every corner.
+
+Ammeter in the supply pin
+-------------------------
+
+The model bench first measured the macro's supply current through a 0 V source between the
+supply and the macro's vcc pin. With it, the sweep's operating point at fast_hot failed dynamic
+gmin stepping, true gmin stepping and source stepping, while the same deck without it converged
+in 10 seconds. The bench now takes the macro's current as the supply's less the two load
+resistors' and the common-mode source's.

@@ -71,13 +71,12 @@ con out_n vcc 60f
 SWEEP_DECK = """\
 model level sweep
 {header}
-* supply through an ammeter in the macro's own pin, so the load's share is not counted
+* supply, codes and input states of each request
 vcc vcc 0 {{vdd}}
-vamm vcc dvcc 0
 vcm cm vcc -0.25
 vpd pd 0 0
 
-* codes and input states of each request, 50 ohm sources of 400 mVppd about vcc - 0.25 V
+* 50 ohm sources of 400 mVppd about vcc - 0.25 V
 {sources}
 bmp smp cm v = 0.2*(2*v(msel) - 1)
 bmn smn cm v = -0.2*(2*v(msel) - 1)
@@ -87,11 +86,11 @@ rmp smp msb_p 50
 rmn smn msb_n 50
 rlp slp lsb_p 50
 rln sln lsb_n 50
-xdut dvcc 0 msb_p msb_n lsb_p lsb_n out_p out_n pd m0 m1 m2 m3 l0 l1 l2 l3 cocpam
+xdut vcc 0 msb_p msb_n lsb_p lsb_n out_p out_n pd m0 m1 m2 m3 l0 l1 l2 l3 cocpam
 
 {load}
 .control
-save v(out_p) v(out_n) v(step) v(mcode) v(lcode) v(msel) v(lsel) i(vamm) {probes}
+save v(out_p) v(out_n) v(step) v(mcode) v(lcode) v(msel) v(lsel) i(vcc) i(vcm) v(vcc) {probes}
 set wr_singlescale
 set wr_vecnames
 
@@ -108,7 +107,9 @@ end
 dc vstep 0 {last} {step}
 let vd = v(out_p) - v(out_n)
 let iref = {iref}
-let isupply = i(vamm)
+* Take the macro's own supply current as the supply's less the loads' and the common-mode source's,
+* since a 0 V ammeter in the macro's supply pin broke the operating point at fast_hot.
+let isupply = -i(vcc) + i(vcm) - (v(vcc) - v(out_p))/50 - (v(vcc) - v(out_n))/50
 wrdata model_sweep.dat v(step) v(mcode) v(lcode) v(msel) v(lsel) vd iref isupply
 .endc
 .end
@@ -168,9 +169,8 @@ wrdata model_ac_lsb.dat h
 WAKE_DECK = """\
 model wake, pd released and asserted again with the outer state held
 {header}
-* supply through an ammeter in the macro's own pin, codes 8 and 8
+* supply, codes 8 and 8
 vcc vcc 0 {{vdd}}
-vamm vcc dvcc 0
 vcm cm vcc -0.25
 vm3 m3 0 {{vdd}}
 vl3 l3 0 {{vdd}}
@@ -187,11 +187,11 @@ rmp smp msb_p 50
 rmn smn msb_n 50
 rlp slp lsb_p 50
 rln sln lsb_n 50
-xdut dvcc 0 msb_p msb_n lsb_p lsb_n out_p out_n pd 0 0 0 m3 0 0 0 l3 cocpam
+xdut vcc 0 msb_p msb_n lsb_p lsb_n out_p out_n pd 0 0 0 m3 0 0 0 l3 cocpam
 
 {load}
 .control
-save v(out_p) v(out_n) v(pd) i(vamm) {probes}
+save v(out_p) v(out_n) v(pd) i(vcc) i(vcm) v(vcc) {probes}
 tran 5p 20n 0 20p
 let stop_time = time[length(time) - 1]
 if stop_time < 20n*0.999
@@ -200,7 +200,9 @@ if stop_time < 20n*0.999
 end
 let vd = v(out_p) - v(out_n)
 let iref = {iref}
-let isupply = i(vamm)
+* Take the macro's own supply current as the supply's less the loads' and the common-mode source's,
+* since a 0 V ammeter in the macro's supply pin broke the operating point at fast_hot.
+let isupply = -i(vcc) + i(vcm) - (v(vcc) - v(out_p))/50 - (v(vcc) - v(out_n))/50
 set wr_singlescale
 set wr_vecnames
 wrdata model_wake.dat vd iref isupply v(pd)
