@@ -13,7 +13,7 @@ import prbs
 from conftest import ROOT
 
 HOLD = 20e-9
-STREAM_HOLD = 10e-9
+STREAM_HOLD = 0.5e-9
 STREAM_LEAD = 19
 
 
@@ -112,7 +112,7 @@ rlp lsb_p cm 50
 rln lsb_n cm 50
 .control
 set num_threads=1
-tran 1p 16.2e-9 0 1p
+tran 1p 6.7e-9 0 1p
 let msb = v(msb_p) - v(msb_n)
 let lsb = v(lsb_p) - v(lsb_n)
 set wr_singlescale
