@@ -305,3 +305,14 @@ supply and the macro's vcc pin. With it, the sweep's operating point at fast_hot
 gmin stepping, true gmin stepping and source stepping, while the same deck without it converged
 in 10 seconds. The bench now takes the macro's current as the supply's less the two load
 resistors' and the common-mode source's.
+
+Narrow detector resistors broke the operating point
+---------------------------------------------------
+
+With the supply detector's resistors drawn in rppd at 0.5 um width (75 and 135 um long), the
+whole driver's operating point failed dynamic gmin stepping, true gmin stepping and source
+stepping at the crossings ff_hot_low and ff_slowpass_hot, and the ac bench hung in a
+transient operating point for over 20 minutes. The rhigh resistors before them, and the same
+resistances at 1 um width, converge in 9 to 15 seconds there (ngspice on the ac deck alone,
+extracted core). The resistors are now 1 um wide, 150 and 270 um long, with the same trip
+points within 6 mV.
