@@ -316,3 +316,16 @@ transient operating point for over 20 minutes. The rhigh resistors before them, 
 resistances at 1 um width, converge in 9 to 15 seconds there (ngspice on the ac deck alone,
 extracted core). The resistors are now 1 um wide, 150 and 270 um long, with the same trip
 points within 6 mV.
+
+Loop decks without an operating point
+-------------------------------------
+
+In a CI run of this revision the loop bench's deck for the core break at fast_hot never left
+ngspice's transient operating point, and the run was stopped after 15 minutes. Its operating
+point failed dynamic gmin stepping, true gmin stepping and source stepping, while the same
+deck from the earlier CI run converged. The two differ only in the held gate level, by
+0.3 uV, and every other bias change made at the time moved nothing: the DC problem with a
+1 Tohm shunt on every node is that poorly conditioned at 105 C. With a 10 Gohm shunt the core
+deck converged at four held levels 10 uV apart, but the Q2 deck still failed; with 1 Gohm it
+converges in 14 seconds. The loop decks now shunt every node by 1 Gohm, which moves a loop
+gain by less than 0.05%.

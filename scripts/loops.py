@@ -288,7 +288,10 @@ vsink_{name} vti_{name} vti_sink_{name} 0
 xl_{name} vb_{name} vti_{name} run_n_{name} vcc pd bias_loads""")
     report = "\n".join(f"let op = i(vfeed_{name})\necho \"FEED {name} $&op\"\nlet op = i(vhold_{name})\necho \"HOLD {name} $&op\""
                        for name, *_ in loops)
-    parts.append(f""".control
+    # Shunt every node by 1 Gohm here, since with 1 Tohm or 10 Gohm the operating point failed every
+    # stepping method at fast_hot for some held gate levels. 1 Gohm moves a loop gain by less than 0.05%.
+    parts.append(f""".options rshunt=1e9
+.control
 op
 {report}
 {injection_runs([name for name, *_ in loops])}
