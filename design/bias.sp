@@ -105,17 +105,15 @@ xms2n sense_b sense_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p p
 
 * supply detector
 * The replica carries the density of a mirror unit at the trip point, so the trip point follows the VSG
-* that the gate line needs. It lies at 1.33 to 1.47 V at the corners and at 1.22 to 1.59 V over the
+* that the gate line needs. It lies at 1.33 to 1.48 V at the corners and at 1.23 to 1.60 V over the
 * crossings of process, passives and temperature (DC sweep of the detector alone), and the core holds
 * itself from 1.2 to 1.3 V up. With rhigh it rose past 1.71 V at ss with bcs passives and 105 C.
-* Both resistors are 1 um wide, because at 0.5 um the driver's operating point failed every stepping
-* method at ff and 105 C.
 xmvr vr vr vcc vcc sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ replica of a mirror unit at 1/24 of its width
-xrvs vr vrs vss rppd w=1u l=150u b=0 $ 38 kohm of rppd, whose small temperature coefficient holds the trip point
+xrvs vr vrs vss rppd w=0.5u l=75u b=0 $ 38 kohm of rppd, whose small temperature coefficient holds the trip point
 xmvs vrs pd_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ opens the detector in power-down
 xmvu vr pd_n vcc vcc sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ takes the replica gates to vcc in power-down
 xmvo sok vr vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the replica
-xrvd sok vss vss rppd w=1u l=270u b=0 $ 69 kohm, sok reaches the inverter threshold at about 4 uA in the replica
+xrvd sok vss vss rppd w=0.5u l=135u b=0 $ 69 kohm, sok reaches the inverter threshold at about 4 uA in the replica
 * vlow = nor(sok, pd)
 xmv1p vlow_mid sok vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ series pair as strong as one 2 um PMOS
 xmv4p vlow pd vlow_mid vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xmv1p

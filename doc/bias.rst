@@ -122,10 +122,10 @@ DC solution of the cell.
 The supply detector holds the core up until the supply can carry it. The core holds itself
 from 1.2 to 1.3 V of supply, depending on the corner. The PMOS diode ``xmvr`` is a replica of a
 mirror unit at the same current density, in series with 38 kohm, and its mirror output into
-69 kohm (``sok``) passes the threshold of the gate that drives ``vlow`` at 1.391, 1.468, 1.469
-and 1.325 V of supply at tt, slow_cold, slow_hot and fast_hot, and at 1.22 to 1.59 V over the
+69 kohm (``sok``) passes the threshold of the gate that drives ``vlow`` at 1.396, 1.473, 1.475
+and 1.331 V of supply at tt, slow_cold, slow_hot and fast_hot, and at 1.23 to 1.60 V over the
 crossings of ss and ff devices with bcs and wcs passives at 0 and 105 C (schematic, DC sweep of
-the supply of the detector alone, outside the benches). Both resistors are rppd, 1 um wide. With rhigh, whose
+the supply of the detector alone, outside the benches). Both resistors are rppd. With rhigh, whose
 resistance falls steeply with temperature, the trip point lay at 1.475 to 1.641 V at the corners
 and above 1.71 V at ss with bcs passives and 105 C, where the hold then stayed on. While ``vlow`` is high, the second start-up device
 ``xmhold`` pulls pgate down as hard as ``xmkick``. On a slow supply ramp the core is therefore
@@ -257,7 +257,7 @@ Sizes
      - sense reaches the inverter threshold at 10 uA in Q7
    * - xmvr, xrvs, xmvo, xrvd
      - 0.5/0.5 um, 38 kohm rppd, 1/0.5 um, 69 kohm rppd
-     - replica at the density of a mirror unit, trip between 1.33 and 1.47 V at the corners
+     - replica at the density of a mirror unit, trip between 1.33 and 1.48 V at the corners
    * - xmkick, xmhold
      - 4/1 um each
      - 0.17 to 0.41 mA, against at most 82 uA that the core needs below its unstable point

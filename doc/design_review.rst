@@ -252,7 +252,7 @@ change, looking for ordinary operation, limits and mode changes, and budgets.
      - The crossing of ss devices with bcs passives at 105 C showed it at 1.71 V with no dip:
        the hold stayed on and the feed was 911 uA. The detector's resistors are now rppd
        (38 and 69 kohm) in place of rhigh, whose resistance falls steeply with temperature.
-       The trip point is 1.33 to 1.47 V at the corners and 1.22 to 1.59 V over the crossings
+       The trip point is 1.33 to 1.48 V at the corners and 1.23 to 1.60 V over the crossings
        (DC sweep of the detector alone, schematic), and each hold device sinks at most 0.41 mA.
      - startup at every corner; bias_dc at the crossings (see the corner crossings note).
    * - B2

@@ -306,26 +306,25 @@ gmin stepping, true gmin stepping and source stepping, while the same deck witho
 in 10 seconds. The bench now takes the macro's current as the supply's less the two load
 resistors' and the common-mode source's.
 
-Narrow detector resistors broke the operating point
----------------------------------------------------
+Operating points at 105 C
+-------------------------
 
-With the supply detector's resistors drawn in rppd at 0.5 um width (75 and 135 um long), the
-whole driver's operating point failed dynamic gmin stepping, true gmin stepping and source
-stepping at the crossings ff_hot_low and ff_slowpass_hot, and the ac bench hung in a
-transient operating point for over 20 minutes. The rhigh resistors before them, and the same
-resistances at 1 um width, converge in 9 to 15 seconds there (ngspice on the ac deck alone,
-extracted core). The resistors are now 1 um wide, 150 and 270 um long, with the same trip
-points within 6 mV.
+With a 1 Tohm shunt on every node, the whole driver's DC problem is poorly conditioned at
+105 C, and ngspice's choice between converging and failing dynamic gmin stepping, true gmin
+stepping, source stepping and its transient operating point flips with changes far below
+any circuit effect. Seen in this revision (ngspice on single decks, extracted core):
 
-Loop decks without an operating point
--------------------------------------
+- The loop bench's deck for the core break at fast_hot never left the transient operating
+  point in a CI run and was stopped after 15 minutes. The same deck from the earlier CI run
+  converged, and the two differ only in the held gate level, by 0.3 uV.
+- With the supply detector's rppd resistors 0.5 um wide, the ac bench hung at the crossings
+  ff_hot_low and ff_slowpass_hot. At 1 um width it converged there, but a CI run then failed
+  the operating points of ac, trim and the model bench at fast_hot and slow_hot.
+- Removing the four dummy HBTs of the core from the netlist, a gmin of 1e-11 and a 1 Gohm
+  shunt each mended some of these decks and broke others.
 
-In a CI run of this revision the loop bench's deck for the core break at fast_hot never left
-ngspice's transient operating point, and the run was stopped after 15 minutes. Its operating
-point failed dynamic gmin stepping, true gmin stepping and source stepping, while the same
-deck from the earlier CI run converged. The two differ only in the held gate level, by
-0.3 uV, and every other bias change made at the time moved nothing: the DC problem with a
-1 Tohm shunt on every node is that poorly conditioned at 105 C. With a 10 Gohm shunt the core
-deck converged at four held levels 10 uV apart, but the Q2 deck still failed; with 1 Gohm it
-converges in 14 seconds. The loop decks now shunt every node by 1 Gohm, which moves a loop
-gain by less than 0.05%.
+The detector keeps its 0.5 um resistors, with which every bench of the CI run but the loops
+converged at every sign-off corner. With a 10 Gohm shunt the loop deck of the core break
+converged at four held levels 10 uV apart, but the Q2 deck still failed; with 1 Gohm every
+loop deck converges at every corner. The loop decks therefore shunt every node by 1 Gohm,
+which moves a loop gain by less than 0.05%. The conditioning itself stays open.
