@@ -223,9 +223,12 @@ below are its findings and the repairs now in the project.
    * - C10
      - CI took 129 to 159 CPU minutes on the schematic, against 100 with the extracted core.
      - minor
-     - The trim works from DC operating points, the eye benches fold one period after a
-       10 ns hold and 19 lead bits, and the loop bench runs one break a deck. The budget is
-       still not met; it is open in signoff/pending.
+     - The trim works from DC operating points and sweeps its codes one gate bit at a time,
+       the eye benches start from the operating point and fold one period after 19 lead bits
+       by the trapezoidal rule, the vce and wake transients are cut to the events that set
+       their figures, and the loop bench runs one break a deck. The whole CI with the model
+       bench took 184 CPU minutes in run C (README). The budget is not met after three
+       attempts; it is open in signoff/pending with the attempts.
      - CI's CPU time, recorded at each landing.
 
 Review of the bias start-up rework

@@ -1,0 +1,267 @@
+cocpam datasheet
+================
+
+cocpam is a clockless PAM-4 line driver hard macro in IHP SG13G2. It combines a serializer's
+MSB and LSB streams into one 20 GBaud (40 Gb/s) PAM-4 eye of at least 300 mVppd into a
+modulator driver's input of 50 ohm per side. Two npn13G2 differential pairs tap lumped
+artificial input lines, and a shared output line adds their collector currents, so no clock
+and no summing node are needed. The MSB pair carries about twice the LSB tail current, which
+sets the 6 dB between the paths. Each tail is a 4-bit DAC whose code is a pin, so the level
+spacing can be trimmed for the modulator. A power-down pin parks the driver between bursts.
+
+.. code-block:: text
+
+    msb_p/n ->[L/2]-+-[L/2]-> term_in          lsb_p/n ->[L]->[L/2]-+-[L/2]-> term_in
+                    |                                               |
+               MSB pair bases                                  LSB pair bases
+     +--------------|-----------------------------------------------|-----------+
+     | core         v                                               v           |
+     |   gain_cell MSB <- tail_dac MSB               tail_dac LSB -> gain_cell LSB
+     |              |   one unit array, one VB node (8 reference units)          |
+     +--------------|-----------------------------------------------|-----------+
+                    v collectors                                    v collectors
+    term_out <-[L/2]-+---------------------[L]----------------------+-[L/2]-> out_p/n
+    bias (PTAT + VBE, start-up, supply detector, pd gating) -> VB feed, VTI sink, run_n
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Description
+   * - vcc, vss
+     - supply
+     - 1.71 to 1.89 V
+   * - msb_p, msb_n
+     - input
+     - MSB stream, 50 ohm per side, 400 mVppd differential on the terminated line, common mode
+       vcc - 0.25 V within 50 mV
+   * - lsb_p, lsb_n
+     - input
+     - LSB stream, as the MSB stream
+   * - out_p, out_n
+     - output
+     - PAM-4 output, back-terminated, into 50 ohm per side to vcc
+   * - pd
+     - input
+     - power-down, active high, static CMOS at vcc levels
+   * - msb_code[3:0], lsb_code[3:0]
+     - input
+     - tail trim codes, static CMOS at vcc levels, 8 is nominal
+
+Output level k is symbol 2 msb + lsb, and level 3 is the most positive out_p - out_n.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Note
+   * - supply vcc
+     - 1.71 to 1.89 V
+     -
+   * - junction temperature
+     - 0 to 105 C
+     -
+   * - symbol rate
+     - 20 GBaud
+     - 25 GBaud with reduced eye height
+   * - input common mode
+     - vcc - 0.25 V within 50 mV
+     - set by the input terminations
+   * - load
+     - 50 ohm per side to vcc, 60 fF per side
+     - the modulator driver's input
+   * - trim codes
+     - 0 to 15 on each path
+     - static while the stream runs
+
+Electrical characteristics
+--------------------------
+
+Each row of the specification is listed with its limit and its least, typical (tt) and
+greatest value, from run C, over the corners (tt; ss at 1.71 V and 0 C; ss at 1.71 V and 105 C; ff at
+1.89 V and 105 C) and, for RLM under mismatch, over 12 fixed-seed mismatch samples at tt. The
+core (gain cells, tail DACs and reference units) is simulated from its capacitance extraction,
+and the bias, terminations and lines from their schematics. The table is generated from the
+run it names, and the README shows the same table.
+
+.. include:: characteristics.rst
+
+Run C is ``.ci/run`` on revision 895d8a3 in a fresh clone with an empty HOME. It ended
+SIGNOFF PASS for the core and for the driver after 30.5 minutes wall and 184 CPU minutes on
+8 cores. In the row of the model, the real-number model is compared with the transistors,
+whose core is extracted. The model bench of the same run gave these figures at codes 8 and 8
+on the 20 GBaud PRBS-7 stream (model, and transistors with the extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - outer error (%)
+     - 4.122
+     - 3.392
+     - 1.602
+     - 3.421
+   * - outer, model (mVppd)
+     - 426
+     - 402.3
+     - 381.8
+     - 442.3
+   * - outer, transistors (mVppd)
+     - 444.3
+     - 416.4
+     - 388
+     - 457.9
+   * - eye, model (mV)
+     - 140.4
+     - 132.4
+     - 125.9
+     - 143
+   * - eye, transistors (mV)
+     - 132.5
+     - 125.1
+     - 116
+     - 134.2
+   * - RLM, model
+     - 0.99
+     - 0.9782
+     - 0.9838
+     - 0.9995
+   * - RLM, transistors
+     - 0.9604
+     - 0.9673
+     - 0.9785
+     - 0.9632
+   * - MSB natural frequency (GHz)
+     - 35.93
+     - 34.79
+     - 34.9
+     - 36.58
+   * - MSB damping
+     - 0.482
+     - 0.517
+     - 0.523
+     - 0.433
+   * - wake time, model (ns)
+     - 3.836
+     - 4.646
+     - 5.024
+     - 3.398
+
+The model's eye is 6 to 9% taller than the transistors' and its RLM is higher, because its
+second-order paths settle within 0.6 UI while the transistors' outer levels still ring. Use
+the model for levels, timing and power-down behaviour, and the transistors for eye margins.
+
+Curves
+------
+
+.. figure:: eye20_tt.png
+
+   PAM-4 eye at 20 GBaud on PRBS-7, codes 8 and 8, extracted core, tt (``make eye``).
+
+.. figure:: response_tt.png
+
+   Frequency response of the MSB and LSB paths and their group delay from 1 to 16 GHz,
+   extracted core, tt (``make plots``).
+
+.. figure:: levels_tt.png
+
+   The four static output levels against each path's code with the other code at 8,
+   extracted core, tt (``make plots``, from the trim bench's DC sweep).
+
+.. figure:: wake_tt.png
+
+   The four output levels after the pd release, with the 5% band about each final value,
+   extracted core, tt (``make plots``).
+
+.. figure:: s22_tt.png
+
+   Output return loss into a 100 ohm differential port, extracted core, tt (``make plots``).
+
+.. figure:: core_layout.png
+
+   Layout of the core, 666.8 x 130.35 um (``make picture``).
+
+Power-up and power-down
+-----------------------
+
+The bias starts by itself as the supply rises. A supply detector holds the bias core up
+until the supply can carry it, and a run detector turns the start-up device off once the core
+runs, so a supply ramp of any speed gives one clean start. You may ramp the supply with pd
+high or low.
+
+Assert pd to park the driver. The output falls to zero within about a nanosecond, and the
+supply current drops below 10 uA. The streams may keep toggling or stay idle while pd is
+high. After you release pd, every output level settles within 5% of its final value within
+the wake-up time of the table. The outputs overshoot their final levels by about a fifth
+for a nanosecond on the way, so a receiver that must not see more than the outer swing
+should wait for the wake-up time before it samples.
+
+Choosing the trim codes
+-----------------------
+
+Each tail has 24 fixed units and segments of 1, 2, 4 and 8 units, so one code step moves
+that path's output amplitude by about 3.1% of its value at code 8, and the codes span about
+0.75 (code 0) to 1.21 (code 15) of nominal. The output levels are close to
+``±A_M(msb_code) ± A_L(lsb_code)``, less a small compression of the outer levels. Raising the
+MSB code widens the middle eye, and raising the LSB code widens the two outer eyes.
+
+To match a modulator's transfer curve, first measure the four static levels at codes 8 and 8
+and the step of each path against its code (the trim bench, ``scripts/trim.py``, does this
+from one DC sweep). Then choose the pair of codes whose predicted levels, passed through the
+modulator's curve, give equal optical spacing while the outer swing stays above 300 mVppd.
+For a linear modulator the trim bench chose codes 8 and 8 at tt, slow_hot and fast_hot, and
+8 and 9 at slow_cold (trim bench of run C, extracted core).
+
+The real-number model
+---------------------
+
+model/cocpam.sv models the whole macro for chip simulation. It has the macro's pins, with
+the streams as logic, pd, both codes, and the differential output and the supply current as
+reals, and it runs at a fixed time step of 1 ps. Its static levels follow the DAC's unit
+amplitudes with a second- and third-order term, which carry the split of each path's
+current in the line and the compression of the outer levels. Each path then has a
+low-frequency gain, a second-order response and a delay. After pd rises the output decays
+to its power-down value, and after pd falls it follows the measured wake-up form.
+
+The parameters come from one file a corner. The model bench writes it from block runs at
+that corner (a DC sweep over codes, the AC response of each path, a wake transient and
+supply operating points)::
+
+    signoff sim signoff/cocpam.toml model --corner tt --out build/model_tt
+
+and leaves ``model_tt.params`` in ``build/model_tt/spec/model/tt/``. Point the model at it
+with ``+params=FILE``. scripts/model_fit.py lists every parameter with its unit and meaning.
+The model bench also runs the model and the transistors on the same 20 GBaud PRBS-7 stream
+and reports the error of the model's outer eye amplitude, which the row model_agreement
+holds to 5%.
+
+Known limits
+------------
+
+- At code 15 on both paths and 1.89 V, each back-termination resistor carries up to the
+  figure of the term_current row against the 9.6 mA that the kit's rppd rule allows on its
+  8 um. At code 0 the swing drops to about three quarters of nominal, and the outer swing
+  can fall below 300 mVppd at the slow corners.
+- At the top of the input common-mode range (vcc - 0.2 V) the HBTs see their largest
+  collector-emitter voltage, the figure of the hbt_vce row. Keep the common mode within
+  50 mV of vcc - 0.25 V.
+- The model's eye sits close to the static levels, while the transistors' outer levels
+  ring for more than half a unit interval after each edge. The model's outer eye amplitude
+  is therefore 1.6 to 4.1% below the transistors' (run C), and its eye height and RLM are
+  optimistic.
+- The crossings of process, passives and temperature outside the sign-off corners are
+  recorded in doc/crossings.rst, with the faults still open.
