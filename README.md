@@ -65,6 +65,8 @@ Run C is `.ci/run` on revision 895d8a3 in a fresh clone with an empty HOME, whic
 | MSB damping | 0.482 | 0.517 | 0.523 | 0.433 |
 | wake time, model (ns) | 3.836 | 4.646 | 5.024 | 3.398 |
 
+Three planted faults, each a patch applied to a copy, were caught in run C: tests/faults/lsb_line_short.patch (the LSB input line without its extra section) by group_delay, tests/faults/detector_switch_tied_high.patch (the supply detector's power-down switch with its gate tied high) by powerdown_current at 39.8 uA, and tests/faults/centroid_count.patch (an MSB unit counted as LSB in the core's centroid table) by the core's LVS. The detector fault also moves a figure of the model: its power-down supply current at tt rose from 3.87 uA to 30.35 uA (`signoff sim signoff/cocpam.toml model --corner tt` on a copy with the patch applied, extracted core).
+
 The core's own configuration, signoff/core.toml, passes DRC in the kit's deck, LVS (316 devices, 20 ports) and its extraction (2923 fF of wiring), and holds its project row, the MSB tail over twice the LSB tail at code 8, to 1.02 to 1.09: 1.0666 at tt, 1.0683 at slow_cold and 1.0620 at fast_hot (`signoff run signoff/core.toml`, extracted). The core measures 666.8 x 130.35 um.
 
 The schematic was last run for the small-signal rows alone on an earlier revision with the same core and lines (`signoff sim signoff/cocpam.toml ac s22 --schematic`, four corners). The MSB bandwidth was 47.6 GHz at tt and 45.1 GHz at slow_hot on the schematic against 46.2 and 43.9 GHz extracted, the group delay difference 0.55 and 1.12 ps against 0.90 and 1.49 ps, and the return loss 15.3 and 14.3 dB against 15.1 and 14.1 dB. The group delay difference moves by more than 5%, because it is the small difference of two delays of 15 to 17 ps: the core's wiring adds about 0.35 ps to it, 2% of either path's delay.
