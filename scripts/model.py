@@ -210,6 +210,8 @@ wrdata model_wake.dat vd iref isupply v(pd)
 .end
 """
 
+EYE_STOP_NS = "8.1"
+
 EYE_DECK = """\
 model eye, transistors on the model's PRBS-7 stream
 {header}.include {root}/tests/cases/stream_model.inc
@@ -231,20 +233,7 @@ xdut vcc 0 msb_p msb_n lsb_p lsb_n out_p out_n pd 0 0 0 m3 0 0 0 l3 cocpam
 .control
 save v(out_p) v(out_n) {probes}
 
-* Integrate with trap, which takes about a quarter fewer time steps than gear here for the same eye.
-option method=trap
-tran 1p 8.1n 0 2.5p
-let stop_time = time[length(time) - 1]
-if stop_time < 8.1n*0.999
-  echo "the transient stopped at $&stop_time"
-  quit 1
-end
-let vd = v(out_p) - v(out_n)
-let iref = {iref}
-set wr_singlescale
-set wr_vecnames
-wrdata model_eye_transistors.dat vd iref
-.endc
+{transient}.endc
 .end
 """
 
@@ -553,7 +542,8 @@ def main():
     model_eye = eye_figures("model_eye.dat", 0, model=True)
 
     # Play the same stream through the transistors
-    run_deck("model_eye", deck_text(EYE_DECK))
+    transient = trim.TRANSIENT.format(stop=EYE_STOP_NS, iref=trim.IREF, name="model_eye_transistors.dat")
+    run_deck("model_eye", deck_text(EYE_DECK, transient=transient))
     transistor_eye = eye_figures("model_eye_transistors.dat", HOLD, model=False)
     currents["transistor eye"] = transistor_eye["iref_end_ua"] * 1e-6
     check_references(currents)

@@ -84,6 +84,7 @@ end
 """
 
 TRANSIENT = """\
+* Integrate by the trapezoidal rule, which takes about a quarter fewer time steps than gear for the same eye
 option method=trap
 tran 1p {stop}n 0 2.5p
 let stop_time = time[length(time) - 1]
