@@ -203,10 +203,12 @@ until the supply can carry it, and a run detector turns the start-up device off 
 runs, so a supply ramp of any speed gives one clean start. You may ramp the supply with pd
 high or low.
 
-Assert pd to park the driver. The output falls to zero within about a nanosecond, and the
-supply current drops below 10 uA. The streams may keep toggling or stay idle while pd is
+Assert pd to park the driver. The output starts to fall 0.34 to 0.43 ns after pd rises and
+decays with a time constant of 0.29 to 0.41 ns (model bench of run C, fitted to the extracted
+core), and the supply current drops to 7.16 uA at fast_hot (run C, extracted core). The streams may keep toggling or stay idle while pd is
 high. After you release pd, every output level settles within 5% of its final value within
 the wake-up time of the table. The outputs overshoot their final levels by about a fifth
+(1.19 times at tt, ``make plots``, extracted core)
 for a nanosecond on the way, so a receiver that must not see more than the outer swing
 should wait for the wake-up time before it samples.
 
@@ -214,8 +216,9 @@ Choosing the trim codes
 -----------------------
 
 Each tail has 24 fixed units and segments of 1, 2, 4 and 8 units, so one code step moves
-that path's output amplitude by about 3.1% of its value at code 8, and the codes span about
-0.75 (code 0) to 1.21 (code 15) of nominal. The output levels are close to
+that path's output amplitude by about 3.1% of its value at code 8, and the codes span 0.754
+to 0.759 (code 0) and 1.204 to 1.213 (code 15) of the MSB step at code 8 over the corners
+(trim bench of run C, extracted core). The output levels are close to
 ``±A_M(msb_code) ± A_L(lsb_code)``, less a small compression of the outer levels. Raising the
 MSB code widens the middle eye, and raising the LSB code widens the two outer eyes.
 
@@ -254,8 +257,9 @@ Known limits
 
 - At code 15 on both paths and 1.89 V, each back-termination resistor carries up to the
   figure of the term_current row against the 9.6 mA that the kit's rppd rule allows on its
-  8 um. At code 0 the swing drops to about three quarters of nominal, and the outer swing
-  can fall below 300 mVppd at the slow corners.
+  8 um. At code 0 the swing drops to about three quarters of nominal. Scaled from the static
+  swing of run C (381.6 mVppd at slow_hot, extracted core), the outer swing at codes 0 and 0
+  would be about 290 mVppd there, below 300 mVppd. This estimate was not simulated.
 - At the top of the input common-mode range (vcc - 0.2 V) the HBTs see their largest
   collector-emitter voltage, the figure of the hbt_vce row. Keep the common mode within
   50 mV of vcc - 0.25 V.

@@ -328,3 +328,21 @@ converged at every sign-off corner. With a 10 Gohm shunt the loop deck of the co
 converged at four held levels 10 uV apart, but the Q2 deck still failed; with 1 Gohm every
 loop deck converges at every corner. The loop decks therefore shunt every node by 1 Gohm,
 which moves a loop gain by less than 0.05%. The conditioning itself stays open.
+
+Stream check left at the old hold
+---------------------------------
+
+After the eye streams' hold fell from 10 ns to 0.5 ns, the pytest check that ngspice reads the
+25 GBaud stream still sampled it after 10 ns, and the first CI run of this revision stopped in
+pytest after 47 seconds. The check now takes its hold from the stream's new 0.5 ns and runs the
+stream for 6.7 ns.
+
+Looser step control and KLU in the eye bench
+--------------------------------------------
+
+Two faster settings of the eye bench were tried at tt and rejected (signoff sim of eye20,
+extracted core). A transient tolerance (trtol) of 20 or 70 took the eye from 131.5 mV to 127.9
+and 124.1 mV and the RLM from 0.959 to 0.904, against 132.1 to 133.2 mV with a 1 ps maximum
+step. The KLU solver failed the operating point ("timestep too small"), as the kit's own
+ngspice set-up warns. The bench keeps trtol at its default and the Sparse solver, and takes the
+trapezoidal rule, which gave 132.5 mV in 22% less time.
