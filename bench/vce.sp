@@ -44,6 +44,9 @@ foreach case 1 2 3
     alterparam rlink=1e12
     reset
   end
+  * trapezoidal rule at ngspice's default reltol of 1e-3: at tt the largest Vce moved by 0.1 mV
+  * against gear at 1e-4, in 62 CPU seconds a case instead of about 100
+  option method=trap reltol=1e-3
   if $case = 3
     tran 2p 6n 0 10p
     let stop = 6n

@@ -224,7 +224,10 @@ vfeed feed vb 0
 vsink vti vti_sink 0
 xl vb vti run_n vcc pd bias_loads
 .control
-tran 20p 30n 25n
+* ngspice's default reltol of 1e-3 and steps of at most 100 ps for the wake, which the plain operating
+* point after it must match; at fast_hot this gave the same feed current to 0.1 uA in half the time
+option reltol=1e-3
+tran 20p 30n 25n 100p
 set filetype=ascii
 write loops_wake.raw
 meas tran feed_end avg i(vfeed) from=26n to=30n
@@ -236,6 +239,7 @@ echo "LEVEL run_n $&level"
 echo "LEVEL feed $&feed_end"
 echo "LEVEL feed_a $&feed_a"
 echo "LEVEL feed_b $&feed_b"
+option reltol=1e-4
 op
 write loops_op.raw
 let level = i(vfeed)
