@@ -23,8 +23,8 @@ con out_n vcc 60f
 
 .control
 save v(out_p) v(out_n) v(vcc) i(vcc) @n.xdut.xbias.xmpf.nsg13_hv_pmos[ids] @q.xdut.xbias.xq5_0.qnpn13g2[ic] @q.xdut.xbias.xq5_1.qnpn13g2[ic] @q.xdut.xbias.xq5_2.qnpn13g2[ic]
-* Integrate by the trapezoidal rule at ngspice's default reltol of 1e-3, as eye20 does
-option method=trap reltol=1e-3
+* Integrate by the trapezoidal rule with ten times the default truncation error, as eye20 does
+option method=trap trtol=70
 tran 1p 6.64n 0 2.5p
 let stop_time = time[length(time) - 1]
 if stop_time < 6.64n*0.999

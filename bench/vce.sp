@@ -44,9 +44,9 @@ foreach case 1 2 3
     alterparam rlink=1e12
     reset
   end
-  * trapezoidal rule at ngspice's default reltol of 1e-3: at tt the largest Vce moved by 0.1 mV
-  * against gear at 1e-4, in 62 CPU seconds a case instead of about 100
-  option method=trap reltol=1e-3
+  * trapezoidal rule with ten times the default truncation error, as eye20 does: at tt the largest
+  * Vce moved by 0.1 mV against gear, in about 60 CPU seconds a case instead of 100
+  option method=trap trtol=70
   if $case = 3
     tran 2p 6n 0 10p
     let stop = 6n

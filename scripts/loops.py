@@ -162,17 +162,38 @@ def injection_sources(name):
     return f"vi_{name} x_{name} y_{name} dc 0 ac 1\nii_{name} 0 x_{name} dc 0 ac 0"
 
 
-def injection_runs(names):
-    """Return the control lines of the two AC runs: series voltage alone, then shunt current alone."""
+def injection_runs(names, report=""):
+    """Return the control lines of the two AC runs: series voltage alone, then shunt current alone.
+
+    The REPORT lines run after the first AC run."""
     columns = " ".join(f"real(v(x_{name})) imag(v(x_{name})) real(i(vi_{name})) imag(i(vi_{name}))" for name in names)
     swap = "\n".join(f"alter @vi_{name}[acmag] = 0\nalter @ii_{name}[acmag] = 1" for name in names)
     return f"""set wr_singlescale
 set wr_vecnames
 ac {SWEEP}
+{report}
 wrdata loops_voltage.dat {columns}
 {swap}
 ac {SWEEP}
 wrdata loops_current.dat {columns}"""
+
+
+def operating_sources(name):
+    """Return sources whose small-signal voltages are the DC currents of vfeed_NAME and vhold_NAME.
+
+    Each current times a node that is 0 V in DC and 1 V in AC has a small-signal value equal to that
+    current, so the first AC run reports its own operating point and no separate op solves the same
+    point a third time. The product nodes drive nothing."""
+    return (f"vop_{name} op_{name} 0 dc 0 ac 1\n"
+            f"bfeed_{name} feed_op_{name} 0 v = i(vfeed_{name})*v(op_{name})\n"
+            f"bhold_{name} hold_op_{name} 0 v = i(vhold_{name})*v(op_{name})")
+
+
+def operating_report(names):
+    """Return the control lines that echo 'FEED name current' and 'HOLD name current' after an AC run."""
+    return "\n".join(f"let op = real(v(feed_op_{name})[0])\necho \"FEED {name} $&op\"\n"
+                      f"let op = real(v(hold_op_{name})[0])\necho \"HOLD {name} $&op\""
+                      for name in names)
 
 
 def run_ngspice(folder, deck, text):
@@ -224,9 +245,9 @@ vfeed feed vb 0
 vsink vti vti_sink 0
 xl vb vti run_n vcc pd bias_loads
 .control
-* ngspice's default reltol of 1e-3 and steps of at most 100 ps for the wake, which the plain operating
-* point after it must match; at fast_hot this gave the same feed current to 0.1 uA in half the time
-option reltol=1e-3
+* ten times the default truncation error and steps of at most 100 ps for the wake, which the plain
+* operating point after it must match
+option trtol=70
 tran 20p 30n 25n 100p
 set filetype=ascii
 write loops_wake.raw
@@ -239,7 +260,6 @@ echo "LEVEL run_n $&level"
 echo "LEVEL feed $&feed_end"
 echo "LEVEL feed_a $&feed_a"
 echo "LEVEL feed_b $&feed_b"
-option reltol=1e-4
 op
 write loops_op.raw
 let level = i(vfeed)
@@ -289,16 +309,14 @@ lhold_{name} hold_{name} {held} {HOLD_INDUCTANCE:g}
 {injection_sources(name)}
 vfeed_{name} feed_{name} vb_{name} 0
 vsink_{name} vti_{name} vti_sink_{name} 0
-xl_{name} vb_{name} vti_{name} run_n_{name} vcc pd bias_loads""")
-    report = "\n".join(f"let op = i(vfeed_{name})\necho \"FEED {name} $&op\"\nlet op = i(vhold_{name})\necho \"HOLD {name} $&op\""
-                       for name, *_ in loops)
+xl_{name} vb_{name} vti_{name} run_n_{name} vcc pd bias_loads
+{operating_sources(name)}""")
+    report = operating_report([name for name, *_ in loops])
     # Shunt every node by 1 Gohm here, since with 1 Tohm or 10 Gohm the operating point failed every
     # stepping method at fast_hot for some held gate levels. 1 Gohm moves a loop gain by less than 0.05%.
     parts.append(f""".options rshunt=1e9
 .control
-op
-{report}
-{injection_runs([name for name, *_ in loops])}
+{injection_runs([name for name, *_ in loops], report)}
 quit
 .endc
 .end

@@ -192,8 +192,8 @@ xdut vcc 0 msb_p msb_n lsb_p lsb_n out_p out_n pd 0 0 0 m3 0 0 0 l3 cocpam
 {load}
 .control
 save v(out_p) v(out_n) v(pd) i(vcc) i(vcm) v(vcc) {probes}
-* ngspice's default reltol of 1e-3, as the wake bench uses
-option reltol=1e-3
+* ten times the default truncation error, as the wake bench uses
+option trtol=70
 tran 5p 20n 0 20p
 let stop_time = time[length(time) - 1]
 if stop_time < 20n*0.999

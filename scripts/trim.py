@@ -85,8 +85,8 @@ end
 
 TRANSIENT = """\
 * Integrate by the trapezoidal rule, which takes about a quarter fewer time steps than gear for the same eye,
-* at ngspice's default reltol of 1e-3, as eye20 does
-option method=trap reltol=1e-3
+* with ten times the default truncation error, as eye20 does
+option method=trap trtol=70
 tran 1p {stop}n 0 2.5p
 let stop_time = time[length(time) - 1]
 if stop_time < {stop}n*0.999

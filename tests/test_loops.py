@@ -264,6 +264,25 @@ rh pgate vss 1k
     assert np.allclose(gains["core"], expected, rtol=1e-3, atol=1e-6)
 
 
+def test_first_ac_run_reports_its_operating_currents(tmp_path):
+    # A feed of 1 V on 2 kohm and a hold of 0.3 V on 1 kohm: unequal and of opposite sign, so that a
+    # swap, a sign or a factor shows; the loop around g2 gives the AC runs something to solve
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = "\n".join([
+        "* operating currents from the first AC run",
+        "vs s 0 1", "vfeed_core s f 0", "rf f 0 2k",
+        "vhold_core h 0 dc 0.3", "rh h 0 1k",
+        "g2 0 x_core m 0 0.5m", "vi_core x_core m dc 0 ac 1", "ii_core 0 x_core dc 0 ac 0", "rx m 0 1k",
+        loops.operating_sources("core"),
+        ".control", loops.injection_runs(["core"], loops.operating_report(["core"])), "quit", ".endc", ".end", ""])
+    (tmp_path / "op.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert loops.reported(done.stdout, "FEED") == {"core": pytest.approx(5e-4, rel=1e-6)}
+    assert loops.reported(done.stdout, "HOLD") == {"core": pytest.approx(-3e-4, rel=1e-6)}
+
+
 def test_outside_signoff_fails(script):
     result = script("loops")
     assert_failed(result, "SIGNOFF_HEADER")

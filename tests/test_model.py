@@ -395,7 +395,7 @@ def test_bench_on_stand_ins(stand_in, capsys):
     # The model ran on the written parameters and bits
     assert stand_in.params_text.startswith("msb_gain ")
     assert stand_in.bits.splitlines()[model.LEAD] == f"{prbs.prbs7()[0]} {prbs.lsb_bits()[0]}"
-    assert "option method=trap reltol=1e-3\ntran 1p 8.1n 0 2.5p" in stand_in.decks["model_eye"]
+    assert "option method=trap trtol=70\ntran 1p 8.1n 0 2.5p" in stand_in.decks["model_eye"]
     assert f"dc vstep 0 {len(model.sweep_requests(REQUESTS)) - 1} {1 / model.SUBSTEPS:g}" in stand_in.decks["model_sweep"]
 
 
