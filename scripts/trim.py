@@ -74,15 +74,6 @@ set wr_vecnames
 wrdata {name} v(mcode) v(lcode) v(msel) v(lsel) vd iref
 """
 
-# A starved bias makes the sweep slow, and its figures are refused anyway
-STARVED = """\
-let seed_iref = abs({iref})
-if seed_iref < {limit}
-  echo "the first operating point has a starved bias, so no sweep follows"
-  quit 0
-end
-"""
-
 TRANSIENT = """\
 * Integrate by the trapezoidal rule, which takes about a quarter fewer time steps than gear for the same eye,
 * with ten times the default truncation error, as eye20 does
@@ -297,21 +288,19 @@ def main():
     streams = (prbs.prbs7(), prbs.lsb_bits())
     first = [int(bits[bits.size - LEAD]) for bits in streams]
     requests = single_steps([(NOMINAL, NOMINAL, *first)] + sweep_requests())
-    control = ("set wr_singlescale\nset wr_vecnames\nop\nwrdata trim_nodes.dat all\n"
-               + STARVED.format(iref=IREF, limit=IREF_NOMINAL / 2)
-               + f"dc vstep 0 {len(requests) - 1} {1 / SUBSTEPS}\n"
+    # The sweep's first point is the operating point of the first request; a separate op before it
+    # solved the same point again, at up to 17 CPU seconds at slow_hot.
+    control = (f"dc vstep 0 {len(requests) - 1} {1 / SUBSTEPS}\n"
                + TABLE_WRITE.format(iref=IREF, name="trim_sweep.dat"))
-    write_deck("trim_sweep", table_sources(requests, vdd), control, saves="all")
+    write_deck("trim_sweep", table_sources(requests, vdd), control)
     waveform.progress("trim", f"{len(requests)} operating points in one DC sweep")
     run_deck("trim_sweep")
 
-    # Check the first operating point
+    # Check the bias at every point
     # Later decks take a plain operating point, because the bias has one DC solution and a
     # deck seeded on every node fell back to gmin stepping for minutes.
-    seed_iref = read_reference("trim_nodes.dat")
-    check_bias({"seed": (0.0, seed_iref)})
     results = read_points("trim_sweep.dat")
-    check_bias({"seed": (0.0, seed_iref), **results}, report=True)
+    check_bias(results, report=True)
     table = level_table(results)
 
     # Choose, confirm at the chosen codes, then run PRBS-7 there
