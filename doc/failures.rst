@@ -346,3 +346,51 @@ and 124.1 mV and the RLM from 0.959 to 0.904, against 132.1 to 133.2 mV with a 1
 step. The KLU solver failed the operating point ("timestep too small"), as the kit's own
 ngspice set-up warns. The bench keeps trtol at its default and the Sparse solver, and takes the
 trapezoidal rule, which gave 132.5 mV in 22% less time.
+
+Looser tolerance broke an operating point at fast_hot
+-----------------------------------------------------
+
+Set before the transients, ngspice's default reltol of 1e-3 halved the time of the eye runs, but
+each transient solves its own operating point at that tolerance, and in a CI rehearsal of
+revision 07f7dbf the operating points of eye20, eye25 and the model bench's transistor eye
+failed every stepping method at fast_hot. The transients now keep reltol 1e-4 and loosen only
+the step control (trtol 70), which leaves every DC solution as it was; at tt the eye and the
+steps came out the same as with reltol 1e-3 (129.867 against 129.864 mV, 3991 time points).
+
+Step control with the trapezoidal rule
+--------------------------------------
+
+The trial above with trtol 70 was made with gear. With the trapezoidal rule, which the eye
+benches took afterwards, trtol 70 gave a smallest eye of 129.9 mV at tt, against 132.5 mV at the
+default trtol and 133.3 mV at reltol 1e-5, an outer swing of 445.0 against 444.3 and 443.8 mVppd
+and an eye RLM of 0.9593 against 0.9604 and 0.9592, in 94 against 193 and 365 CPU seconds
+(ngspice on run C's eye20 deck at tt, extracted core). The eye benches, the trim's and the model
+bench's PRBS-7 runs, vce and the wake runs now take trtol 70; the coarser eye is the lower one.
+
+Source current read after an AC run
+-----------------------------------
+
+To spare each loop deck its separate operating point, its feed and hold currents were first
+read as ``@vfeed[i]`` after the first AC run. That is the small-signal current, and the loops
+bench refused fast_hot (156.6 uA against the woken 764.4 uA). Each current is now multiplied
+by a node that is 0 V in DC and 1 V in AC, whose product's small-signal value is the DC
+current; the deck for the core break at tt printed the same currents as with the separate op
+(702.215 uA), and the peaking was unchanged (1.698 dB).
+
+Faster solves tried at slow_hot
+-------------------------------
+
+The trim and model sweeps take 4 to 6 minutes at slow_hot against half a minute elsewhere, the
+slow points being MSB codes 0 to 6. Tried on the trim's sweep deck (ngspice alone, extracted
+core): the KLU solver gave the same levels within 30 nV in 2.6 times less time, but failed the
+first operating point at fast_hot and the transient of every eye run; a shunt of 10 or 1 Gohm,
+a gmin of 1e-11, an itl2 of 20, 200 or 1000, a pivrel of 1e-2 and eight points a step were each
+slower than the plain sweep. Seeding the loop decks from the woken state with .nodeset took
+187 instead of 18 CPU seconds at tt. None of these was kept.
+
+Start-up step and tolerance together
+------------------------------------
+
+A 4 ns largest step with reltol 1e-3 stalled the startup bench at fast_hot ("timestep too
+small" at 5.85 us), while either change alone reached the end there. The bench takes the 4 ns
+step at reltol 1e-4, which gave the same swing and kick as 2 ns at all four corners.

@@ -94,16 +94,8 @@ save v(out_p) v(out_n) v(step) v(mcode) v(lcode) v(msel) v(lsel) i(vcc) i(vcm) v
 set wr_singlescale
 set wr_vecnames
 
-* bias at the first request
-op
-wrdata model_sweep_op.dat {probes}
-let iref = {iref}
-if abs(iref) < {limit}
-  echo "the bias is starved at the first operating point, so no sweep follows"
-  quit 1
-end
-
-* every request, with substeps between them
+* every request, with substeps between them; the first point is the bias's operating point, and
+* a separate op before it would solve that point twice
 dc vstep 0 {last} {step}
 let vd = v(out_p) - v(out_n)
 let iref = {iref}
@@ -512,9 +504,8 @@ def main():
     points = sweep_requests(requests)
     waveform.progress("model", f"{len(points)} operating points in one DC sweep")
     run_deck("model_sweep", sweep_deck(points, vdd))
-    currents = {"sweep operating point": trim.read_reference("model_sweep_op.dat")}
     sweep = read_sweep("model_sweep.dat", points)
-    currents.update({f"level {request}": result[1] for request, result in sweep.items()})
+    currents = {f"level {request}": result[1] for request, result in sweep.items()}
 
     # Run both paths' AC response
     run_deck("model_ac", deck_text(AC_DECK))

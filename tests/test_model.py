@@ -136,7 +136,6 @@ class StandIn:
         self.decks[label] = text
         if label == "model_sweep":
             points = model.sweep_requests(self.requests)
-            write_operating_point(folder, "model_sweep_op.dat")
             write_sweep(folder, points)
         elif label == "model_ac":
             write_operating_point(folder, "model_ac_op.dat")
