@@ -88,7 +88,7 @@ Electrical characteristics
 --------------------------
 
 Each row of the specification is listed with its limit and its least, typical (tt) and
-greatest value, from run C, over the corners (tt; ss at 1.71 V and 0 C; ss at 1.71 V and 105 C; ff at
+greatest value, from run E, over the corners (tt; ss at 1.71 V and 0 C; ss at 1.71 V and 105 C; ff at
 1.89 V and 105 C) and, for RLM under mismatch, over 12 fixed-seed mismatch samples at tt. The
 core (gain cells, tail DACs and reference units) is simulated from its capacitance extraction,
 and the bias, terminations and lines from their schematics. The table is generated from the
@@ -96,11 +96,12 @@ run it names, and the README shows the same table.
 
 .. include:: characteristics.rst
 
-Run C is ``.ci/run`` on revision 895d8a3 in a fresh clone with an empty HOME. It ended
-SIGNOFF PASS for the core and for the driver after 30.5 minutes wall and 184 CPU minutes on
-8 cores. In the row of the model, the real-number model is compared with the transistors,
-whose core is extracted. The model bench of the same run gave these figures at codes 8 and 8
-on the 20 GBaud PRBS-7 stream (model, and transistors with the extracted core):
+Run E is ``.ci/run`` on revision 861249e in a fresh clone with an empty HOME, held to two
+cores as on a two-core CI machine. It ended SIGNOFF PASS for the core and for the driver after
+51.7 minutes wall and 99.0 CPU minutes. In the row of the model, the real-number model is
+compared with the transistors, whose core is extracted. The model bench of the same run gave
+these figures at codes 8 and 8 on the 20 GBaud PRBS-7 stream (model, and transistors with the
+extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -111,40 +112,40 @@ on the 20 GBaud PRBS-7 stream (model, and transistors with the extracted core):
      - slow_hot
      - fast_hot
    * - outer error (%)
-     - 4.122
-     - 3.392
-     - 1.602
-     - 3.421
+     - 4.273
+     - 3.591
+     - 2.36
+     - 3.828
    * - outer, model (mVppd)
      - 426
      - 402.3
      - 381.8
      - 442.3
    * - outer, transistors (mVppd)
-     - 444.3
-     - 416.4
-     - 388
-     - 457.9
+     - 445
+     - 417.3
+     - 391
+     - 459.9
    * - eye, model (mV)
      - 140.4
      - 132.4
      - 125.9
      - 143
    * - eye, transistors (mV)
-     - 132.5
-     - 125.1
-     - 116
-     - 134.2
+     - 129.9
+     - 122.1
+     - 112
+     - 132.2
    * - RLM, model
      - 0.99
      - 0.9782
      - 0.9838
      - 0.9995
    * - RLM, transistors
-     - 0.9604
-     - 0.9673
-     - 0.9785
-     - 0.9632
+     - 0.9593
+     - 0.9633
+     - 0.9453
+     - 0.9629
    * - MSB natural frequency (GHz)
      - 35.93
      - 34.79
@@ -158,10 +159,10 @@ on the 20 GBaud PRBS-7 stream (model, and transistors with the extracted core):
    * - wake time, model (ns)
      - 3.836
      - 4.646
-     - 5.024
+     - 5.023
      - 3.398
 
-The model's eye is 6 to 9% taller than the transistors' and its RLM is higher, because its
+The model's eye is 8 to 12% taller than the transistors' and its RLM is higher, because its
 second-order paths settle within 0.6 UI while the transistors' outer levels still ring. Use
 the model for levels, timing and power-down behaviour, and the transistors for eye margins.
 
@@ -204,11 +205,11 @@ runs, so a supply ramp of any speed gives one clean start. You may ramp the supp
 high or low.
 
 Assert pd to park the driver. The output starts to fall 0.34 to 0.43 ns after pd rises and
-decays with a time constant of 0.29 to 0.41 ns (model bench of run C, fitted to the extracted
-core), and the supply current drops to 7.16 uA at fast_hot (run C, extracted core). The streams may keep toggling or stay idle while pd is
+decays with a time constant of 0.29 to 0.41 ns (model bench of run E, fitted to the extracted
+core), and the supply current drops to 7.16 uA at fast_hot (run E, extracted core). The streams may keep toggling or stay idle while pd is
 high. After you release pd, every output level settles within 5% of its final value within
 the wake-up time of the table. The outputs overshoot their final levels by about a fifth
-(1.19 times at tt, ``make plots``, extracted core)
+(1.20 times at tt, ``make plots``, extracted core)
 for a nanosecond on the way, so a receiver that must not see more than the outer swing
 should wait for the wake-up time before it samples.
 
@@ -218,7 +219,7 @@ Choosing the trim codes
 Each tail has 24 fixed units and segments of 1, 2, 4 and 8 units, so one code step moves
 that path's output amplitude by about 3.1% of its value at code 8, and the codes span 0.754
 to 0.759 (code 0) and 1.204 to 1.213 (code 15) of the MSB step at code 8 over the corners
-(trim bench of run C, extracted core). The output levels are close to
+(trim bench of run E, extracted core). The output levels are close to
 ``±A_M(msb_code) ± A_L(lsb_code)``, less a small compression of the outer levels. Raising the
 MSB code widens the middle eye, and raising the LSB code widens the two outer eyes.
 
@@ -227,7 +228,7 @@ and the step of each path against its code (the trim bench, ``scripts/trim.py``,
 from one DC sweep). Then choose the pair of codes whose predicted levels, passed through the
 modulator's curve, give equal optical spacing while the outer swing stays above 300 mVppd.
 For a linear modulator the trim bench chose codes 8 and 8 at tt, slow_hot and fast_hot, and
-8 and 9 at slow_cold (trim bench of run C, extracted core).
+8 and 9 at slow_cold (trim bench of run E, extracted core).
 
 The real-number model
 ---------------------
@@ -258,14 +259,14 @@ Known limits
 - At code 15 on both paths and 1.89 V, each back-termination resistor carries up to the
   figure of the term_current row against the 9.6 mA that the kit's rppd rule allows on its
   8 um. At code 0 the swing drops to about three quarters of nominal. Scaled from the static
-  swing of run C (381.6 mVppd at slow_hot, extracted core), the outer swing at codes 0 and 0
+  swing of run E (381.6 mVppd at slow_hot, extracted core), the outer swing at codes 0 and 0
   would be about 290 mVppd there, below 300 mVppd. This estimate was not simulated.
 - At the top of the input common-mode range (vcc - 0.2 V) the HBTs see their largest
   collector-emitter voltage, the figure of the hbt_vce row. Keep the common mode within
   50 mV of vcc - 0.25 V.
 - The model's eye sits close to the static levels, while the transistors' outer levels
   ring for more than half a unit interval after each edge. The model's outer eye amplitude
-  is therefore 1.6 to 4.1% below the transistors' (run C), and its eye height and RLM are
+  is therefore 2.4 to 4.3% below the transistors' (run E), and its eye height and RLM are
   optimistic.
 - The crossings of process, passives and temperature outside the sign-off corners are
   recorded in doc/crossings.rst, with the faults still open.

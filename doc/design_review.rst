@@ -227,9 +227,12 @@ below are its findings and the repairs now in the project.
        the eye benches start from the operating point and fold one period after 19 lead bits
        by the trapezoidal rule, the vce and wake transients are cut to the events that set
        their figures, and the loop bench runs one break a deck. The whole CI with the model
-       bench took 184 CPU minutes in run C (README). The budget is not met after three
-       attempts; it is open in signoff/pending with the attempts.
-     - CI's CPU time, recorded at each landing.
+       bench took 184 CPU minutes in run C. The transients now hold their step to ten times
+       the default truncation error, the start-up and wake runs take coarser steps, each loop
+       deck reads its operating point from its first AC run, and the trim and model sweeps
+       solve their first point once. Run E, held to two cores, took 99.0 CPU minutes and 51.7
+       minutes wall; run D took 110.4 CPU minutes and 19.8 minutes wall on 8 cores (README).
+     - Runs D and E of .ci/run; CI's time at each landing.
 
 Review of the bias start-up rework
 ----------------------------------
