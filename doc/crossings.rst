@@ -191,3 +191,83 @@ because the 1 um variant failed operating points at the sign-off corners.
 Bandwidth, group delay, return loss and the 20 GBaud eye of the variant hold their limits at
 every crossing where they ran. At ff_slowpass_hot its s22 bench's operating point failed every
 stepping method, so it gave no return loss there.
+
+Revision 330052c
+----------------
+
+``signoff sim crossings/cocpam.toml ac s22 eye20 -j 6 --out build/cx`` on revision 330052c,
+which has the bias above and the eye benches' tenfold truncation error, ran eye20 at every
+crossing and ac and s22 at four of them. At ff_hot_low and ff_slowpass_hot the operating
+point of ac and of s22, both with the inputs at balance, failed dynamic gmin stepping, true gmin
+stepping and source stepping. Both s22 runs then failed the transient operating point
+("timestep too small") after about 11 minutes, and both ac runs were still in it after 15
+minutes, when they were stopped. eye20, whose operating point has the inputs at their first
+state, converged there. A trial of the ac deck at ff_hot_low with the transient
+operating point stepped by 10 ps over 30 ns (``optran 1 1 1 10p 30n 0``) was still in it after
+7 minutes.
+
+.. list-table:: ac, s22 and eye20, revision 330052c
+   :header-rows: 1
+
+   * - Crossing
+     - iref_ua
+     - msb_bw_ghz
+     - gd_diff_ps
+     - rl_min_db
+     - eye_min_mv
+     - outer_mvppd
+     - power_mw
+   * - ss_cold
+     - 691.7
+     - 46.2
+     - 0.92
+     - 15.1
+     - 130.6
+     - 449.0
+     - 18.09
+   * - ff_hot_low
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - 131.2
+     - 456.7
+     - 19.87
+   * - ss_fastpass_cold
+     - 768.7
+     - 47.6
+     - 0.49
+     - 16.2
+     - 138.3
+     - 466.4
+     - 20.11
+   * - ss_fastpass_hot
+     - 745.5
+     - 47.5
+     - 0.47
+     - 16.2
+     - 127.5
+     - 429.4
+     - 19.80
+   * - ff_slowpass_cold
+     - 631.8
+     - 45.1
+     - 1.23
+     - 14.0
+     - 123.5
+     - 436.0
+     - 18.35
+   * - ff_slowpass_hot
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - 117.8
+     - 408.5
+     - 18.01
+
+Where they ran, the bandwidth, group delay, return loss and 20 GBaud eye hold their limits
+(16 GHz, 3 ps, 10 dB, 1 mV). The eye at every crossing is 1.4 to 2.5% below the variant's above,
+as the looser step control makes it at tt, and the ac and s22 figures at the four crossings are
+the same to the digits shown, but for a reference current 0.1 uA lower at ff_slowpass_cold. The missing
+ac and s22 figures stay open in signoff/pending (operating_point_conditioning).
