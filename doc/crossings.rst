@@ -56,9 +56,10 @@ eye benches start from the operating point with pd low.
 
 ``make crossings JOBS=2`` on revision 63a7b24, which has this bias, ran bias_dc at every
 crossing (table below). Its ac runs at ff_hot_low and ff_slowpass_hot then hung in ngspice's
-transient operating point for over 20 minutes, and the run was stopped, so ac, s22 and eye20
-have no figures on this bias at the crossings (see "Operating points at 105 C" in the design
-failures note, and signoff/pending).
+transient operating point for over 20 minutes, and the run was stopped, so that run gave ac,
+s22 and eye20 no figures on this bias (see "Operating points at 105 C" in the design failures
+note, and signoff/pending). The later run on revision 330052c, at the end of this page, gave
+eye20 at every crossing and ac and s22 at four of the six.
 
 .. list-table:: bias_dc, revision 63a7b24
    :header-rows: 1
