@@ -231,8 +231,9 @@ below are its findings and the repairs now in the project.
        the default truncation error, the start-up and wake runs take coarser steps, each loop
        deck reads its operating point from its first AC run, and the trim and model sweeps
        solve their first point once. Run E, held to two cores, took 99.0 CPU minutes and 51.7
-       minutes wall; run D took 110.4 CPU minutes and 19.8 minutes wall on 8 cores (README).
-     - Runs D and E of .ci/run; CI's time at each landing.
+       minutes wall; runs D and F took 110.4 and 100.6 CPU minutes and 19.8 and 19.2 minutes
+       wall on 8 cores (README).
+     - Runs D, E and F of .ci/run; CI's time at each landing.
 
 Review of the bias start-up rework
 ----------------------------------
