@@ -384,9 +384,11 @@ The trim and model sweeps take 4 to 6 minutes at slow_hot against half a minute 
 slow points being MSB codes 0 to 6. Tried on the trim's sweep deck (ngspice alone, extracted
 core): the KLU solver gave the same levels within 30 nV in 2.6 times less time, but failed the
 first operating point at fast_hot and the transient of every eye run; a shunt of 10 or 1 Gohm,
-a gmin of 1e-11, an itl2 of 20, 200 or 1000, a pivrel of 1e-2 and eight points a step were each
-slower than the plain sweep. Seeding the loop decks from the woken state with .nodeset took
-187 instead of 18 CPU seconds at tt. None of these was kept.
+a gmin of 1e-11 or 1e-13, an itl2 of 20, 200 or 1000, a pivrel of 1e-2 and eight points a step
+were each slower than the plain sweep. Seeding the loop decks from the woken state with .nodeset
+took 187 instead of 18 CPU seconds at tt. On eye20 at tt, device bypass (bypass=1) took 127
+against 122 CPU seconds, and the streams as B-source tables of time took 111 against 108 CPU
+seconds in 16% fewer steps. None of these was kept.
 
 Start-up step and tolerance together
 ------------------------------------
