@@ -25,7 +25,8 @@ con out_n vcc 60f
 save v(out_p) v(out_n) v(vcc) i(vcc) @n.xdut.xbias.xmpf.nsg13_hv_pmos[ids] @q.xdut.xbias.xq5_0.qnpn13g2[ic] @q.xdut.xbias.xq5_1.qnpn13g2[ic] @q.xdut.xbias.xq5_2.qnpn13g2[ic]
 * Integrate by the trapezoidal rule, which needs fewer steps than gear for the same eye, with the
 * time step held to ten times ngspice's default truncation error (trtol 70). The operating point
-* keeps reltol 1e-4. On the extracted core at tt the smallest eye came out 129.9 mV at trtol 70,
+* keeps reltol 1e-4. With run C's deck at tt (ngspice alone, extracted core) the smallest eye came
+* out 129.9 mV at trtol 70,
 * 132.5 mV at trtol 7 and 133.3 mV at trtol 7 with reltol 1e-5 (94, 193 and 365 CPU seconds); the
 * outer swing moved by 1.2 mVppd. The coarser figure is the lower one.
 option method=trap trtol=70

@@ -24,8 +24,9 @@ con out_n vcc 60f
 
 .control
 save v(out_p) v(out_n) v(vcc) @n.xdut.xbias.xmkick.nsg13_hv_nmos[ids] @n.xdut.xbias.xmhold.nsg13_hv_nmos[ids] @n.xdut.xbias.xmpb.nsg13_hv_pmos[ids]
-* At most 4 ns a step: at every corner this gave the same swing and kick as 2 ns, in about 90 CPU
-* seconds instead of 165. Raising reltol to 1e-3 as well stalled the run at fast_hot.
+* At most 4 ns a step: with run C's decks (ngspice alone, extracted core) this gave the same swing
+* and kick as 2 ns at every corner, in about 90 CPU seconds instead of 165. Raising reltol to 1e-3
+* as well stalled the run at fast_hot.
 tran 1n 11u 0 4n
 let stop_time = time[length(time) - 1]
 if stop_time < 11u*0.999

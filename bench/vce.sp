@@ -44,8 +44,9 @@ foreach case 1 2 3
     alterparam rlink=1e12
     reset
   end
-  * trapezoidal rule with ten times the default truncation error, as eye20 does: at tt the largest
-  * Vce moved by 0.1 mV against gear, in about 60 CPU seconds a case instead of 100
+  * trapezoidal rule with ten times the default truncation error, as eye20 does. With run C's deck at
+  * tt (ngspice alone, extracted core) the first case's largest Vce moved by 0.1 mV against gear with
+  * the defaults, and that case took 66 CPU seconds; all three cases had taken 311 with the defaults
   option method=trap trtol=70
   if $case = 3
     tran 2p 6n 0 10p

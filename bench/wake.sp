@@ -31,8 +31,9 @@ x3 vcc pd m3 l3 hi lo hi lo o3p o3n held
 
 .control
 save v(o0p) v(o0n) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(pd)
-* ten times the default truncation error and at most 100 ps a step: at tt the wake time came out
-* 3.908 ns against 3.859 ns with the defaults and 50 ps, in 79 CPU seconds instead of 149
+* ten times the default truncation error and at most 100 ps a step. With run C's deck at tt (ngspice
+* alone, extracted core) the wake time came out 3.908 ns against 3.859 ns with the defaults and
+* 50 ps, in 54 CPU seconds instead of 149
 option trtol=70
 tran 5p 25n 0 100p
 let stop_time = time[length(time) - 1]

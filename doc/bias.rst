@@ -477,5 +477,7 @@ unseeded, because seeds on every node of a deck with a whole core made each oper
 fall back to gmin stepping. It then gives a figure at every corner in 2 to 5 CPU minutes. Each
 deck now reads its feed and hold currents from its first AC run rather than from an op of its
 own, through a product source whose small-signal value is the DC current; at tt this gave the same
-currents and peaking as above (1.698 dB) in about 100 CPU seconds for the whole bench. No
+currents and peaking as above (1.698 dB) in about 100 CPU seconds for the whole bench
+(``signoff sim signoff/cocpam.toml loops --corner tt`` on the loop bench of revision edcc90e,
+extracted core). No
 mismatch run of the cell has been made, and the bias itself is never drawn.

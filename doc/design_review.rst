@@ -232,7 +232,8 @@ below are its findings and the repairs now in the project.
        deck reads its operating point from its first AC run, and the trim and model sweeps
        solve their first point once. Run E, held to two cores, took 99.0 CPU minutes and 51.7
        minutes wall; runs D and F took 110.4 and 100.6 CPU minutes and 19.8 and 19.2 minutes
-       wall on 8 cores (README).
+       wall on 8 cores (README). The budget is met on two cores only, by 1%, and stays open in
+       signoff/pending.
      - Runs D, E and F of .ci/run; CI's time at each landing.
 
 Review of the bias start-up rework

@@ -355,7 +355,8 @@ each transient solves its own operating point at that tolerance, and in a CI reh
 revision 07f7dbf the operating points of eye20, eye25 and the model bench's transistor eye
 failed every stepping method at fast_hot. The transients now keep reltol 1e-4 and loosen only
 the step control (trtol 70), which leaves every DC solution as it was; at tt the eye and the
-steps came out the same as with reltol 1e-3 (129.867 against 129.864 mV, 3991 time points).
+steps came out the same as with reltol 1e-3 (129.867 against 129.864 mV, 3991 time points;
+ngspice on run C's eye20 deck, extracted core).
 
 Step control with the trapezoidal rule
 --------------------------------------
@@ -372,10 +373,11 @@ Source current read after an AC run
 
 To spare each loop deck its separate operating point, its feed and hold currents were first
 read as ``@vfeed[i]`` after the first AC run. That is the small-signal current, and the loops
-bench refused fast_hot (156.6 uA against the woken 764.4 uA). Each current is now multiplied
+bench refused fast_hot (156.6 uA against the woken 764.4 uA; signoff sim of loops, extracted core). Each current is now multiplied
 by a node that is 0 V in DC and 1 V in AC, whose product's small-signal value is the DC
 current; the deck for the core break at tt printed the same currents as with the separate op
-(702.215 uA), and the peaking was unchanged (1.698 dB).
+(702.215 uA), and the peaking was unchanged (1.698 dB; signoff sim of loops at tt on revision
+edcc90e, extracted core).
 
 Faster solves tried at slow_hot
 -------------------------------
@@ -394,5 +396,6 @@ Start-up step and tolerance together
 ------------------------------------
 
 A 4 ns largest step with reltol 1e-3 stalled the startup bench at fast_hot ("timestep too
-small" at 5.85 us), while either change alone reached the end there. The bench takes the 4 ns
+small" at 5.85 us), while either change alone reached the end there (ngspice on run C's startup
+deck, extracted core). The bench takes the 4 ns
 step at reltol 1e-4, which gave the same swing and kick as 2 ns at all four corners.

@@ -60,7 +60,7 @@ cop out_p vcc 60f
 con out_n vcc 60f
 
 .control
-save {saves} v(mcode) v(lcode) v(msel) v(lsel) {probes}
+save v(out_p) v(out_n) v(mcode) v(lcode) v(msel) v(lsel) {probes}
 {control}
 .endc
 .end
@@ -127,10 +127,10 @@ def state_sources(msb_code, lsb_code, first, waves, vdd):
     return "\n".join(lines)
 
 
-def write_deck(label, states, control, saves="v(out_p) v(out_n)"):
+def write_deck(label, states, control):
     text = DECK.format(label=label, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                        root=ROOT, states=states, amplitude=AMPLITUDE,
-                       saves=saves, probes=" ".join(IREF_PROBES), control=control)
+                       probes=" ".join(IREF_PROBES), control=control)
     path = os.path.join(os.environ["SIGNOFF_DIR"], f"{label}.sp")
     with open(path, "w") as handle:
         handle.write(text)

@@ -50,7 +50,7 @@ Figures from run E (.ci/run on revision 861249e in a fresh clone with an empty H
 | start-up device current once the bias runs, against the bias core current | at most 1 | 9.3e-10 | 3.9e-08 | 2.6e-05 | % | met | extracted core |
 <!-- end of characteristics -->
 
-Run E is `.ci/run` on revision 861249e in a fresh clone with an empty HOME, held to two cores (`taskset -c 0,1`), as on a CI machine with two cores. It ended SIGNOFF PASS for the core and for the driver after 51.7 minutes wall and 99.0 CPU minutes. Run D, the same on revision 1a0198d on all 8 cores, which differs from 861249e only in the model bench's first operating point and in docs, ended SIGNOFF PASS after 19.8 minutes wall and 110.4 CPU minutes, and run F, the same on revision 5906db8, which differs from 861249e only in docs, after 19.2 minutes wall and 100.6 CPU minutes, with every figure as in run E. The same work costs more CPU time on 8 cores, and the host's speed varies: eight copies of the eye20 deck at tt run at once took 127 to 133 CPU seconds each, against 113 for one alone, and one alone took from 94 to 113 seconds at different times of the same day. The 100-minute budget of a two-core CI machine is therefore met by 1% in run E. The model row compares the real-number model (model/cocpam.sv) with the transistors. Its bench gave these figures at codes 8 and 8 on the 20 GBaud PRBS-7 stream in run E, the model's beside the transistors' with the extracted core:
+Run E is `.ci/run` on revision 861249e in a fresh clone with an empty HOME, held to two cores (`taskset -c 0,1`), as on a CI machine with two cores. It ended SIGNOFF PASS for the core and for the driver after 51.7 minutes wall and 99.0 CPU minutes. Run D, the same on revision 1a0198d on all 8 cores, which differs from 861249e only in the model bench's first operating point and in docs, ended SIGNOFF PASS after 19.8 minutes wall and 110.4 CPU minutes, and run F, the same on revision 5906db8, which differs from 861249e only in docs, after 19.2 minutes wall and 100.6 CPU minutes, with every figure as in run E. The same work costs more CPU time on 8 cores, and the host's speed varies: eight copies of the eye20 deck at tt run at once took 127 to 133 CPU seconds each, against 113 for one alone, and one alone took from 94 to 113 seconds at different times of the same day. The 100-minute budget of a two-core CI machine is met by 1% in run E and missed by 0.6% in run F on 8 cores, so it stays listed in signoff/pending. The model row compares the real-number model (model/cocpam.sv) with the transistors. Its bench gave these figures at codes 8 and 8 on the 20 GBaud PRBS-7 stream in run E, the model's beside the transistors' with the extracted core:
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
