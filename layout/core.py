@@ -1,85 +1,28 @@
 # Driver core layout
 import os
 import re
-import sys
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-PYCELLS = os.path.join(KIT, "libs.tech", "klayout", "python")
-sys.path[:0] = [PYCELLS, os.path.join(PYCELLS, "pycell4klayout-api", "source", "python")]
+from draw import FINGER_PITCH, M1, M2, M3, M4, NWELL, POLY, ROOT, Drawing
 
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds", "core.gds")
 
-ACTIV, POLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
-M1, V1, M2, V2, M3, V3, M4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
-PIN = {M2: (10, 2), M3: (30, 2)}
-TEXT = {M2: (10, 25), M3: (30, 25)}
-
-ly = db.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-top = ly.create_cell("core")
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(ly.layer(*layer)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(layer, x, y, half):
-    box(layer, x - half, y - half, x + half, y + half)
+drawing = Drawing("core")
+ly, top = drawing.ly, drawing.top
+box, square, label, place, pcell = drawing.box, drawing.square, drawing.label, drawing.place, drawing.pcell
+mos, gate_contact, drain_strap = drawing.mos, drawing.gate_contact, drawing.drain_strap
+npn = drawing.fixed("npn13G2")
 
 
 def via1(x, y):
-    square(M1, x, y, 0.2)
-    square(V1, x, y, 0.095)
-    square(M2, x, y, 0.2)
+    drawing.via(M1, x, y)
 
 
 def via2(x, y):
-    square(M2, x, y, 0.2)
-    square(V2, x, y, 0.095)
-    square(M3, x, y, 0.2)
+    drawing.via(M2, x, y)
 
 
 def via3(x, y):
-    square(M3, x, y, 0.2)
-    square(V3, x, y, 0.095)
-    square(M4, x, y, 0.2)
-
-
-def label(layer, x, y, name):
-    square(PIN[layer], x, y, 0.2)
-    top.shapes(ly.layer(*TEXT[layer])).insert(db.DText(name, db.DTrans(x, y)))
-
-
-def place(cell, x, y, mirror=False):
-    trans = db.DCplxTrans(1, 180, True, x, y) if mirror else db.DCplxTrans(x, y)
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
-
-
-# Kit cells, one PCell variant at a time
-pcells = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = ly.create_cell(name, "SG13_dev", params)
-    return pcells[key]
-
-
-def fixed_npn():
-    kit = db.Layout()
-    kit.read(os.path.join(KIT, "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds"))
-    cell = ly.create_cell("npn13G2")
-    cell.copy_tree(kit.cell("npn13G2"))
-    return cell
-
-
-npn = fixed_npn()
+    drawing.via(M3, x, y)
 
 
 # Keeper size from the gain cell netlist
@@ -87,39 +30,6 @@ def keeper_size():
     text = open(os.path.join(ROOT, "design", "gain_cell.sp")).read()
     line = re.search(r"^xrk .*$", text, re.M).group(0)
     return {key: re.search(key + r"=(\S+)", line).group(1) for key in ("w", "l", "b")}
-
-
-# Transistor body with contacted gate, drain strap and source strap
-FINGER_PITCH = 0.83
-
-
-def mos(kind, x, y, w, ng):
-    finger = w / ng
-    cell = pcell(kind + "HV", w="%gu" % w, l="0.45u", ng=str(ng))
-    place(cell, x, y)
-    stripes = [x + 0.15 + k * FINGER_PITCH for k in range(ng + 1)]
-    width = ng * FINGER_PITCH + 0.3
-    top_y = y + finger
-
-    # gate fingers to a contacted bar above the active area
-    for k in range(ng):
-        left = x + 0.34 + k * FINGER_PITCH
-        box(POLY, left, top_y, left + 0.45, top_y + 1.1)
-    return {"stripes": stripes, "width": width, "poly_right": x + 0.79 + (ng - 1) * FINGER_PITCH}
-
-
-def gate_contact(x, y, left, right):
-    box(POLY, left, y - 0.2, right, y + 0.2)
-    square(POLY, x, y, 0.2)
-    square(CONT, x, y, 0.08)
-    via1(x, y)
-
-
-def drain_strap(stripes, y):
-    for x in stripes[1::2]:
-        box(M1, x - 0.145, y - 0.2, x + 0.145, y + 0.2)
-        square(V1, x, y, 0.095)
-    box(M2, stripes[1::2][0] - 0.2, y - 0.2, stripes[1::2][-1] + 0.2, y + 0.2)
 
 
 # Unit array, one row, symmetric about its centre
@@ -388,5 +298,4 @@ for k in range(4):
     label(M3, far_left + 0.5, TRACK["c%d" % k], "msb_code%d" % k)
     label(M3, far_right - 0.5, TRACK["c%d" % k], "lsb_code%d" % k)
 
-ly.write(OUT)
-print("wrote", OUT)
+drawing.write(OUT)
