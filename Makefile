@@ -10,7 +10,7 @@ EYE_DIR = build/signoff/cocpam.sim.eye20/spec/eye20/tt
 PLOTS_DIR = build/plots
 DEPS = build/python-deps.stamp
 
-.PHONY: all lock layout picture eye plots test pytest model-test signoff crossings clean
+.PHONY: all lock layout picture eye plots test pytest model-test signoff crossings rc-check clean
 
 all: $(STREAMS) lock
 
@@ -74,6 +74,19 @@ crossings: all layout $(DEPS)
 	$(SIGNOFF) sim crossings/cocpam.toml bias_dc ac s22 eye20 $(if $(JOBS),-j $(JOBS)) --out build/crossings \
 	    > build/crossings.log 2>&1; \
 	    status=$$?; cat build/crossings.log; exit $$status
+
+# one-time run of the driver with the core's wire resistance beside its capacitance extraction
+RC_DIR = build/rc
+rc-check: all layout $(DEPS)
+	@mkdir -p $(RC_DIR)
+	awk '/^name = "core"/ {core = 1} core && /^parasitics/ {$$0 = "parasitics = \"rc\""; core = 0} {print}' \
+	    signoff/cocpam.toml > $(RC_DIR)/cocpam_rc.toml
+	@for config in signoff/cocpam.toml $(RC_DIR)/cocpam_rc.toml; do \
+	    tag=$$(basename $$config .toml); \
+	    $(SIGNOFF) sim $$config eye20 ac --corner tt,slow_cold $(if $(JOBS),-j $(JOBS)) --out $(RC_DIR)/$$tag/codes8 || exit 1; \
+	    $(SIGNOFF) sim $$config eye20 --corner fast_hot --at full=1 --out $(RC_DIR)/$$tag/codes15 || exit 1; \
+	    $(SIGNOFF) sim $$config trim --corner tt --samples 0 --out $(RC_DIR)/$$tag/trim || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -6,14 +6,21 @@ eye20 testbench, PRBS-7 PAM-4 at 20 GBaud
 vcc vcc 0 {vdd}
 vcm cm vcc -0.25
 
-* pd low from the operating point, codes 8 and 8
+* pd low from the operating point, codes 8 and 8, or 15 and 15 with full = 1
+.param full=0
 vpd pd 0 0
+vm0 m0 0 {full*vdd}
+vm1 m1 0 {full*vdd}
+vm2 m2 0 {full*vdd}
 vm3 m3 0 {vdd}
+vl0 l0 0 {full*vdd}
+vl1 l1 0 {full*vdd}
+vl2 l2 0 {full*vdd}
 vl3 l3 0 {vdd}
 
 * streams from 50 ohm sources, held for 0.5 ns, then the last 19 bits of a period and one whole period
 xsrc msb_p msb_n lsb_p lsb_n cm stream_20g
-xdut vcc 0 msb_p msb_n lsb_p lsb_n out_p out_n pd 0 0 0 m3 0 0 0 l3 cocpam
+xdut vcc 0 msb_p msb_n lsb_p lsb_n out_p out_n pd m0 m1 m2 m3 l0 l1 l2 l3 cocpam
 
 * modulator driver input, 50 ohm and 60 fF per side to vcc
 rop out_p vcc 50
@@ -21,8 +28,16 @@ ron out_n vcc 50
 cop out_p vcc 60f
 con out_n vcc 60f
 
+* copy of the feed PMOS xmpf on its own supply, its gate and drain driven by copies of pgate and VB
+* The drawn bias renumbers its MOS devices, so the feed current is read from this copy. A copied node
+* that the netlist lacks is created by the copy and stays at 0 V, which the control section refuses.
+vfeed_s feed_s 0 {vdd}
+bfeed_g feed_g 0 v = v(xdut.xbias.pgate)
+bfeed_d feed_d 0 v = v(xdut.vb)
+xfeed feed_d feed_g feed_s feed_s sg13_hv_pmos w=79.8u l=0.5u ng=42 as=15.73p ad=15.16p ps=100.2u pd=95.76u
+
 .control
-save v(out_p) v(out_n) v(vcc) i(vcc) @n.xdut.xbias.xmpf.nsg13_hv_pmos[ids] @q.xdut.xbias.xq5_0.qnpn13g2[ic] @q.xdut.xbias.xq5_1.qnpn13g2[ic] @q.xdut.xbias.xq5_2.qnpn13g2[ic]
+save v(out_p) v(out_n) v(vcc) i(vcc) v(xdut.xbias.pgate) @n.xfeed.nsg13_hv_pmos[ids] @q.xdut.xbias.xq5_0.qnpn13g2[ic] @q.xdut.xbias.xq5_1.qnpn13g2[ic] @q.xdut.xbias.xq5_2.qnpn13g2[ic]
 * Integrate by the trapezoidal rule, which needs fewer steps than gear for the same eye, with the
 * time step held to ten times ngspice's default truncation error (trtol 70). The operating point
 * keeps reltol 1e-4. With run C's deck at tt (ngspice alone, extracted core) the smallest eye came
@@ -37,8 +52,12 @@ if stop_time < 8.1n*0.999
   quit 1
 end
 let vd = v(out_p) - v(out_n)
+if vecmax(abs(v(xdut.xbias.pgate))) = 0
+  echo "xdut.xbias.pgate is not a net of the bias netlist, so no figure is given"
+  quit 1
+end
 * current into VB, the bias feed less its PTAT replicas
-let iref = @n.xdut.xbias.xmpf.nsg13_hv_pmos[ids] - @q.xdut.xbias.xq5_0.qnpn13g2[ic] - @q.xdut.xbias.xq5_1.qnpn13g2[ic] - @q.xdut.xbias.xq5_2.qnpn13g2[ic]
+let iref = @n.xfeed.nsg13_hv_pmos[ids] - @q.xdut.xbias.xq5_0.qnpn13g2[ic] - @q.xdut.xbias.xq5_1.qnpn13g2[ic] - @q.xdut.xbias.xq5_2.qnpn13g2[ic]
 meas tran ivcc avg i(vcc) from=1.45n to=7.8n
 meas tran vsup avg v(vcc) from=1.45n to=7.8n
 let power_mw = -1000*vsup*ivcc

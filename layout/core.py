@@ -1,8 +1,9 @@
 # Driver core layout
 import os
 import re
+import sys
 
-from draw import FINGER_PITCH, M1, M2, M3, M4, NWELL, POLY, ROOT, Drawing
+from draw import FINGER_PITCH, M1, M2, M3, M4, M5, NWELL, POLY, ROOT, SHEET, TM1, VIA_OHMS, Drawing
 
 OUT = os.path.join(ROOT, "build", "gds", "core.gds")
 
@@ -39,14 +40,18 @@ UNIT = {
     "l": dict(hbts=1, wr=1.0, w=8.0, ng=2),
     "r": dict(hbts=1, wr=1.0, w=8.0, ng=2),
     "d": dict(hbts=2, wr=2.2, w=16.8, ng=4),
+    "t": dict(hbts=1, wr=1.0, w=8.0, ng=2),
 }
 GATE_NETS = ["en_m", "g0_m", "g1_m", "g2_m", "g3_m", "en_l", "g0_l", "g1_l", "g2_l", "g3_l", "vcc"]
 
 
+# The 15 "tap" slots of each half are reserved for the 30 half-size units of the FFE tap DACs.
+# Until those are drawn they hold dummies, so the rails are sized and the centroid laid out
+# for the final array.
 def centroid_row():
     # spread each segment over one half, then mirror it
     counts = {"en_m": 12, "en_l": 12, "g1_m": 1, "g1_l": 1, "g2_m": 2, "g2_l": 2,
-              "g3_m": 4, "g3_l": 4, "vcc": 4}
+              "g3_m": 4, "g3_l": 4, "vcc": 4, "tap": 15}
     slots = []
     for net, count in counts.items():
         slots += [((k + 0.5) / count, net) for k in range(count)]
@@ -62,15 +67,21 @@ SWITCH_Y = 1.8
 BAR_Y = 6.7
 RES_Y = 8.6
 HBT_Y = [17.0, 24.8]
-TOP_RAILS = {"vss": 30.0, "vb": 32.0, "tail_l": 34.0, "tail_m": 36.0}
+TOP_RAILS = {"vss": 28.0, "vb": 31.0, "tail_l": 35.0, "tail_m": 41.0}
+
+# TopMetal1 straps over the row, (bottom, top) in um
+STRAPS = {"vss": (-2.0, 15.0), "vb": (29.5, 32.5), "tail_l": (34.2, 38.2), "tail_m": (39.9, 43.9),
+          "vcc": (-26.0, -14.0)}
+STITCHES = []
 GATE_RAIL = {net: -2.0 - 1.4 * k for k, net in enumerate(GATE_NETS)}
 
 
 def unit(xc, gate, emitter):
-    kind = "d" if gate == "dummy" else gate[-1] if gate != "vcc" else "r"
+    kind = {"dummy": "d", "tap": "t", "vcc": "r"}.get(gate, gate[-1])
     spec = UNIT[kind]
-    collector = {"m": "tail_m", "l": "tail_l", "r": "vb", "d": "vss"}[kind]
-    base = "vss" if kind == "d" else "vb"
+    idle = kind in "dt"
+    collector = {"m": "tail_m", "l": "tail_l", "r": "vb"}.get(kind, "vss")
+    base = "vss" if idle else "vb"
 
     # emitter switch
     width = spec["ng"] * FINGER_PITCH + 0.3
@@ -80,7 +91,7 @@ def unit(xc, gate, emitter):
     mid = SWITCH_Y + spec["w"] / spec["ng"] / 2
     drain_strap(body["stripes"], mid)
     gate_contact(xc - 2.6, BAR_Y, xc - 2.8, body["poly_right"])
-    if kind == "d":
+    if idle:
         box(M2, xc - 2.8, BAR_Y, xc - 2.4, 0.4)
         via1(xc - 2.6, 0.6)
     else:
@@ -92,8 +103,8 @@ def unit(xc, gate, emitter):
     low, high = RES_Y - 0.28, RES_Y + 4.28
     via1(xc, low)
     via1(xc, high)
-    if kind == "d":
-        box(M2, xc - 0.2, 0.4, xc + 0.2, HBT_Y[-1])
+    if idle:
+        box(M2, xc - 0.2, 0.4, xc + 0.2, HBT_Y[spec["hbts"] - 1])
         via1(xc, 0.6)
     else:
         box(M2, xc - 0.2, mid, xc + 0.2, low)
@@ -112,9 +123,18 @@ def unit(xc, gate, emitter):
     via2(xc - 2.15, TOP_RAILS[base])
     box(M2, xc + 1.95, HBT_Y[0] + 0.93, xc + 2.35, TOP_RAILS[collector] + 0.2)
     via2(xc + 2.15, TOP_RAILS[collector])
+    if base == "vb":
+        STITCHES.append((xc - 2.15, base))
+    if collector != "vss":
+        STITCHES.append((xc + 2.15, collector))
 
     # substrate tie under the ground rail
     place(pcell("ptap1", w="1u", l="1u"), xc + 2.6, 0.1)
+
+    # ground stack to the strap, eight vias a level for up to 0.24 mA
+    for metal in (M1, M2, M3, M4):
+        drawing.via(metal, xc + 1.3, 0.6, nx=4, ny=2)
+    drawing.via(M5, xc + 1.3, 0.6, nx=3)
 
 
 # Emitter names as in the netlists, so that probes and LVS find each unit
@@ -142,6 +162,8 @@ for net, y in TOP_RAILS.items():
     box(M3, LEFT, y - 0.5, RIGHT, y + 0.5)
 for net, y in GATE_RAIL.items():
     box(M3, LEFT, y - 0.3, RIGHT, y + 0.3)
+for net in ("vss", "vb", "tail_l", "tail_m"):
+    box(TM1, LEFT, STRAPS[net][0], RIGHT, STRAPS[net][1])
 
 # Gate logic, one row under the gate rails
 TRACKS = ["vcc", "vss", "pd"] + ["%s%d" % (name, k) for name in ("c", "cb", "ga", "g") for k in range(4)] + ["en"]
@@ -239,15 +261,30 @@ for net, y in GATE_RAIL.items():
 box(M3, far_left - 0.3, TOP_RAILS["vss"] - 0.5, RIGHT, TOP_RAILS["vss"] + 0.5)
 
 # Gain cells above the row, one mirrored column a side
-PAIR_Y = [42.0 + 7.8 * k for k in range(4)]
+PAIR_Y = [49.0 + 7.8 * k for k in range(4)]
 PORT_Y = PAIR_Y[-1] + 5.0
 
 
-def drop(x, y, rail):
+DROPS = []
+
+
+def drop(x, y, rail, wide=False):
+    if wide:
+        # the whole tail current, so 21 vias a level and a 3 um strip
+        box(M2, x - 1.7, y - 2.4, x + 1.7, y)
+        drawing.via(M2, x, y - 1.2, nx=7, ny=3)
+        drawing.via(M3, x, y - 1.2, nx=7, ny=3)
+        box(M4, x - 1.5, y - 1.2, x + 1.5, TOP_RAILS[rail])
+        drawing.via(M3, x, TOP_RAILS[rail], nx=7, ny=2)
+        drawing.via(M4, x, TOP_RAILS[rail], nx=7, ny=2)
+        drawing.via(M5, x, TOP_RAILS[rail], nx=4)
+        DROPS.append((x, 1.5))
+        return
     via2(x, y)
     via3(x, y)
     box(M4, x - 0.2, y, x + 0.2, TOP_RAILS[rail])
     via3(x, TOP_RAILS[rail])
+    DROPS.append((x, 0.2))
 
 
 def pair_column(xc, cells, side, collector, base, tail):
@@ -258,7 +295,7 @@ def pair_column(xc, cells, side, collector, base, tail):
         box(M1, xc + side * 0.9, y + 1.01, xc + side * 2.35, y + 1.25)
         via1(xc + side * 2.15, y + 1.13)
     box(M2, xc - 0.4, PAIR_Y[0] - 2.6, xc + 0.4, PAIR_Y[cells - 1])
-    drop(xc, PAIR_Y[0] - 2.6, tail)
+    drop(xc, PAIR_Y[0] - 2.6, tail, wide=True)
     bx, cx = xc - side * 2.15, xc + side * 2.15
     box(M2, bx - 0.2, PAIR_Y[0] - 1.34, bx + 0.2, PORT_Y)
     box(M2, cx - 0.2, PAIR_Y[0] + 0.93, cx + 0.2, PORT_Y)
@@ -286,16 +323,76 @@ def gain_cell(xc, cells, prefix, tail):
     keeper(xc + PITCH + 4.0, tail)
 
 
-gain_cell(LEFT + (RIGHT - LEFT) * 0.25, 4, "msb", "tail_m")
-gain_cell(LEFT + (RIGHT - LEFT) * 0.75, 2, "lsb", "tail_l")
+MSB_X = LEFT + (RIGHT - LEFT) * 0.25
+LSB_X = LEFT + (RIGHT - LEFT) * 0.75
+gain_cell(MSB_X, 4, "msb", "tail_m")
+gain_cell(LSB_X, 2, "lsb", "tail_l")
 
-# port labels
-for net in ("vb", "tail_m", "tail_l"):
+# stitches from the rails up to their straps, clear of the gain cells' drops
+for x, rail in STITCHES:
+    if any(abs(x - dx) < half + 0.9 for dx, half in DROPS):
+        continue
+    drawing.via(M3, x, TOP_RAILS[rail], ny=2)
+    drawing.via(M4, x, TOP_RAILS[rail], ny=2)
+    drawing.via(M5, x, TOP_RAILS[rail])
+
+# Logic supplies, vcc on its own strap and vss down to the row's stacks
+box(TM1, far_left - 0.3, STRAPS["vcc"][0], far_right + 0.3, STRAPS["vcc"][1])
+for index in range(0, len(ROW), 2):
+    x = index * PITCH
+    box(M4, x + 1.0, TRACK["vss"], x + 1.6, 0.6)
+    drawing.via(M3, x + 1.3, TRACK["vss"], nx=2)
+    drawing.via(M3, x - 1.0, TRACK["vcc"], nx=2)
+    drawing.via(M4, x - 1.0, TRACK["vcc"], nx=2)
+    drawing.via(M5, x - 1.0, TRACK["vcc"])
+
+# port labels, the supplies and vb at the middle of their straps
+MIDDLE = (LEFT + RIGHT) / 2
+label(TM1, MIDDLE, 6.0, "vss")
+label(TM1, MIDDLE, (STRAPS["vcc"][0] + STRAPS["vcc"][1]) / 2, "vcc")
+label(TM1, MIDDLE, TOP_RAILS["vb"], "vb")
+for net in ("tail_m", "tail_l"):
     label(M3, LEFT + 1.0, TOP_RAILS[net], net)
-for net in ("vcc", "vss", "pd"):
-    label(M3, far_left + 0.5, TRACK[net], net)
+label(M3, far_left + 0.5, TRACK["pd"], "pd")
 for k in range(4):
     label(M3, far_left + 0.5, TRACK["c%d" % k], "msb_code%d" % k)
     label(M3, far_right - 0.5, TRACK["c%d" % k], "lsb_code%d" % k)
+
+# Rail drops at code 15, fast_hot and the FFE tap at its largest code, against the rail table
+# The resistance extraction gives the npn13G2 terminals no wire resistance, so VB and the
+# tails are checked here from the drawn straps.
+WORST_MA = {"vss": 17.0, "vb": 0.75, "tail_m": 9.0, "tail_l": 4.5, "vcc": 1.0}
+LIMIT_MV = {"vss": 5.0, "vb": 1.0, "tail_m": 20.0, "tail_l": 20.0, "vcc": 10.0}
+UNIT_MA = 0.24
+
+
+def strap_ohms(net, length):
+    bottom, top_edge = STRAPS[net]
+    return length * SHEET[TM1] / (top_edge - bottom)
+
+
+def rail_drops():
+    length = RIGHT - LEFT
+    stack = sum(VIA_OHMS[metal] / 8 for metal in (M1, M2, M3, M4)) + VIA_OHMS[M5] / 3
+    stitch = VIA_OHMS[M3] / 2 + VIA_OHMS[M4] / 2 + VIA_OHMS[M5]
+    drops = {
+        "vss": WORST_MA["vss"] * strap_ohms("vss", length) / 8 + UNIT_MA * stack,
+        "vb": WORST_MA["vb"] * strap_ohms("vb", length) / 8,
+        "vcc": WORST_MA["vcc"] * strap_ohms("vcc", far_right - far_left) / 2,
+    }
+    for net, feed in (("tail_m", MSB_X), ("tail_l", LSB_X)):
+        far = max(feed - LEFT, RIGHT - feed) / length
+        drops[net] = WORST_MA[net] * strap_ohms(net, length) * far ** 2 / 2 + UNIT_MA * stitch
+    return drops
+
+
+print("rail     worst mA  drop mV  limit mV")
+excess = []
+for net, drop_mv in rail_drops().items():
+    print("%-8s %8.2f %8.2f %9.1f" % (net, WORST_MA[net], drop_mv, LIMIT_MV[net]))
+    if drop_mv > LIMIT_MV[net]:
+        excess.append(net)
+if excess:
+    sys.exit("rails over the drop table: " + ", ".join(excess))
 
 drawing.write(OUT)

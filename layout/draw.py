@@ -22,8 +22,9 @@ TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25), M5: (67, 25), TM1
 CUT = {M1: (0.19, 0.41, 0.2), M2: (0.19, 0.41, 0.2), M3: (0.19, 0.41, 0.2), M4: (0.19, 0.41, 0.2),
        M5: (0.42, 0.84, 0.42), TM1: (0.9, 1.96, 0.95)}
 
-# sheet resistance in ohm/sq, as in the kit's Magic extraction rules
+# sheet resistance in ohm/sq and one via's resistance in ohm, as in the kit's Magic extraction rules
 SHEET = {M1: 0.110, M2: 0.103, M3: 0.103, M4: 0.103, M5: 0.103, TM1: 0.021, TM2: 0.011}
+VIA_OHMS = {M1: 9.0, M2: 9.0, M3: 9.0, M4: 9.0, M5: 2.2, TM1: 1.1}
 
 FINGER_PITCH = 0.83
 
