@@ -67,10 +67,12 @@ SWITCH_Y = 1.8
 BAR_Y = 6.7
 RES_Y = 8.6
 HBT_Y = [17.0, 24.8]
-TOP_RAILS = {"vss": 28.0, "vb": 31.0, "tail_l": 35.0, "tail_m": 41.0}
+TOP_RAILS = {"vss": 28.0, "vb": 20.5, "tail_l": 33.0, "tail_m": 41.0}
 
 # TopMetal1 straps over the row, (bottom, top) in um
-STRAPS = {"vss": (-2.0, 15.0), "vb": (29.5, 32.5), "tail_l": (34.2, 38.2), "tail_m": (39.9, 43.9),
+# VB sits low over the units, away from the tails, and the two tails stand 5 um apart, because
+# tail swings coupled into VB and the other tail closed the eye by 8% at slow_cold with 1.7 um gaps.
+STRAPS = {"vss": (-2.0, 15.0), "vb": (19.0, 22.0), "tail_l": (31.5, 34.5), "tail_m": (39.9, 43.9),
           "vcc": (-26.0, -14.0)}
 STITCHES = []
 GATE_RAIL = {net: -2.0 - 1.4 * k for k, net in enumerate(GATE_NETS)}
@@ -119,7 +121,8 @@ def unit(xc, gate, emitter):
         via1(xc - 2.15, y - 1.14)
         box(M1, xc + 0.9, y + 1.01, xc + 2.35, y + 1.25)
         via1(xc + 2.15, y + 1.13)
-    box(M2, xc - 2.35, HBT_Y[0] - 1.34, xc - 1.95, TOP_RAILS[base] + 0.2)
+    riser_top = max(TOP_RAILS[base], HBT_Y[spec["hbts"] - 1] - 1.14)
+    box(M2, xc - 2.35, HBT_Y[0] - 1.34, xc - 1.95, riser_top + 0.2)
     via2(xc - 2.15, TOP_RAILS[base])
     box(M2, xc + 1.95, HBT_Y[0] + 0.93, xc + 2.35, TOP_RAILS[collector] + 0.2)
     via2(xc + 2.15, TOP_RAILS[collector])
@@ -158,8 +161,9 @@ RIGHT = (len(ROW) - 0.5) * PITCH
 
 # rails along the row
 box(M1, LEFT, RAIL_VSS[0], RIGHT, RAIL_VSS[1])
-for net, y in TOP_RAILS.items():
-    box(M3, LEFT, y - 0.5, RIGHT, y + 0.5)
+# The straps carry VB and the tails, so their Metal3 stays a pad at each riser, which keeps
+# the tails' capacitance down.
+box(M3, LEFT, TOP_RAILS["vss"] - 0.5, RIGHT, TOP_RAILS["vss"] + 0.5)
 for net, y in GATE_RAIL.items():
     box(M3, LEFT, y - 0.3, RIGHT, y + 0.3)
 for net in ("vss", "vb", "tail_l", "tail_m"):
@@ -284,6 +288,9 @@ def drop(x, y, rail, wide=False):
     via3(x, y)
     box(M4, x - 0.2, y, x + 0.2, TOP_RAILS[rail])
     via3(x, TOP_RAILS[rail])
+    if rail in ("vb", "tail_l", "tail_m"):
+        drawing.via(M4, x, TOP_RAILS[rail])
+        drawing.via(M5, x, TOP_RAILS[rail])
     DROPS.append((x, 0.2))
 
 
@@ -329,12 +336,21 @@ gain_cell(MSB_X, 4, "msb", "tail_m")
 gain_cell(LSB_X, 2, "lsb", "tail_l")
 
 # stitches from the rails up to their straps, clear of the gain cells' drops
+# A riser under a drop joins the nearest stitch on Metal3 instead.
+def clear(x):
+    return all(abs(x - dx) >= half + 0.9 for dx, half in DROPS)
+
+
 for x, rail in STITCHES:
-    if any(abs(x - dx) < half + 0.9 for dx, half in DROPS):
+    y = TOP_RAILS[rail]
+    if clear(x):
+        drawing.via(M3, x, y, ny=2)
+        drawing.via(M4, x, y, ny=2)
+        drawing.via(M5, x, y)
         continue
-    drawing.via(M3, x, TOP_RAILS[rail], ny=2)
-    drawing.via(M4, x, TOP_RAILS[rail], ny=2)
-    drawing.via(M5, x, TOP_RAILS[rail])
+    landings = [sx for sx, other in STITCHES if other == rail and clear(sx)]
+    target = min(landings, key=lambda sx: abs(sx - x))
+    box(M3, min(x, target) - 0.2, y - 0.5, max(x, target) + 0.2, y + 0.5)
 
 # Logic supplies, vcc on its own strap and vss down to the row's stacks
 box(TM1, far_left - 0.3, STRAPS["vcc"][0], far_right + 0.3, STRAPS["vcc"][1])
@@ -352,7 +368,7 @@ label(TM1, MIDDLE, 6.0, "vss")
 label(TM1, MIDDLE, (STRAPS["vcc"][0] + STRAPS["vcc"][1]) / 2, "vcc")
 label(TM1, MIDDLE, TOP_RAILS["vb"], "vb")
 for net in ("tail_m", "tail_l"):
-    label(M3, LEFT + 1.0, TOP_RAILS[net], net)
+    label(TM1, LEFT + 1.0, (STRAPS[net][0] + STRAPS[net][1]) / 2, net)
 label(M3, far_left + 0.5, TRACK["pd"], "pd")
 for k in range(4):
     label(M3, far_left + 0.5, TRACK["c%d" % k], "msb_code%d" % k)
