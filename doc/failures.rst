@@ -399,3 +399,24 @@ A 4 ns largest step with reltol 1e-3 stalled the startup bench at fast_hot ("tim
 small" at 5.85 us), while either change alone reached the end there (ngspice on run C's startup
 deck, extracted core). The bench takes the 4 ns
 step at reltol 1e-4, which gave the same swing and kick as 2 ns at all four corners.
+
+Tail straps beside VB
+---------------------
+
+The first TopMetal1 straps of the core ran VB, tail_l and tail_m side by side over the top of
+the row with 1.7 um gaps, and Metal3 rails of full length stayed under them. The tails' wiring
+capacitance doubled (tail_l 148 to 324 fF, 86 fF of it to VB and 77 fF to tail_m), and eye20
+fell from 122.1 to 112.7 mV at slow_cold and from 129.9 to 124.8 mV at tt (signoff sim of eye20,
+extracted core, against run E). Tail swings that reach VB move every unit of both DACs. The VB
+strap now lies over the units, 9.5 um from the nearest tail strap, the tails stand 5.4 um apart,
+and the Metal3 under each strap is only a pad at each riser. That took the coupling to VB down
+to 7.4 fF and the eye back to 118.4 mV at slow_cold and 127.9 mV at tt (the same runs on
+revision 8c7d4a4).
+
+Large via arrays
+----------------
+
+The gain cells' tail drops first carried 7 x 5 arrays of Via2 and Via3, which the kit's deck
+refuses (V2.b1 and V3.b1 ask for 0.29 um spacing in arrays of more than three rows and
+columns). They are 7 x 3 arrays now. A keeper's drop to the Metal3 ground rail first stacked
+up to TopMetal1 as if that rail had a strap, which left a TopMetal1 pad narrower than TM1.a.

@@ -91,7 +91,7 @@ def unit(xc, gate, emitter):
     for x in body["stripes"][0::2]:
         box(M1, x - 0.08, RAIL_VSS[1] - 0.1, x + 0.08, SWITCH_Y + 0.1)
     mid = SWITCH_Y + spec["w"] / spec["ng"] / 2
-    drain_strap(body["stripes"], mid)
+    drain_strap(body["stripes"], mid, vias=5)
     gate_contact(xc - 2.6, BAR_Y, xc - 2.8, body["poly_right"])
     if idle:
         box(M2, xc - 2.8, BAR_Y, xc - 2.4, 0.4)
@@ -100,17 +100,18 @@ def unit(xc, gate, emitter):
         box(M2, xc - 2.8, BAR_Y, xc - 2.4, GATE_RAIL[gate] - 0.2)
         via2(xc - 2.6, GATE_RAIL[gate])
 
-    # emitter resistor
+    # emitter resistor, its heads and leads wide so that the wiring stays near 1% of it
     place(pcell("rppd", w="%gu" % spec["wr"], l="4u", b="0"), xc - spec["wr"] / 2, RES_Y)
     low, high = RES_Y - 0.28, RES_Y + 4.28
-    via1(xc, low)
-    via1(xc, high)
+    head_vias = int((spec["wr"] - 0.4) / 0.41) + 1
+    drawing.via(M1, xc, low, nx=head_vias)
+    drawing.via(M1, xc, high, nx=head_vias)
     if idle:
         box(M2, xc - 0.2, 0.4, xc + 0.2, HBT_Y[spec["hbts"] - 1])
         via1(xc, 0.6)
     else:
-        box(M2, xc - 0.2, mid, xc + 0.2, low)
-        box(M2, xc - 0.2, high, xc + 0.2, HBT_Y[spec["hbts"] - 1])
+        box(M2, xc - 0.4, mid, xc + 0.4, low)
+        box(M2, xc - 0.4, high, xc + 0.4, HBT_Y[spec["hbts"] - 1])
         if emitter:
             label(M2, xc, high + 1.0, emitter)
 

@@ -107,11 +107,14 @@ class Drawing:
         self.square(CONT, x, y, 0.08)
         self.via(M1, x, y)
 
-    def drain_strap(self, stripes, y):
+    def drain_strap(self, stripes, y, vias=1):
+        """Via1 up from every drain stripe, `vias` of them along each stripe, joined on Metal2."""
+        half = (vias - 1) * 0.41 / 2
         for x in stripes[1::2]:
-            self.box(M1, x - 0.145, y - 0.2, x + 0.145, y + 0.2)
-            self.square(VIAS[M1], x, y, 0.095)
-        self.box(M2, stripes[1::2][0] - 0.2, y - 0.2, stripes[1::2][-1] + 0.2, y + 0.2)
+            self.box(M1, x - 0.145, y - half - 0.2, x + 0.145, y + half + 0.2)
+            for k in range(vias):
+                self.square(VIAS[M1], x, y - half + k * 0.41, 0.095)
+        self.box(M2, stripes[1::2][0] - 0.2, y - half - 0.2, stripes[1::2][-1] + 0.2, y + half + 0.2)
 
     def write(self, path):
         os.makedirs(os.path.dirname(path), exist_ok=True)
