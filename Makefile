@@ -3,8 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-# the drawn core first, so that a layout fault stops the run before the long benches
-CONFIGS = signoff/core.toml $(filter-out signoff/core.toml %.limits.toml,$(wildcard signoff/*.toml))
+# the drawn blocks first, so that a layout fault stops the run before the long benches
+DRAWN = signoff/core.toml signoff/term_in.toml signoff/term_out.toml
+CONFIGS = $(DRAWN) $(filter-out $(DRAWN) %.limits.toml,$(wildcard signoff/*.toml))
 STREAMS = tests/cases/stream_20g.inc tests/cases/stream_25g.inc tests/cases/stream_vce.inc tests/cases/stream_model.inc
 EYE_DIR = build/signoff/cocpam.sim.eye20/spec/eye20/tt
 PLOTS_DIR = build/plots
@@ -29,10 +30,11 @@ $(DEPS): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p $(dir $@) && touch $@
 
-# drawn core, GDS into build/gds
+# drawn blocks, GDS into build/gds
 layout:
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/core.py
+	$(KLAYOUT_PYTHON) layout/term.py
 
 # layout picture of the docs, committed with this generator
 picture: layout
