@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # the drawn blocks first, so that a layout fault stops the run before the long benches
-DRAWN = signoff/core.toml signoff/term_in.toml signoff/term_out.toml
+DRAWN = signoff/core.toml signoff/bias.toml signoff/term_in.toml signoff/term_out.toml
 CONFIGS = $(DRAWN) $(filter-out $(DRAWN) %.limits.toml,$(wildcard signoff/*.toml))
 STREAMS = tests/cases/stream_20g.inc tests/cases/stream_25g.inc tests/cases/stream_vce.inc tests/cases/stream_model.inc
 EYE_DIR = build/signoff/cocpam.sim.eye20/spec/eye20/tt
@@ -34,6 +34,7 @@ $(DEPS): requirements.txt
 layout:
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/core.py
+	$(KLAYOUT_PYTHON) layout/bias.py
 	$(KLAYOUT_PYTHON) layout/term.py
 
 # layout picture of the docs, committed with this generator

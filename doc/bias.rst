@@ -271,6 +271,230 @@ Sizes
      - cap_cmim 16 x 16 um
      - peaking of the Q2 break below 1.5 dB
 
+Layout
+------
+
+The cell is drawn by layout/bias.py from the kit's PCells and its fixed npn13G2 cell, and you
+build it with ``$PYTHON_EXE layout/bias.py`` into build/gds/bias.gds. One channel of Metal3
+tracks, one track a net, runs along the cell. The row above the channel holds the PMOS mirror,
+the HBT block in the middle of it and the PMOS of the logic and detectors. The row below holds
+the cascode and clamps under the left half of the mirror, the R2 pair under the HBT block, the
+sink mirror under the right half, the NMOS of the logic with the detector resistors among them,
+and the MIM capacitor. The row above reaches its tracks on Metal4 and the row below on Metal2,
+so risers of the two rows never meet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Group
+     - Arrangement
+   * - Q1, Q2
+     - 3 x 3 block, Q1 in the centre of its eight Q2 units
+   * - Q3 to Q7
+     - the five columns beside the block, Q4 units spread among the replicas
+   * - R\ :sub:`E`, R1
+     - each R\ :sub:`E` in a slot beside its HBT, reached on Metal2 through arrays of four vias;
+       the Q2 emitters join on a Metal3 strap under each row, and R1 stands beside the block
+   * - PMOS mirror
+     - 83 single fingers of 1.9/0.5 um in one common-centroid row, A and B in its inner part,
+       split into two halves by the HBT block, with two dummies at every end
+   * - R2a, R2b
+     - side by side under the HBT block
+   * - sink mirror
+     - ``xmnd`` and ``xmno`` side by side, their sources on a Metal1 and Metal2 bar
+   * - detectors
+     - each high-impedance resistor next to the gates that it drives
+
+The plan put R1 in one interdigitated block with the two R2. It stands beside the Q2 block
+instead, because the path from the Q2 emitters down to a resistor block below the channel put
+31 ohm in series with R1 and 70 ohm in series with each R\ :sub:`E`, which raised the
+delta-VBE current by 3.6% on the resistance extraction. The schematic keeps its form, and no
+figure of the schematic moved.
+
+Rails
+~~~~~
+
+The mirror draws about 1.6 mA from vcc, of which 0.7 mA leaves through feed, and vss returns
+about 1.2 mA with the 0.25 mA of the VTI sink. The vcc pin sits on the vcc track between the two
+halves of the mirror, and the vss pin in the middle of the vss track.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 30 34
+
+   * - Rail
+     - Current
+     - Drawn
+     - Drop, resistance extraction, tt (fast_hot)
+   * - vcc of the mirror
+     - 1.6 mA
+     - Metal1 to Metal3, 3 um, a Metal4 riser to the vcc track every three or four fingers
+     - 0.9 to 1.9 mV (1.1 to 2.2 mV) at the mirror sources
+   * - vss of the HBT block
+     - 0.6 mA
+     - Metal3 strap of 1.4 um over each row, six Metal4 spines of 1 um down to the vss track
+     - 1.2 to 1.6 mV (1.5 to 2.1 mV) at the emitter resistors and R1
+   * - vss of the sink mirror
+     - 0.35 mA
+     - source bar and exit doubled in Metal2
+     - 1.1 to 1.6 mV (1.2 to 1.7 mV) at the sources
+   * - vcc and vss tracks
+     - 1.6 and 1.2 mA
+     - Metal3, 4 um
+     - at most 3.0 mV (4.1 mV) on vcc, at the source of ``xmd7``, and 2.9 mV (3.1 mV) on vss,
+       at the foot of R2b
+
+By hand, the mirror rail is three sheets in parallel, about 0.035 ohm/sq, so each half of
+72 um has 0.8 ohm and drops under 0.1 mV, and a 4 um Metal3 track of 330 um has 8.5 ohm, which
+drops about 1 mV with its load spread along it and the pin in the middle. The table comes from
+the operating point of the cell alone on its resistance extraction, with the loads of
+bias_feed. What matters is the spread within a group, which is 1 mV over the mirror and
+0.4 mV over the emitter resistors. The cell's own configuration,
+signoff/bias.toml, judges the spread of the delta-VBE current over Q1 and its five replicas on
+that extraction.
+
+The cell alone gives these figures at its operating point, with VB held at 0.95 V and VTI at
+1.45 V (``signoff run signoff/bias.toml``, resistance extraction, and ``signoff sim
+signoff/bias.toml bias_feed --schematic``). The feed and the delta-VBE current move by less than
+0.75% from the schematic.
+
+.. list-table:: bias_feed, schematic against resistance extraction
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - feed_ua
+     - 699.7, 695.3
+     - 642.1, 638.4
+     - 757.5, 752.1
+   * - sink_ua
+     - 254.1, 252.3
+     - 231.9, 230.4
+     - 275.3, 273.3
+   * - ptat_ua
+     - 41.41, 41.26
+     - 32.00, 31.91
+     - 63.18, 62.85
+   * - ptat_spread_pct
+     - 0.538, 0.526
+     - 0.610, 0.564
+     - 0.585, 0.613
+
+Nets that the benches read
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every net of the cell is labelled on its track, and every emitter net on its Metal2, so every
+net keeps its name in the extracted netlist. MOS devices are renumbered, and HBTs that share
+all their nets (the Q2 units) lose their names. The benches therefore read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Bench
+     - Reads
+     - How
+   * - eye20, eye25
+     - current into VB
+     - a copy of ``xmpf`` on its own supply, driven by copies of pgate and VB, less the
+       collector currents of the three Q5 units
+   * - startup, bias_dc
+     - currents of ``xmkick``, ``xmhold`` and ``xmpb``
+     - copies of the three devices driven by copies of pgate, start, vlow, B and vcc
+   * - vce, vce_ramp
+     - a, b, c4, ngate, c7 and every emitter net
+     - the labelled nets
+   * - loops
+     - the seven breaks
+     - devices found by kind and nets
+
+A copy's node that the netlist lacks is created by the copy and stays at exactly 0 V, so each
+bench refuses a copied node that never leaves 0 V. A missing HBT or net name is an ngspice error.
+The copies take their own mismatch draw, which matters only for the trim's mismatch samples and
+stays far inside the 5% that the trim allows between its operating points.
+
+The loops bench finds each break by the kind of device and its nets, with drain and source
+either way round, so it breaks all seven loops in the extracted netlist: 8 fingers of
+``xmcas``, 12 of ``xmpd``, 14 of ``xmnd``, two Q3 units, eight Q2 units, ``xmd7`` and ``xmvr``.
+
+Start-up with wiring capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted cell does not wake reliably from a pd release, although its running point is the
+schematic's: started from the schematic's running state, its capacitance extraction stays at a
+feed of 699.7 uA at tt.
+The kick overshoots while the detector chain, slowed by 10 to 30 fF of wiring on each of its
+nodes, holds start high for about 4 ns. pgate falls to 0.3 V and the Q4 units saturate. When
+start falls, the core drops into a slowly decaying state with Q1 and Q2 off and A held by Q3
+and Q4, the detector kicks again, and the cycle repeats for more than 100 ns at tt. The
+schematic with 100 fF more on A and on B does the same, and with 50 fF it wakes normally. The
+schematic with every named capacitance of the extraction overshoots in the same way and
+settles in about 15 ns.
+
+.. list-table:: Wake of the cell alone on its capacitance extraction, tt (``signoff sim`` of a
+   wake deck, pd released at 1 ns, VB held at 0.95 V)
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Variant
+     - Feed
+   * - as drawn
+     - relaxes for more than 100 ns
+   * - 100 fF more on sense
+     - one more cycle, settles by 40 ns
+   * - 250 fF more on sense
+     - settles by 20 ns
+   * - ``xmkick`` 2/1 um
+     - one more cycle, settles by 40 ns
+   * - ``xmkick`` 2/2 um
+     - stays at the start-up balance point, 252 uA
+   * - ``xmkick`` 2/1 um and 100 fF more on sense
+     - settles by 15 ns
+
+Until the start-up is made robust against this capacitance, the driver keeps the schematic bias.
+The table compares the driver with the bias on its schematic and on its capacitance extraction,
+core and terminations extracted in both, at tt (``signoff sim signoff/cocpam.toml BENCH --corner
+tt``, and the same on a copy of that configuration with the bias's layout key and
+``parasitics = "c"``). The benches that start from an operating point or from a slow ramp agree.
+Every bench that wakes the bias from a pd release or a 10 ns ramp does not, and loops stops
+with "the feed current has not settled 29 ns after the pd release (541.3 uA)".
+
+.. list-table:: Driver at tt, schematic against extracted bias
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - schematic bias
+     - extracted bias
+   * - eye20: eye_min_mv, outer_mvppd
+     - 128.12, 440.55
+     - 127.73, 439.45
+   * - eye20: power_mw, iref at start and end (uA)
+     - 19.114, 701.52 and 701.95
+     - 19.114, 701.45 and 701.95
+   * - startup: swing_mvppd, kick_pct
+     - 425.06, 3.9e-08
+     - 425.06, 3.9e-08
+   * - bias_dc: feed_ua, wake_ns
+     - 702.2, 4.32
+     - none, the feed is 224 uA 25 ns after the release
+   * - bias_dc: ramp_slow_feed_ua, ramp_fast_feed_ua
+     - 702.0, 702.1
+     - 702.0, 633.1
+   * - bias_dc: vce_max_v, vce_ramp_v
+     - 1.261, 1.076
+     - 1.577, 1.579
+   * - vce_ramp: vce_ramp_max_v, iterm_max_ma
+     - 1.422, 6.83
+     - 1.677 on Q7, 8.89
+   * - loops: peaking_max_db
+     - 1.699
+     - none
+
 Results
 -------
 
@@ -467,8 +691,8 @@ again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
      - 154 s
      - 174 s
 
-kick_ua is the sum of the drain currents of ``xmkick`` and ``xmhold``
-(``@n.xbias.xmkick.nsg13_hv_nmos[ids]`` for an instance named ``xbias``), averaged over the last
+kick_ua is the sum of the drain currents of ``xmkick`` and ``xmhold`` (taken from copies of the
+two devices on copies of their nets, see Layout), averaged over the last
 5 ns of the run in bias_dc and over 10.3 to 10.5 us in startup, where kick_pct relates it to the
 core branch current.
 
@@ -480,4 +704,4 @@ own, through a product source whose small-signal value is the DC current; at tt 
 currents and peaking as above (1.698 dB) in about 100 CPU seconds for the whole bench
 (``signoff sim signoff/cocpam.toml loops --corner tt`` on the loop bench of revision edcc90e,
 extracted core). No
-mismatch run of the cell has been made, and the bias itself is never drawn.
+mismatch run of the cell has been made.

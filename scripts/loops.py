@@ -20,15 +20,18 @@ HOLD_CURRENT = 1e-6
 SWEEP = "dec 20 1e5 1e11"
 
 # Break points: loop name, devices whose terminal moves, terminal position, node at the break
+# The devices are found by kind and nets (None for any net), because the extracted bias renumbers
+# its MOS devices and the HBTs that share all their nets. Only labelled nets are named here.
 LOOPS = [
-    ("core", r"xmcas", 3, "c4"),
-    ("pmos_diode", r"xmpd", 2, "pgate"),
-    ("nmos_diode", r"xmnd", 2, "ngate"),
-    ("q3_diode", r"xq3_\d+", 2, "a"),
-    ("q2_diode", r"xq2_\d+", 2, "b"),
-    ("q7_diode", r"xmd7", 2, "d7"),
-    ("supply_diode", r"xmvr", 2, "vr"),
+    ("core", ("sg13_hv_nmos", ["pgate", "pd_n", "c4", "vss"]), 3, "c4"),
+    ("pmos_diode", ("sg13_hv_pmos", ["pgate", "pgate", "vcc", "vcc"]), 2, "pgate"),
+    ("nmos_diode", ("sg13_hv_nmos", ["ngate", "ngate", "vss", "vss"]), 2, "ngate"),
+    ("q3_diode", ("npn13g2", ["a", "a", None, "vss"]), 2, "a"),
+    ("q2_diode", ("npn13g2", ["b", "b", "e2", "vss"]), 2, "b"),
+    ("q7_diode", ("sg13_hv_pmos", ["d7", "d7", "vcc", "vcc"]), 2, "d7"),
+    ("supply_diode", ("sg13_hv_pmos", ["vr", "vr", "vcc", "vcc"]), 2, "vr"),
 ]
+MOS = {"sg13_hv_nmos", "sg13_hv_pmos"}
 
 # Kit subcircuits and their number of terminals
 TERMINALS = {"sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "npn13g2": 4, "rppd": 3, "rhigh": 3, "cap_cmim": 2}
@@ -115,27 +118,59 @@ def inner_nodes(lines):
     return found
 
 
+def describe(devices):
+    if isinstance(devices, str):
+        return devices
+    kind, nets = devices
+    return f"{kind} on {' '.join(net or '*' for net in nets)}"
+
+
+def selected(devices, label, nodes, rest, position):
+    """Return the terminal position to move if the instance is one of DEVICES, else None.
+
+    DEVICES is a name pattern, or a kind and its nets in terminal order. A MOS device matches with its
+    drain and source either way round, as Magic writes them."""
+    if isinstance(devices, str):
+        return position if re.fullmatch(rf"(?i){devices}", label) else None
+    kind, nets = devices
+    plain = [word.lower() for word in rest if "=" not in word]
+    if not plain or plain[-1] != kind or len(nodes) != len(nets):
+        return None
+    orders = [list(range(len(nets)))]
+    if kind in MOS:
+        orders.append([2, 1, 0, 3])
+    for order in orders:
+        if all(net is None or nodes[index].lower() == net for index, net in zip(order, nets)):
+            return order[position - 1] + 1
+    return None
+
+
 def probed(lines, name, devices, position, node, hold=HOLD_NODE):
     """Return subcircuit NAME: the cell with the break moved to port tian_x, the node and the hold node brought out."""
     if node in ports(lines) or hold in ports(lines):
         raise MeasurementError(f"{node} or {hold} is a port of {CELL}, so it cannot be brought out")
-    pattern = re.compile(rf"(?i){devices}")
     moved = 0
     extra = "" if node == hold else f" {hold}"
     out = [f".subckt {name} {' '.join(lines[0].split()[2:])} tian_x {node}{extra}"]
     for line in lines[1:-1]:
         label, nodes, rest = instance(line)
-        if pattern.fullmatch(label):
-            if nodes[position - 1].lower() != node:
-                raise MeasurementError(f"terminal {position} of {label} is {nodes[position - 1]}, not {node}")
+        terminal = selected(devices, label, nodes, rest, position)
+        if terminal is not None:
+            if nodes[terminal - 1].lower() != node:
+                raise MeasurementError(f"terminal {terminal} of {label} is {nodes[terminal - 1]}, not {node}")
             nodes = list(nodes)
-            nodes[position - 1] = "tian_x"
+            nodes[terminal - 1] = "tian_x"
             moved += 1
         out.append(" ".join([label, *nodes, *rest]))
     if not moved:
-        raise MeasurementError(f"no instance of {CELL} matches {devices}")
+        raise MeasurementError(f"no instance of {CELL} matches {describe(devices)}, so the loop at {node} "
+                               "cannot be broken in this netlist")
     out.append(f".ends {name}")
     return out
+
+
+def moved_count(copy):
+    return sum(1 for line in copy[1:-1] if "tian_x" in line.split())
 
 
 def tian(v1, i1, v2, i2):
@@ -364,6 +399,8 @@ def main():
     nodes = inner_nodes(lines)
     copies = [probed(lines, f"{CELL}_{name}", devices, position, node) for name, devices, position, node in LOOPS]
     waveform.progress("loops", f"{len(LOOPS)} breaks in {CELL}, {len(lines) - 2} instances, at {corner}")
+    for copy, (name, devices, _, node) in zip(copies, LOOPS):
+        waveform.progress("loops", f"break {name} at {node}: {moved_count(copy)} of {describe(devices)}")
 
     # Wake the cell from power-down, then take the plain operating point
     output = run_ngspice(folder, "loops_wake.sp", wake_deck(header, netlist))

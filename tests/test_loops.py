@@ -114,6 +114,36 @@ def test_every_break_fits_the_bias_cell(name, devices, position, node):
     assert len(copy) == len(lines)
 
 
+EXTRACTED = """* extracted cell, devices renumbered, drain and source as Magic writes them
+.subckt bias vcc vss pd feed vti_sink run_n
+X0 c4 pd_n pgate vss sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=5u l=0.45u
+X1 pgate pd_n c4 vss sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=5u l=0.45u
+X2 vcc pgate pgate vcc sg13_hv_pmos w=1.9u l=0.5u
+X3 b b e2 vss npn13g2 nx=1
+Xq1 a b e1 vss npn13g2 nx=1
+Cw0 a b 1e-15
+.ends bias
+"""
+
+
+def test_break_finds_renumbered_devices_by_their_nets():
+    lines = loops.subcircuit(EXTRACTED)
+    core = loops.probed(lines, "bias_core", loops.LOOPS[0][1], 3, "c4")
+    assert core[1].split()[:4] == ["x0", "tian_x", "pd_n", "pgate"]
+    assert core[2].split()[:4] == ["x1", "pgate", "pd_n", "tian_x"]
+    diode = loops.probed(lines, "bias_pmos_diode", loops.LOOPS[1][1], 2, "pgate")
+    assert diode[3].split()[:4] == ["x2", "vcc", "tian_x", "pgate"]
+    q2 = loops.probed(lines, "bias_q2_diode", loops.LOOPS[4][1], 2, "b")
+    assert q2[4].split()[:3] == ["x3", "b", "tian_x"]
+    assert q2[5].split()[:3] == ["xq1", "a", "b"]
+    assert [loops.moved_count(copy) for copy in (core, diode, q2)] == [2, 1, 1]
+
+
+def test_break_missing_from_the_extracted_cell_fails():
+    with pytest.raises(MeasurementError, match="cannot be broken"):
+        loops.probed(loops.subcircuit(EXTRACTED), "bias_q7_diode", loops.LOOPS[5][1], 2, "d7")
+
+
 def test_loads_are_the_real_blocks():
     words = [line.split() for line in loops.LOADS.splitlines() if line.startswith("x")]
     assert sorted(line[-1] for line in words) == ["core", "term_in"]
