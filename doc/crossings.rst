@@ -11,7 +11,8 @@ once, outside continuous integration. They are defined in crossings/cocpam.toml 
    make crossings JOBS=2
 
 which writes build/crossings.log and a run folder for each bench and crossing under
-build/crossings/spec. The core is the extracted layout, every other block the schematic.
+build/crossings/spec. The core and the terminations are extracted layouts, every other block
+is the schematic.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -47,19 +48,188 @@ build/crossings/spec. The core is the extracted layout, every other block the sc
      - wcs
      - bcs
 
+Small-signal benches
+--------------------
+
+The ac and s22 benches hold both streams at balance. At ff_hot_low and ff_slowpass_hot their
+plain operating point fails dynamic gmin stepping, true gmin stepping and source stepping, and
+ngspice's transient operating point that follows (10 us in steps of 100 ns) had not ended after
+15 minutes. The crossings therefore run both decks through scripts/running_point.py, which
+
+1. runs the deck's circuit for 15 ns from its power-down operating point, with pd released at
+   0.15 ns by the waveform of the deck's pd source,
+2. writes every node voltage at the end of that transient (ngspice's ``wrnodev``) and turns each
+   line into a nodeset,
+3. runs the deck's own control section on the same circuit with those nodesets, skipping the
+   plain Newton solve, so that dynamic gmin stepping starts from the running point.
+
+To run them alone at one crossing, you name it:
+
+.. code-block:: sh
+
+   signoff sim crossings/cocpam.toml ac s22 --corner ff_hot_low
+
+The operating point that the ac run uses is then a DC solution, not the state at the end of a
+transient. This matters because the emitter nodes of the switched-off DAC units float. On
+revision 8c7d4a4 at ff_hot_low (ngspice alone on the ac deck, extracted core) they sat at 0.58 V
+in the DC solution and at 0.45 V after a 40 ns transient, and the pair HBTs were 0.31 K short of
+their DC temperature rise. An ac run from ngspice's transient operating point
+(``optran 0 0 0 100p 40n 0``) gave 49.43 GHz and 0.215 ps there, against 49.11 GHz and 0.194 ps
+at DC.
+
+Each ac run solves its own operating point, and at 105 C gmin stepping has ended in the zero
+state of the bias after the first operating point had converged. Both decks therefore read the
+reference current after the ac run that used it. They give no figure below 350 uA, and the ac
+bench gives none when the LSB run's reference current is more than 1% off the MSB run's.
+
+The sign-off keeps the plain decks, because the nodesets slow every operating point down. On
+revision 8c7d4a4 one operating point at tt took 4 CPU seconds plain, 34 from nodesets and 20 from
+nodesets without the Newton solve (ngspice alone). The plain decks converge at every sign-off
+corner by dynamic gmin stepping.
+
 Results
 -------
 
-The bias of this revision has 4/1 um start-up devices, a supply detector with rppd resistors
-of 38 and 69 kohm (0.5 um wide), and the bias bench steps its slow ramp by at most 2 ns. The
-eye benches start from the operating point with pd low.
+``signoff sim crossings/cocpam.toml ac s22 -j 2 --out build/crossop/cross`` ran both benches at
+every crossing with the drawn blocks of revision 400b074, whose core and terminations are
+extracted (the bias and the lines are schematic). The 12 runs took 454 CPU seconds (4.0 minutes
+wall). The same benches by the same method at the four corners of the specification
+(crossings/cocpam.toml with those corners in place of the crossings, 321 CPU seconds for 8 runs)
+gave every figure of the plain decks (``signoff sim signoff/cocpam.toml ac s22 -j 2``) to the last
+digit printed. Both sets are in the table.
 
-``make crossings JOBS=2`` on revision 63a7b24, which has this bias, ran bias_dc at every
-crossing (table below). Its ac runs at ff_hot_low and ff_slowpass_hot then hung in ngspice's
-transient operating point for over 20 minutes, and the run was stopped, so that run gave ac,
-s22 and eye20 no figures on this bias (see "Operating points at 105 C" in the design failures
-note, and signoff/pending). The later run on revision 330052c, at the end of this page, gave
-eye20 at every crossing and ac and s22 at four of the six.
+.. list-table:: ac and s22 from the running point, layouts of revision 400b074
+   :header-rows: 1
+
+   * - Corner
+     - iref_ua
+     - msb_bw_ghz
+     - lsb_bw_ghz
+     - gd_diff_ps
+     - rl_min_db
+   * - ss_cold
+     - 691.7
+     - 45.75
+     - 52.67
+     - 1.090
+     - 15.30
+   * - ff_hot_low
+     - 749.8
+     - 48.79
+     - 53.95
+     - 0.317
+     - 16.36
+   * - ss_fastpass_cold
+     - 768.7
+     - 47.24
+     - 53.48
+     - 0.639
+     - 16.46
+   * - ss_fastpass_hot
+     - 745.5
+     - 47.18
+     - 53.36
+     - 0.623
+     - 16.51
+   * - ff_slowpass_cold
+     - 631.9
+     - 44.61
+     - 51.93
+     - 1.431
+     - 14.20
+   * - ff_slowpass_hot
+     - 612.6
+     - 45.10
+     - 51.98
+     - 1.298
+     - 14.18
+   * - tt
+     - 690.4
+     - 45.81
+     - 52.65
+     - 1.071
+     - 15.31
+   * - slow_cold
+     - 627.8
+     - 43.41
+     - 51.45
+     - 1.690
+     - 14.21
+   * - slow_hot
+     - 607.2
+     - 43.35
+     - 51.31
+     - 1.653
+     - 14.22
+   * - fast_hot
+     - 753.7
+     - 48.78
+     - 53.95
+     - 0.317
+     - 16.36
+
+The MSB bandwidth (at least 16 GHz), the group delay difference (at most 3 ps) and the output
+return loss (at least 10 dB) hold at every crossing.
+
+Run E (``.ci/run`` on revision 861249e, in the datasheet) had only the core extracted. With the
+core of revision 8c7d4a4, and the terminations still schematic, the plain decks gave run E's
+figures exactly (46.237 GHz at tt and 43.899 GHz at slow_hot, 0.896 ps and 15.088 dB at tt), and
+the crossings gave 49.11 GHz and 0.194 ps at ff_hot_low and 45.61 GHz and 1.103 ps at
+ff_slowpass_hot, as the variant of revision 07ae743 did where its operating point converged.
+Extracting the terminations moves the tt figures to 45.81 GHz, 1.071 ps and 15.31 dB. The decks of
+revision 400b074 itself, with one operating point more each, give the same figures, so the change
+comes from the terminations' layout.
+
+The plain decks of the sign-off now solve one operating point fewer, because the reference
+current is read after the ac run. Their CPU time fell as below (ngspice alone on the run decks of
+``signoff sim signoff/cocpam.toml ac s22 -j 2``, one run at a time, layouts of revision 400b074),
+with the same figures. The host varies by up to half between repeats of the same deck.
+
+.. list-table:: CPU seconds of the plain decks
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - ac, before
+     - 10.2
+     - 13.0
+     - 14.6
+     - 15.3
+   * - ac, now
+     - 6.8
+     - 5.4
+     - 8.4
+     - 7.4
+   * - s22, before
+     - 6.5
+     - 7.9
+     - 10.1
+     - 7.8
+   * - s22, now
+     - 2.9
+     - 3.4
+     - 4.1
+     - 3.7
+
+Still open:
+
+- The plain operating point of ac and s22 still fails every stepping method at ff_hot_low and
+  ff_slowpass_hot, so the poor conditioning itself stays listed in signoff/pending. The sign-off
+  corners do not show it.
+- The plain Newton solve fails from nodesets on every node even at tt, where the nodesets are
+  the DC solution itself, so the nodesets cannot make the sign-off decks faster.
+- eye20 fails its operating point at ff_hot_low with the layouts of revision 400b074 (see below).
+- bias_dc was not run again on these revisions. Its figures below are those of revision 63a7b24.
+
+Bias and eye
+------------
+
+The bias of revision 63a7b24 has 4/1 um start-up devices, a supply detector with rppd resistors
+of 38 and 69 kohm (0.5 um wide), and the bias bench steps its slow ramp by at most 2 ns.
+``make crossings JOBS=2`` on that revision ran bias_dc at every crossing.
 
 .. list-table:: bias_dc, revision 63a7b24
    :header-rows: 1
@@ -130,145 +300,49 @@ each. The faults of the first run of the crossings are mended:
   settle. With the smaller start-up devices the dip is at most 15 mV and the wake at most
   7 ns.
 
-A variant with the detector's resistors 1 um wide (revision 07ae743), whose operating point
-converged at those two crossings, ran all four benches there. Its bias_dc figures agree with
-the table above within 2.5 ns of wake time and 5 mV of VTI dip. Its ac, s22 and eye20 figures
-are below. They describe that variant, not this revision, whose resistors stayed 0.5 um wide
-because the 1 um variant failed operating points at the sign-off corners.
+A variant with the detector's resistors 1 um wide (revision 07ae743), whose plain operating point
+converged at ff_hot_low, gave 49.1 GHz, 0.19 ps and 16.1 dB there, and 45.6 GHz and 1.10 ps at
+ff_slowpass_hot, where its s22 operating point failed. It was not kept, because it failed
+operating points at the sign-off corners.
 
-.. list-table:: ac, s22 and eye20, revision 07ae743
+``signoff sim crossings/cocpam.toml eye20 -j 2 --out build/crossop/cross_eye`` ran eye20 at every
+crossing with the layouts of revision 400b074. eye20 starts from its operating point with the
+inputs at their first state. That operating point converged at every crossing on revision 330052c,
+but with the layouts of revision 400b074 it fails at ff_hot_low. Dynamic gmin stepping, true gmin
+stepping and source stepping fail, and the transient operating point stops with "timestep too
+small" on a dummy HBT of the core (x575, every terminal on vss). So ff_hot_low has no eye there.
+Revision 330052c gave 131.2 mV and 456.7 mVppd there.
+
+.. list-table:: eye20, layouts of revision 400b074
    :header-rows: 1
 
    * - Crossing
-     - iref_ua
-     - msb_bw_ghz
-     - gd_diff_ps
-     - rl_min_db
-     - eye_min_mv
-     - outer_mvppd
-   * - ss_cold
-     - 691.7
-     - 46.2
-     - 0.92
-     - 15.1
-     - 133.0
-     - 448.1
-   * - ff_hot_low
-     - 749.8
-     - 49.1
-     - 0.19
-     - 16.1
-     - 133.3
-     - 454.6
-   * - ss_fastpass_cold
-     - 768.7
-     - 47.6
-     - 0.49
-     - 16.2
-     - 140.3
-     - 466.1
-   * - ss_fastpass_hot
-     - 745.5
-     - 47.5
-     - 0.47
-     - 16.2
-     - 129.8
-     - 428.8
-   * - ff_slowpass_cold
-     - 631.9
-     - 45.1
-     - 1.23
-     - 14.0
-     - 126.2
-     - 433.9
-   * - ff_slowpass_hot
-     - 612.6
-     - 45.6
-     - 1.10
-     - no figure
-     - 120.8
-     - 408.2
-
-Bandwidth, group delay, return loss and the 20 GBaud eye of the variant hold their limits at
-every crossing where they ran. At ff_slowpass_hot its s22 bench's operating point failed every
-stepping method, so it gave no return loss there.
-
-Revision 330052c
-----------------
-
-``signoff sim crossings/cocpam.toml ac s22 eye20 -j 6 --out build/cx`` on revision 330052c,
-which has the bias above and the eye benches' tenfold truncation error, ran eye20 at every
-crossing and ac and s22 at four of them. At ff_hot_low and ff_slowpass_hot the operating
-point of ac and of s22, both with the inputs at balance, failed dynamic gmin stepping, true gmin
-stepping and source stepping. Both s22 runs then failed the transient operating point
-("timestep too small") after about 11 minutes, and both ac runs were still in it after 15
-minutes, when they were stopped. eye20, whose operating point has the inputs at their first
-state, converged there. A trial of the ac deck at ff_hot_low with the transient
-operating point stepped by 10 ps over 30 ns (``optran 1 1 1 10p 30n 0``) was still in it after
-7 minutes.
-
-.. list-table:: ac, s22 and eye20, revision 330052c
-   :header-rows: 1
-
-   * - Crossing
-     - iref_ua
-     - msb_bw_ghz
-     - gd_diff_ps
-     - rl_min_db
      - eye_min_mv
      - outer_mvppd
      - power_mw
    * - ss_cold
-     - 691.7
-     - 46.2
-     - 0.92
-     - 15.1
-     - 130.6
-     - 449.0
+     - 128.9
+     - 444.4
      - 18.09
    * - ff_hot_low
      - no figure
      - no figure
      - no figure
-     - no figure
-     - 131.2
-     - 456.7
-     - 19.87
    * - ss_fastpass_cold
-     - 768.7
-     - 47.6
-     - 0.49
-     - 16.2
-     - 138.3
-     - 466.4
+     - 137.2
+     - 462.9
      - 20.11
    * - ss_fastpass_hot
-     - 745.5
-     - 47.5
-     - 0.47
-     - 16.2
-     - 127.5
-     - 429.4
+     - 125.2
+     - 427.5
      - 19.80
    * - ff_slowpass_cold
-     - 631.8
-     - 45.1
-     - 1.23
-     - 14.0
-     - 123.5
-     - 436.0
+     - 121.3
+     - 429.6
      - 18.35
    * - ff_slowpass_hot
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - 117.8
-     - 408.5
+     - 115.3
+     - 404.3
      - 18.01
 
-Where they ran, the bandwidth, group delay, return loss and 20 GBaud eye hold their limits
-(16 GHz, 3 ps, 10 dB, 1 mV). The eye at every crossing is 1.4 to 2.5% below the variant's above,
-as the looser step control makes it at tt, and the ac and s22 figures at the four crossings are
-the same to the digits shown, but for a reference current 0.1 uA lower at ff_slowpass_cold. The missing
-ac and s22 figures stay open in signoff/pending (operating_point_conditioning).
+The 20 GBaud eye holds its limit (1 mV) at every crossing where it ran.

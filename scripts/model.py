@@ -54,182 +54,7 @@ DATASHEET = (
     ("model_supply_pd_ua", "supply_pd", 1e6, 3),
 )
 
-HEADER = """\
-.include {header}
-.include {netlist}
-.include {root}/design/cocpam.sp
-"""
-
-LOAD = """\
-* modulator driver input, 50 ohm and 60 fF per side to vcc
-rop out_p vcc 50
-ron out_n vcc 50
-cop out_p vcc 60f
-con out_n vcc 60f
-"""
-
-SWEEP_DECK = """\
-model level sweep
-{header}
-* supply, codes and input states of each request
-vcc vcc 0 {{vdd}}
-vcm cm vcc -0.25
-vpd pd 0 0
-
-* 50 ohm sources of 400 mVppd about vcc - 0.25 V
-{sources}
-bmp smp cm v = 0.2*(2*v(msel) - 1)
-bmn smn cm v = -0.2*(2*v(msel) - 1)
-blp slp cm v = 0.2*(2*v(lsel) - 1)
-bln sln cm v = -0.2*(2*v(lsel) - 1)
-rmp smp msb_p 50
-rmn smn msb_n 50
-rlp slp lsb_p 50
-rln sln lsb_n 50
-xdut vcc 0 msb_p msb_n lsb_p lsb_n out_p out_n pd m0 m1 m2 m3 l0 l1 l2 l3 cocpam
-
-{load}
-.control
-save v(out_p) v(out_n) v(step) v(mcode) v(lcode) v(msel) v(lsel) i(vcc) i(vcm) v(vcc) {probes}
-set wr_singlescale
-set wr_vecnames
-
-* every request, with substeps between them; the first point is the bias's operating point, and
-* a separate op before it would solve that point twice
-dc vstep 0 {last} {step}
-let vd = v(out_p) - v(out_n)
-let iref = {iref}
-* Take the macro's own supply current as the supply's less the loads' and the common-mode source's,
-* since a 0 V ammeter in the macro's supply pin broke the operating point at fast_hot.
-let isupply = -i(vcc) + i(vcm) - (v(vcc) - v(out_p))/50 - (v(vcc) - v(out_n))/50
-wrdata model_sweep.dat v(step) v(mcode) v(lcode) v(msel) v(lsel) vd iref isupply
-.endc
-.end
-"""
-
-AC_DECK = """\
-model ac, each path alone at balance
-{header}
-* supply, codes 8 and 8, pd low
-vcc vcc 0 {{vdd}}
-vcm cm vcc -0.25
-vpd pd 0 0
-vm3 m3 0 {{vdd}}
-vl3 l3 0 {{vdd}}
-
-* streams at balance from 50 ohm sources
-vmp smp cm dc 0 ac 0.5
-vmn smn cm dc 0 ac 0.5 180
-vlp slp cm dc 0 ac 0
-vln sln cm dc 0 ac 0 180
-rmp smp msb_p 50
-rmn smn msb_n 50
-rlp slp lsb_p 50
-rln sln lsb_n 50
-xdut vcc 0 msb_p msb_n lsb_p lsb_n out_p out_n pd 0 0 0 m3 0 0 0 l3 cocpam
-
-{load}
-.control
-save v(out_p) v(out_n) {probes}
-set wr_singlescale
-set wr_vecnames
-op
-wrdata model_ac_op.dat {probes}
-let iref = {iref}
-if abs(iref) < {limit}
-  echo "the bias is starved at the operating point, so no AC run follows"
-  quit 1
-end
-
-* MSB path
-ac dec 40 0.1g 100g
-let h = v(out_p) - v(out_n)
-wrdata model_ac_msb.dat h
-
-* LSB path
-alter @vmp[acmag] = 0
-alter @vmn[acmag] = 0
-alter @vlp[acmag] = 0.5
-alter @vln[acmag] = 0.5
-ac dec 40 0.1g 100g
-let h = v(out_p) - v(out_n)
-wrdata model_ac_lsb.dat h
-.endc
-.end
-"""
-
-WAKE_DECK = """\
-model wake, pd released and asserted again with the outer state held
-{header}
-* supply, codes 8 and 8
-vcc vcc 0 {{vdd}}
-vcm cm vcc -0.25
-vm3 m3 0 {{vdd}}
-vl3 l3 0 {{vdd}}
-
-* pd released at 1 ns and asserted at 16 ns, 50 ps edges
-vpd pd 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0 16n 0 16.05n {{vdd}})
-
-* streams held at the outer high state
-vmp smp cm 0.2
-vmn smn cm -0.2
-vlp slp cm 0.2
-vln sln cm -0.2
-rmp smp msb_p 50
-rmn smn msb_n 50
-rlp slp lsb_p 50
-rln sln lsb_n 50
-xdut vcc 0 msb_p msb_n lsb_p lsb_n out_p out_n pd 0 0 0 m3 0 0 0 l3 cocpam
-
-{load}
-.control
-save v(out_p) v(out_n) v(pd) i(vcc) i(vcm) v(vcc) {probes}
-* ten times the default truncation error, as the wake bench uses
-option trtol=70
-tran 5p 20n 0 20p
-let stop_time = time[length(time) - 1]
-if stop_time < 20n*0.999
-  echo "the transient stopped at $&stop_time"
-  quit 1
-end
-let vd = v(out_p) - v(out_n)
-let iref = {iref}
-* Take the macro's own supply current as the supply's less the loads' and the common-mode source's,
-* since a 0 V ammeter in the macro's supply pin broke the operating point at fast_hot.
-let isupply = -i(vcc) + i(vcm) - (v(vcc) - v(out_p))/50 - (v(vcc) - v(out_n))/50
-set wr_singlescale
-set wr_vecnames
-wrdata model_wake.dat vd iref isupply v(pd)
-.endc
-.end
-"""
-
 EYE_STOP_NS = "8.1"
-
-EYE_DECK = """\
-model eye, transistors on the model's PRBS-7 stream
-{header}.include {root}/tests/cases/stream_model.inc
-
-* supply and stream common mode
-vcc vcc 0 {{vdd}}
-vcm cm vcc -0.25
-
-* pd low from the operating point, codes 8 and 8
-vpd pd 0 0
-vm3 m3 0 {{vdd}}
-vl3 l3 0 {{vdd}}
-
-* streams from 50 ohm sources, held until 0.5 ns, then the last 19 bits of a period and one whole period
-xsrc msb_p msb_n lsb_p lsb_n cm stream_model
-xdut vcc 0 msb_p msb_n lsb_p lsb_n out_p out_n pd 0 0 0 m3 0 0 0 l3 cocpam
-
-{load}
-.control
-save v(out_p) v(out_n) {probes}
-
-{transient}.endc
-.end
-"""
 
 
 def load_fit():
@@ -287,15 +112,14 @@ def sweep_requests(requests):
     return trim.single_steps(order)
 
 
-def deck_text(template, **fields):
-    header = HEADER.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT)
-    return template.format(header=header, load=LOAD, root=ROOT, probes=" ".join(trim.IREF_PROBES),
-                           iref=trim.IREF, limit=IREF_NOMINAL / 2, **fields)
+def deck_text(name, **fields):
+    return trim.deck_text(name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                          root=ROOT, probes=" ".join(trim.IREF_PROBES), **fields)
 
 
 def sweep_deck(requests, vdd):
-    return deck_text(SWEEP_DECK, sources=trim.table_sources(requests, vdd), last=len(requests) - 1,
-                     step=1 / SUBSTEPS)
+    return deck_text("model_sweep.sp", sources=trim.table_sources(requests, vdd), last=len(requests) - 1,
+                     step=1 / SUBSTEPS, iref=trim.IREF)
 
 
 def run_deck(label, text):
@@ -508,13 +332,13 @@ def main():
     currents = {f"level {request}": result[1] for request, result in sweep.items()}
 
     # Run both paths' AC response
-    run_deck("model_ac", deck_text(AC_DECK))
+    run_deck("model_ac", deck_text("model_ac.sp", iref=trim.IREF, limit=IREF_NOMINAL / 2))
     currents["AC operating point"] = trim.read_reference("model_ac_op.dat")
     ac_msb = read_response("model_ac_msb.dat")
     ac_lsb = read_response("model_ac_lsb.dat")
 
     # Release pd and assert it again
-    run_deck("model_wake", deck_text(WAKE_DECK))
+    run_deck("model_wake", deck_text("model_wake.sp", iref=trim.IREF))
     wake_run, ipd, currents["wake run"] = read_wake("model_wake.dat")
     check_references(currents)
 
@@ -535,8 +359,9 @@ def main():
     model_eye = eye_figures("model_eye.dat", 0, model=True)
 
     # Play the same stream through the transistors
+    # Drop the fragment's last newline, because the deck file puts .endc on a line of its own
     transient = trim.TRANSIENT.format(stop=EYE_STOP_NS, iref=trim.IREF, name="model_eye_transistors.dat")
-    run_deck("model_eye", deck_text(EYE_DECK, transient=transient))
+    run_deck("model_eye", deck_text("model_eye.sp", transient=transient.rstrip("\n")))
     transistor_eye = eye_figures("model_eye_transistors.dat", HOLD, model=False)
     currents["transistor eye"] = transistor_eye["iref_end_ua"] * 1e-6
     check_references(currents)

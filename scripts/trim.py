@@ -26,53 +26,13 @@ SUBSTEPS = 4
 TAIL = 0.15e-9
 AMPLITUDE = 0.2
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# ngspice's own parameters, which a deck file keeps in braces for the simulator
+SPICE_PARAMETERS = ("vdd",)
 
 # Take the current into VB as the bias feed less its three PTAT replicas, which stay outside the core
 IREF_PROBES = ("@n.xdut.xbias.xmpf.nsg13_hv_pmos[ids]", "@q.xdut.xbias.xq5_0.qnpn13g2[ic]",
                "@q.xdut.xbias.xq5_1.qnpn13g2[ic]", "@q.xdut.xbias.xq5_2.qnpn13g2[ic]")
 IREF = f"{IREF_PROBES[0]} - {IREF_PROBES[1]} - {IREF_PROBES[2]} - {IREF_PROBES[3]}"
-
-DECK = """\
-trim {label}
-.include {header}
-.include {netlist}
-.include {root}/design/cocpam.sp
-
-vcc vcc 0 {{vdd}}
-vcm cm vcc -0.25
-vpd pd 0 0
-
-* codes and input states, 50 ohm sources of 400 mVppd about vcc - 0.25 V
-{states}
-bmp smp cm v = {amplitude}*(2*v(msel) - 1)
-bmn smn cm v = -{amplitude}*(2*v(msel) - 1)
-blp slp cm v = {amplitude}*(2*v(lsel) - 1)
-bln sln cm v = -{amplitude}*(2*v(lsel) - 1)
-rmp smp msb_p 50
-rmn smn msb_n 50
-rlp slp lsb_p 50
-rln sln lsb_n 50
-
-xdut vcc 0 msb_p msb_n lsb_p lsb_n out_p out_n pd m0 m1 m2 m3 l0 l1 l2 l3 cocpam
-rop out_p vcc 50
-ron out_n vcc 50
-cop out_p vcc 60f
-con out_n vcc 60f
-
-.control
-save v(out_p) v(out_n) v(mcode) v(lcode) v(msel) v(lsel) {probes}
-{control}
-.endc
-.end
-"""
-
-TABLE_WRITE = """\
-let vd = v(out_p) - v(out_n)
-let iref = {iref}
-set wr_singlescale
-set wr_vecnames
-wrdata {name} v(mcode) v(lcode) v(msel) v(lsel) vd iref
-"""
 
 TRANSIENT = """\
 * Integrate by the trapezoidal rule, which takes about a quarter fewer time steps than gear for the same eye,
@@ -127,10 +87,41 @@ def state_sources(msb_code, lsb_code, first, waves, vdd):
     return "\n".join(lines)
 
 
-def write_deck(label, states, control):
-    text = DECK.format(label=label, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       root=ROOT, states=states, amplitude=AMPLITUDE,
-                       probes=" ".join(IREF_PROBES), control=control)
+def deck_text(name, **fields):
+    """Return bench/NAME with every field in braces filled in, or fail on a missing or garbled deck."""
+    path = os.path.join(ROOT, "bench", name)
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    title = text.partition("\n")[0].strip()
+    if not title or title[0] in "*.+":
+        raise MeasurementError(f"{path} does not begin with a title line")
+
+    # Fill each field once, and leave ngspice's parameters to the simulator
+    used = set()
+
+    def fill(match):
+        key = match.group(1)
+        if key in SPICE_PARAMETERS:
+            return match.group(0)
+        if key not in fields:
+            raise MeasurementError(f"{path} asks for {{{key}}}, which the bench does not give")
+        used.add(key)
+        return str(fields[key])
+
+    text = re.sub(r"\{(\w+)\}", fill, text)
+    unused = sorted(set(fields) - used)
+    if unused:
+        raise MeasurementError(f"{path} has no place for {{{unused[0]}}}")
+    return text
+
+
+def write_deck(label, states, sweep, table, transient=""):
+    text = deck_text("trim.sp", label=label, header=os.environ["SIGNOFF_HEADER"],
+                     netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, states=states, amplitude=AMPLITUDE,
+                     probes=" ".join(IREF_PROBES), iref=IREF, sweep=sweep, table=table, transient=transient)
     path = os.path.join(os.environ["SIGNOFF_DIR"], f"{label}.sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -290,9 +281,8 @@ def main():
     requests = single_steps([(NOMINAL, NOMINAL, *first)] + sweep_requests())
     # The sweep's first point is the operating point of the first request; a separate op before it
     # solved the same point again, at up to 17 CPU seconds at slow_hot.
-    control = (f"dc vstep 0 {len(requests) - 1} {1 / SUBSTEPS}\n"
-               + TABLE_WRITE.format(iref=IREF, name="trim_sweep.dat"))
-    write_deck("trim_sweep", table_sources(requests, vdd), control)
+    write_deck("trim_sweep", table_sources(requests, vdd), f"dc vstep 0 {len(requests) - 1} {1 / SUBSTEPS}",
+               "trim_sweep.dat")
     waveform.progress("trim", f"{len(requests)} operating points in one DC sweep")
     run_deck("trim_sweep")
 
@@ -312,10 +302,8 @@ def main():
         (msb_code, lsb_code), _, _ = rlm.best_codes(table, MIN_SWING, ratio, RLM_TOLERANCE)
         waveform.progress("trim", f"round {round_number}: codes {msb_code} {lsb_code}, ratio {ratio:.3f}")
         label = f"trim_confirm{round_number}"
-        control = sweep + "\n" + TABLE_WRITE.format(iref=IREF, name=f"{label}.dat")
-        if not seed:
-            control += TRANSIENT.format(stop=f"{duration * 1e9:.3f}", iref=IREF, name=f"{label}_prbs.dat")
-        write_deck(label, state_sources(msb_code, lsb_code, first, waves, vdd), control)
+        transient = "" if seed else TRANSIENT.format(stop=f"{duration * 1e9:.3f}", iref=IREF, name=f"{label}_prbs.dat")
+        write_deck(label, state_sources(msb_code, lsb_code, first, waves, vdd), sweep, f"{label}.dat", transient)
         run_deck(label)
         confirm = read_points(f"{label}.dat")
         check_bias(confirm)

@@ -470,3 +470,38 @@ def test_eye_fails_without_data(signoff):
 def test_sweep_starts_at_the_nominal_codes():
     points = model.sweep_requests([(0, 8, 0, 0), (15, 15, 1, 1), (8, 8, 0, 1)])
     assert points[0] == (8, 8, 0, 1) and {(0, 8, 0, 0), (15, 15, 1, 1)} <= set(points)
+
+
+# Deck files
+
+def stand_in_path(name):
+    return pathlib.Path(model.os.environ["SIGNOFF_DIR"]) / name
+
+
+def test_decks_are_filled_from_bench(stand_in):
+    model.main()
+    decks = {label: text.splitlines() for label, text in stand_in.decks.items()}
+    assert {label: lines[0] for label, lines in decks.items()} == {
+        "model_sweep": "model level sweep", "model_ac": "model ac, each path alone at balance",
+        "model_wake": "model wake, pd released and asserted again with the outer state held",
+        "model_eye": "model eye, transistors on the model's PRBS-7 stream"}
+    for label, lines in decks.items():
+        assert lines[1:4] == [f".include {stand_in_path('header.spice')}", f".include {stand_in_path('cells.spice')}",
+                              f".include {model.ROOT}/design/cocpam.sp"], label
+        assert "rop out_p vcc 50" in lines and "vcc vcc 0 {vdd}" in lines, label
+        save = next(line for line in lines if line.startswith("save "))
+        assert save.endswith(" ".join(trim.IREF_PROBES)), label
+        assert set(re.findall(r"\{\w+\}", "\n".join(lines))) == {"{vdd}"}, label
+    points = model.sweep_requests(REQUESTS)
+    assert f"dc vstep 0 {len(points) - 1} 0.25" in decks["model_sweep"]
+    assert decks["model_sweep"][decks["model_sweep"].index("vstep step 0 0") + 1].startswith("bmcode mcode 0 v = pwl(")
+    assert "if abs(iref) < 0.00035" in decks["model_ac"]
+    assert f"let iref = {trim.IREF}" in decks["model_wake"]
+    assert decks["model_eye"][-3:] == ["wrdata model_eye_transistors.dat vd iref", ".endc", ".end"]
+
+
+def test_bench_fails_without_its_deck_file(stand_in, tmp_path, monkeypatch):
+    monkeypatch.setattr(model.trim, "ROOT", str(tmp_path / "elsewhere"))
+    with pytest.raises(MeasurementError, match="cannot read .*model_sweep.sp"):
+        model.main()
+    assert not stand_in.decks

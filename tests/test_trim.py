@@ -216,3 +216,60 @@ def test_gray_codes_start_at_nominal_and_cover_every_code():
     codes = trim.gray_codes()
     assert codes[0] == trim.NOMINAL and sorted(codes) == list(range(16))
     assert all(bin(a ^ b).count("1") == 1 for a, b in zip(codes, codes[1:]))
+
+
+# Deck file
+
+@pytest.fixture
+def command_bench(tmp_path, monkeypatch):
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", "/run/header.spice"),
+                        ("SIGNOFF_NETLIST", "/run/cells.spice")):
+        monkeypatch.setenv(name, str(value))
+    return tmp_path
+
+
+def test_sweep_deck_is_filled_from_bench(command_bench):
+    states = trim.table_sources([(8, 8, 1, 1), (9, 8, 1, 1)], 1.8)
+    trim.write_deck("trim_sweep", states, "dc vstep 0 1 0.25", "trim_sweep.dat")
+    text = (command_bench / "trim_sweep.sp").read_text()
+    lines = text.splitlines()
+    assert lines[0] == "trim trim_sweep"
+    assert lines[1:4] == [".include /run/header.spice", ".include /run/cells.spice",
+                          f".include {trim.ROOT}/design/cocpam.sp"]
+    assert "vcc vcc 0 {vdd}" in lines and "bmp smp cm v = 0.2*(2*v(msel) - 1)" in lines
+    assert "bm0 m0 0 v = pwl(v(step), 0,0, 1,1.8)" in lines
+    assert lines[-3:] == ["", ".endc", ".end"]
+    assert lines.index("dc vstep 0 1 0.25") + 2 == lines.index(f"let iref = {trim.IREF}")
+    assert "wrdata trim_sweep.dat v(mcode) v(lcode) v(msel) v(lsel) vd iref" in lines
+    assert lines[lines.index(".control") + 1].endswith(" ".join(trim.IREF_PROBES))
+    assert re.findall(r"\{\w+\}", text) == ["{vdd}"]
+
+
+def test_confirm_deck_runs_the_transient_after_its_table(command_bench):
+    transient = trim.TRANSIENT.format(stop="7.000", iref=trim.IREF, name="trim_confirm1_prbs.dat")
+    trim.write_deck("trim_confirm1", "vmcode mcode 0 8", "dc vmsel 1 0 -1", "trim_confirm1.dat", transient)
+    lines = (command_bench / "trim_confirm1.sp").read_text().splitlines()
+    table = lines.index("wrdata trim_confirm1.dat v(mcode) v(lcode) v(msel) v(lsel) vd iref")
+    assert lines[table + 1].startswith("* Integrate by the trapezoidal rule")
+    run = lines.index("tran 1p 7.000n 0 2.5p")
+    assert run < lines.index("wrdata trim_confirm1_prbs.dat vd iref") < lines.index(".endc")
+
+
+def write_bench(root, text):
+    (root / "bench").mkdir()
+    (root / "bench" / "trim.sp").write_text(text)
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "cannot read"),
+    ("\n.include {header}\n.end\n", "title line"),
+    ("* trim\n.include {header}\n.end\n", "title line"),
+    ("trim {label}\n.include {header}\n{netlist}\n.end\n", "does not give"),
+    ("trim {label}\n.end\n", "no place for"),
+])
+def test_deck_file_missing_or_garbled_fails(tmp_path, monkeypatch, text, words):
+    monkeypatch.setattr(trim, "ROOT", str(tmp_path))
+    if text is not None:
+        write_bench(tmp_path, text)
+    with pytest.raises(MeasurementError, match=words):
+        trim.deck_text("trim.sp", label="trim_sweep", header="/run/header.spice")
