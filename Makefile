@@ -39,7 +39,7 @@ layout:
 
 # layout picture of the docs, committed with this generator
 picture: layout
-	$(KLAYOUT_PYTHON) layout/picture.py doc/core_layout.png
+	$(KLAYOUT_PYTHON) layout/picture.py doc/layout.png
 
 # locked limits against the project's copy
 lock:

@@ -192,9 +192,10 @@ Curves
 
    Output return loss into a 100 ohm differential port, extracted core, tt (``make plots``).
 
-.. figure:: core_layout.png
+.. figure:: layout.png
 
-   Layout of the core, 666.8 x 130.35 um (``make picture``).
+   Layout of the drawn blocks: the core (888.8 x 137.6 um) on top, then the bias generator,
+   term_in and term_out (``make picture``).
 
 Power-up and power-down
 -----------------------

@@ -280,3 +280,120 @@ change, looking for ordinary operation, limits and mode changes, and budgets.
        time at tt fell from 4.26 to 3.87 ns (wake, extracted core). The eye benches now start
        from the operating point with pd low.
      - wake and startup at every corner.
+
+Review of the drawn driver
+--------------------------
+
+The driver with its drawn core was read as a designer reads it: the netlists and the layout
+script, the plots, a clean-clone CI run, ten cases that no bench had run, and a resistance
+extraction of the core. The findings below, and those of the drawn terminations, were fixed
+in the same work as the drawn bias and terminations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The core's ground under the unit row was 1.2 um Metal1, 660 um long and tied at its
+       left end only, and VB and the tails were 1 um Metal3. With wire resistance, core_ratio
+       at tt put the far end of the ground 0.27 V up and VB 0.23 V above its schematic value.
+       The capacitance-only sign-off never saw it.
+     - serious
+     - TopMetal1 straps: the ground 17 um wide over the switches with eight vias a level down
+       to every unit, the vcc of the gate logic 12 um wide, VB 3 um, the tails 4 and 3 um,
+       each pin at the middle of its strap. The row holds 30 reserved slots for the FFE tap's
+       units. layout/core.py prints each rail's drop at code 15, fast_hot and the tap's
+       current (17 mA on the ground) and refuses a drop over the rail table: 3.6 mV on the
+       ground, 0.6 mV on VB, 14.3 and 10.4 mV on the tails. The core's own configuration
+       simulates with wire resistance and holds ``vb_offset``, VB against a wiring-free
+       replica of one reference unit at codes 15, within -10 to +5 mV. The old rails give
+       266 mV at tt, the new ones -1.5 to +0.5 mV at the three corners.
+     - core.toml (``vb_offset`` and ``tail_ratio`` with "rc"); the recorded run of the
+       driver with "rc" for the core (``make rc-check``, doc/layout.rst).
+   * - D1a
+     - With wire resistance the units' own emitter legs (single cuts to each resistor head
+       and switch drain, about 30 ohm) took 1.4 to 2.2% from the outer swing and moved the
+       tail ratio from 1.066 to 1.052.
+     - minor
+     - Via arrays at the resistor heads and drain stripes and 0.8 um leads. core_ratio with
+       wire resistance gives 1.0654 against 1.0663 on the schematic at tt.
+     - core.toml ``tail_ratio`` with "rc".
+   * - D3
+     - A review row and the comment on term_out's resistors gave 7.0 to 8.8 mA, against the
+       5.54 to 6.86 mA that run E measured.
+     - minor
+     - Both now give the measured figures and name the run.
+     - vce_ramp ``iterm_max_ma`` and the row ``term_current``.
+   * - F3
+     - The plan's 1% test of "rc" against "c" cannot pass for the group delay difference, and
+       left out code 15 at fast_hot, where the rails carry their largest current.
+     - serious
+     - Each figure has a tolerance tied to its margin (group delay 0.2 ps, bandwidth 2%,
+       swing, eye and RLM 1%), and the one-time run adds eye20 at codes 15 and fast_hot and
+       the trim at tt.
+     - ``make rc-check``, recorded in doc/layout.rst.
+   * - T1
+     - The capacitance-only extraction leaves out 0.26 ohm a side of term_out and 0.19 to
+       0.34 ohm an end of term_in at tt.
+     - minor
+     - Each termination's own configuration simulates with wire resistance and holds each
+       side's resistance within 45.5 to 54.6 ohm, which a 1 um bus fails at slow_cold
+       (54.89 and 55.50 ohm).
+     - term_in.toml and term_out.toml.
+   * - T2
+     - With term_in extracted, about 40 fF from VTI to vss slows VTI on the fast supply ramp,
+       and hbt_vce_ramp rose from 1.421 to 1.447 V at slow_cold (1.89 V, signoff sim of
+       vce_ramp with the core of run E extracted).
+     - minor
+     - None yet. The row is met with 53 mV of margin. The VTI bypass to vcc (1.35 pF) could
+       be enlarged to take it back.
+     - vce_ramp at every corner.
+   * - T3
+     - About 3 fF a side at term_out's line ends raised the group delay difference by 0.17 to
+       0.20 ps at every corner.
+     - minor
+     - The line-end pads were shortened from 2.9 to 1.3 um, which took 0.05 ps back. The row
+       keeps more than 1.3 ps of margin.
+     - ac at every corner.
+   * - D2
+     - ac and s22 gave no figure at the crossings ff_hot_low and ff_slowpass_hot, because their
+       operating point failed every stepping method.
+     - minor
+     - The crossings run both benches from a nodeset on every node taken from a start-up
+       transient at the same corner. All six crossings give figures, 44.6 to 48.8 GHz,
+       0.32 to 1.43 ps and 14.2 to 16.5 dB (extracted core and terminations).
+     - ``make crossings``, recorded in the corner crossings note.
+   * - D2a
+     - ac and s22 checked only their first operating point, while each ac run solves its
+       own. At ff_hot_low both ac runs once fell into the zero state of the bias unseen.
+     - serious
+     - Each deck reads the reference current after each ac run, and ac refuses an LSB run
+       more than 1% off the MSB run.
+     - ac and s22 at every corner; a trial with pd asserted before the LSB run was refused.
+   * - D4
+     - The model and trim benches held their ngspice decks as Python strings.
+     - minor
+     - The decks are files in bench/ that the scripts fill in. The generated decks and every
+       figure of trim and model at tt are the same as before.
+     - trim and model; the deck-file tests of the scripts.
+   * - F4
+     - Extracting the bias removes the MOS devices and unlabelled nets that eye20, eye25,
+       startup, bias_dc, vce and the loop bench read.
+     - serious
+     - Every net that a bench reads is labelled in layout/bias.py. MOS currents are read
+       from bench-side copies of the devices driven by copies of labelled nets, and a
+       missing net fails the bench. The loop bench finds every break in the extracted
+       netlist.
+     - eye20, startup, bias_dc and loops with the bias extracted at tt.
+   * - F4a
+     - On its extraction the bias does not wake in one clean event after the pd release:
+       vce_ramp gave 1.677 V on Q7 and the loop bench no figure at tt.
+     - serious
+     - Open. The driver simulates the bias from its schematic, and the item stands in
+       signoff/pending.
+     - bias_dc, vce_ramp and loops with the bias extracted.

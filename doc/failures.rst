@@ -420,3 +420,108 @@ The gain cells' tail drops first carried 7 x 5 arrays of Via2 and Via3, which th
 refuses (V2.b1 and V3.b1 ask for 0.29 um spacing in arrays of more than three rows and
 columns). They are 7 x 3 arrays now. A keeper's drop to the Metal3 ground rail first stacked
 up to TopMetal1 as if that rail had a strap, which left a TopMetal1 pad narrower than TM1.a.
+
+Single vias in the units' emitter legs
+--------------------------------------
+
+With wire resistance the core's tail ratio fell from 1.066 on the schematic to 1.052 at tt, and
+eye20 lost 1.4% of its outer swing at tt and 2.2% at fast_hot with codes 15 against the same core
+with capacitance only (revision 8c7d4a4, signoff sim of core_ratio, and of eye20 from a copy of
+the driver's configuration with parasitics "rc" for the core). The drawn rails were not the
+cause. Each unit's emitter leg reached its resistor heads and its switch drain through single
+Via1 cuts of about 9 ohm each and 0.4 um Metal2, about 30 ohm in all. That is 3% of the LSB
+unit's 1.1 kohm and 6% of the MSB unit's 0.52 kohm, so the MSB tail lost more. The resistor heads
+now take two (LSB) or five (MSB) vias, each drain stripe five, and the leads are 0.8 um wide.
+core_ratio with wire resistance then gave 1.0654 against 1.0663 on the schematic at tt.
+
+Via stacks in series with the terminations
+------------------------------------------
+
+The first drawing of term_out strapped each resistor head up to TopMetal1 and put the vcc pin
+there. Its resistance extraction found 0.84 ohm at each line-end pin and 1.5 to 2.2 ohm from vcc
+to each head, because the kit's extraction rules count about 9 ohm a cut. Both pins now sit on
+the Metal1 heads and the vias only run in parallel, which leaves 0.26 ohm a side at tt
+(``signoff run signoff/term_out.toml``, extracted).
+
+VTI rail short of its bus
+-------------------------
+
+LVS refused the first term_in ("port vti lacks 2 rhigh end, 1 rppd end"), because the Metal3
+rail stopped 20 nm short of the Metal1 bus. It now overlaps the bus by 1 um.
+
+Single cuts in the VTI generator
+--------------------------------
+
+One cut at each end of the VTI resistor's risers added about 40 ohm to the 1 kohm path, so the
+drop across the generator was 0.2085 V against 0.2002 V on the schematic (term_in_dc at tt,
+extracted). Rows of four cuts and 4 x 3 arrays give 0.2020 V.
+
+Off-grid substrate ties
+-----------------------
+
+The termination's substrate ties were placed at a computed spacing and broke the kit's 5 nm
+grid rule in 32 places. They are now rounded to 0.1 um.
+
+Emitter wiring through via stacks in the bias
+---------------------------------------------
+
+The first drawing of the bias took each emitter down to a resistor block below the routing
+channel. That put about 70 ohm of vias in series with each 0.57 kohm emitter resistor (31 ohm
+with R1), which raised the delta-VBE current by 3.6% and the feed by up to 1.6% on the resistance
+extraction. The resistors now sit in slots beside their HBTs, and the path is about 7 ohm.
+
+Long detector tracks in the bias
+--------------------------------
+
+In the first drawing of the bias, sense, sok, vr and vrs ran across the block and carried about
+40 fF each (150 kohm on sense makes 5.5 ns). bias_dc drifted, and the termination current of
+vce_ramp peaked at 11.1 mA. The detector resistors now sit next to the gates they drive, which
+leaves about 10 fF on each of these nets.
+
+Dummy mirror fingers kept by LVS
+--------------------------------
+
+The bias's dummy PMOS fingers first had their gates on pgate and their drains and sources on
+vcc, so LVS kept them, and one pgate riser landed on a dummy bar and shorted pgate to vcc. Each
+dummy's gate is now tied to its drain.
+
+A feed row that could not see thin rails
+----------------------------------------
+
+A first row on the bias alone took the feed current from a wake transient. It moved by only
+0.1% with rails cut to a fraction of their width, and the transient did not settle on the
+extraction. The bench (bias_feed) now runs at the operating point, with the driver's 1 Tohm
+shunts, and its row holds the spread of the delta-VBE current over Q1 and its replicas, which
+the thin rails raised from 0.53 to 0.61% to 0.77 to 1.05%.
+
+Drawn bias does not wake in one event
+-------------------------------------
+
+With the drawn bias's capacitance extraction in the driver, the start-up kick overshoots while
+the slower detector chain holds start high for about 4 ns, so pgate and c4 fall to about 0.3 V
+and Q4 saturates. Once start drops, the core sits in a slowly decaying state (Q1 and Q2 off, A
+held by Q3 and Q4), is kicked again, and cycles for more than 100 ns. At tt, vce_ramp then gave
+1.677 V on Q7 and the loop bench no figure. The schematic with 100 fF more on A and B behaves
+the same, and the layout already cut their wiring from 163 to 77 fF. The driver simulates the
+bias from its schematic until the start-up is mended (signoff/pending).
+
+Small-signal operating point at two crossings
+---------------------------------------------
+
+At ff_hot_low and ff_slowpass_hot, with both streams at balance, the plain operating point of ac
+and s22 fails every stepping method, and ngspice's transient operating point does not end. A
+transient operating point (``optran``) gave 49.43 GHz and 0.215 ps at ff_hot_low against 49.11
+GHz and 0.194 ps at DC, because the emitters of the switched-off DAC units float and the pair
+HBTs have not reached their temperature rise, so it is not used. The crossings now take a
+nodeset on every node from a 15 ns start-up transient at the same corner, and gmin stepping then
+reaches the DC running point (scripts/running_point.py). Nodesets from the exact solution still
+cost 20 to 34 CPU seconds against 4 at tt, so the sign-off keeps the plain decks, which converge
+at its four corners.
+
+Second ac run in the zero state
+-------------------------------
+
+In a trial at ff_hot_low the first operating point ran at 750.3 uA, and both ac runs then solved
+their own operating points by gmin stepping into the zero state of the bias (MSB gain 1e-4
+against 0.62), while the deck had checked only the first. ac and s22 now read the reference
+current after each run, and ac refuses an LSB run more than 1% off the MSB run.
