@@ -47,6 +47,15 @@ def script(tmp_path):
     return Script(tmp_path)
 
 
+@pytest.fixture
+def command_bench(tmp_path, monkeypatch):
+    """A run folder with the environment that signoff gives a command bench."""
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", "/run/header.spice"),
+                        ("SIGNOFF_NETLIST", "/run/cells.spice")):
+        monkeypatch.setenv(name, str(value))
+    return tmp_path
+
+
 def assert_failed(result, *words):
     """Check a clean failure: non-zero exit, no figure, and a one-line message naming the cause."""
     assert result.returncode != 0

@@ -29,14 +29,6 @@ STATE = """\
 """
 
 
-@pytest.fixture
-def command_bench(tmp_path, monkeypatch):
-    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", "/run/header.spice"),
-                        ("SIGNOFF_NETLIST", "/run/cells.spice")):
-        monkeypatch.setenv(name, str(value))
-    return tmp_path
-
-
 def test_deck_splits_into_title_circuit_and_control(tmp_path):
     (tmp_path / "trial.sp").write_text(DECK)
     title, circuit, control = running_point.deck_parts(tmp_path / "trial.sp")

@@ -220,13 +220,6 @@ def test_gray_codes_start_at_nominal_and_cover_every_code():
 
 # Deck file
 
-@pytest.fixture
-def command_bench(tmp_path, monkeypatch):
-    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", "/run/header.spice"),
-                        ("SIGNOFF_NETLIST", "/run/cells.spice")):
-        monkeypatch.setenv(name, str(value))
-    return tmp_path
-
 
 def test_sweep_deck_is_filled_from_bench(command_bench):
     states = trim.table_sources([(8, 8, 1, 1), (9, 8, 1, 1)], 1.8)
