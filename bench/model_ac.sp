@@ -40,7 +40,13 @@ if abs(iref) < {limit}
 end
 
 * MSB path
+* Each ac solves its own operating point, so each is held to the first.
 ac dec 40 0.1g 100g
+let iref_run = {iref}
+if abs(iref_run - iref) > 0.01*abs(iref)
+  echo "the MSB run's operating point has $&iref_run A of reference current against $&iref A, so no figure is given"
+  quit 1
+end
 let h = v(out_p) - v(out_n)
 wrdata model_ac_msb.dat h
 
@@ -50,6 +56,11 @@ alter @vmn[acmag] = 0
 alter @vlp[acmag] = 0.5
 alter @vln[acmag] = 0.5
 ac dec 40 0.1g 100g
+let iref_run = {iref}
+if abs(iref_run - iref) > 0.01*abs(iref)
+  echo "the LSB run's operating point has $&iref_run A of reference current against $&iref A, so no figure is given"
+  quit 1
+end
 let h = v(out_p) - v(out_n)
 wrdata model_ac_lsb.dat h
 .endc
