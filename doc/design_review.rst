@@ -373,8 +373,10 @@ in the same work as the drawn bias and terminations.
        own. At ff_hot_low both ac runs once fell into the zero state of the bias unseen.
      - serious
      - Each deck reads the reference current after each ac run, and ac refuses an LSB run
-       more than 1% off the MSB run.
-     - ac and s22 at every corner; a trial with pd asserted before the LSB run was refused.
+       more than 1% off the MSB run. The model bench's ac deck holds both of its runs within
+       1% of the operating point it checked.
+     - ac, s22 and model at every corner; a trial with pd asserted before the LSB run was
+       refused.
    * - D4
      - The model and trim benches held their ngspice decks as Python strings.
      - minor
