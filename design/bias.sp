@@ -113,11 +113,7 @@ xrvs vr vrs vss rppd w=0.5u l=75u b=0 $ 38 kohm of rppd, whose small temperature
 xmvs vrs pd_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ opens the detector in power-down
 xmvu vr pd_n vcc vcc sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ takes the replica gates to vcc in power-down
 xmvo sok vr vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the replica
-* Hold sok high in power-down, so the hold stays off after a pd release with a good supply. The
-* detector starts from its tripped state, and the hold added a second kick to every wake.
-xmvp sok pd_n vcc vcc sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sok at vcc in power-down
-xrvd sok vfoot vss rppd w=0.5u l=135u b=0 $ 69 kohm, sok reaches the inverter threshold at about 4 uA in the replica
-xmvf vfoot pd_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ opens xrvd in power-down, against the pull-up of sok
+xrvd sok vss vss rppd w=0.5u l=135u b=0 $ 69 kohm, sok reaches the inverter threshold at about 4 uA in the replica
 * vlow = nor(sok, pd)
 xmv1p vlow_mid sok vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ series pair as strong as one 2 um PMOS
 xmv4p vlow pd vlow_mid vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xmv1p
@@ -125,12 +121,9 @@ xmv1n vlow sok vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u
 xmv4n vlow pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the supply hold off in power-down
 
 * start = nor(sense_b, pd)
-* Release the kick over a few ns once the run detector trips. The gate line then hands over to Q4
-* while A and B, each about 10 kohm and 0.3 pF, settle. A release within 0.3 ns let the gate line
-* snap back and dropped the core below its unstable point with 100 fF more on A and B.
 xmo1p nor_mid sense_b vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ series pair sized for a 0.2 ns rise into the start-up gate
 xmo2p start pd nor_mid vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pd device at the output, since a floating nor_mid stalled the power-down operating point at ss and 27 C
-xmo1n start sense_b vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, start falls over 3 to 6 ns
+xmo1n start sense_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum pull-down
 xmo2n start pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum pull-down
 
 * run_n = nand(sense_b, pd_n)

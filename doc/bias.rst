@@ -111,14 +111,6 @@ outputs peak at 1.20 times their final levels at tt and 1.14 at slow_hot
 (``signoff sim signoff/cocpam.toml wake``, extracted core). The run detector decides when it lets go,
 and a supply detector holds the core up on a slow supply ramp.
 
-The kick is released gradually. The pull-down of ``start`` on the sense_b side of the NOR gate,
-``xmo1n``, is a weak 0.5/2 um device, so ``start`` falls over 3 to 6 ns once the run detector trips
-and the kick fades with it. By then the mirror runs far above its final current, while A and B,
-each about 10 kohm of R2 against 0.3 pF, are still on their way up. A release within 0.3 ns let
-the gate line snap back before Q4 carried the diode current, and the core fell below its unstable
-point (see Start-up with wiring capacitance). The fade hands the gate line over to Q4 while A and
-B settle.
-
 The run detector copies I\ :sub:`C` with Q7, a replica of Q1 on B. Its collector current
 flows through a cascode (gate pd_n, as on Q4) into the PMOS diode ``xmd7``, and half of it
 is mirrored into the 150 kohm rhigh resistor at ``sense``. The inverters trip at about 0.75 V,
@@ -140,11 +132,8 @@ and above 1.71 V at ss with bcs passives and 105 C, where the hold then stayed o
 held in a forced state from about 0.6 V up, the run detector sees it running and turns
 ``xmkick`` off, and ``xmhold`` lets go once, when the supply detector trips. Its gate follows
 ``vlow`` directly, without a buffer, so the release follows the slow rise of ``sok`` and the
-core settles into its own running point without a jump. In power-down ``xmvp`` holds ``sok`` at
-vcc and ``xmvf`` opens the foot of its 69 kohm resistor, so the detector draws no current and
-starts from its released state. After a pd release with a good supply ``vlow`` stays low and a
-wake waits only for the run detector. After a pd release below the trip point ``sok`` falls
-through the threshold within about 1 ns and the hold takes over.
+core settles into its own running point without a jump. In power-down the detector draws no current and ``vlow``
+is held low, so a wake waits only for the run detector.
 
 .. list-table:: Start-up logic
    :header-rows: 1
@@ -153,7 +142,7 @@ through the threshold within about 1 ns and the hold takes over.
    * - Node
      - Function
    * - start
-     - nor(sense_b, pd), the gate of ``xmkick``, rises within 0.5 ns and falls over 3 to 6 ns
+     - nor(sense_b, pd), the gate of ``xmkick``
    * - vlow
      - nor(sok, pd), the gate of ``xmhold``, high while the supply is too low for the core
    * - run_n
@@ -211,8 +200,7 @@ With pd high, pd_n turns off the cascodes, start and vlow are low, ``xmpu`` pull
 ``xmu7`` and ``xmvu`` pull the other PMOS diode gates to vcc, run_n holds the NMOS gate line at vss, and ``xmcl``
 and ``xmcl7`` hold the Q4 and Q7 collectors at vss. A and B fall to vss through R2, so no HBT
 keeps its collector near vcc with its emitter at vss, and every static CMOS gate sits at a
-rail. The supply detector is opened by ``xmvs`` and ``xmvf``, with ``sok`` at vcc. The cell
-then draws only leakage.
+rail. The supply detector is opened by ``xmvs``. The cell then draws only leakage.
 
 Stability
 ---------
@@ -273,12 +261,6 @@ Sizes
    * - xmkick, xmhold
      - 4/1 um each
      - 0.17 to 0.41 mA, against at most 82 uA that the core needs below its unstable point
-   * - xmo1n
-     - 0.5/2 um
-     - start falls over 3 to 6 ns, so the kick fades while A and B settle
-   * - xmvp, xmvf
-     - 0.5/0.45 um, 1/0.45 um
-     - sok held at vcc and its resistor opened in power-down, so the hold stays off at a wake
    * - NMOS sink unit
      - 1.6/1 um, 14 in the diode and 15 at the output
      - 1 um long for the 0.5 V more Vds at the output

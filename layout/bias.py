@@ -14,7 +14,7 @@ npn = drawing.fixed("npn13G2")
 # Channel of horizontal Metal3 tracks, one a net; the rails are wide
 # A and B run next to the HBT and PMOS rows with a free track on each side: with 150 fF more on
 # each, the core collapsed again after every kick of the start-up device (schematic, tt).
-SIGNALS = ["vti_sink", "c4", "start", "vlow", "sense", "sense_n", "sense_b", "vr", "vrs", "sok", "vfoot", "vlow_mid",
+SIGNALS = ["vti_sink", "c4", "start", "vlow", "sense", "sense_n", "sense_b", "vr", "vrs", "sok", "vlow_mid",
            "nor_mid", "nand_mid", "d7", "c7", "run_n", "pd", "pd_n", "ngate", "pgate", "feed", "", "a", "", "b",
            ""]
 RAIL_WIDTH = 4.0
@@ -158,7 +158,6 @@ PMOS = [
     ("xmvr", 0.5, 0.5, 1, "vr", "vr", "vcc"),
     ("xmvu", 0.5, 0.45, 1, "vr", "pd_n", "vcc"),
     ("xmvo", 1, 0.5, 1, "sok", "vr", "vcc"),
-    ("xmvp", 0.5, 0.45, 1, "sok", "pd_n", "vcc"),
     ("xmv1p", 4, 0.45, 1, "vlow_mid", "sok", "vcc"),
     ("xmv4p", 4, 0.45, 1, "vlow", "pd", "vlow_mid"),
     ("xmo1p", 4, 0.45, 1, "nor_mid", "sense_b", "vcc"),
@@ -189,10 +188,9 @@ LOGIC_NMOS = [
     ("xmvs", 1, 0.45, 1, "vrs", "pd_n", "vss"),
     ("xrvs",),
     ("xrvd",),
-    ("xmvf", 1, 0.45, 1, "vfoot", "pd_n", "vss"),
     ("xmv1n", 1, 0.45, 1, "vlow", "sok", "vss"),
     ("xmv4n", 1, 0.45, 1, "vlow", "pd", "vss"),
-    ("xmo1n", 0.5, 2, 1, "start", "sense_b", "vss"),
+    ("xmo1n", 1, 0.45, 1, "start", "sense_b", "vss"),
     ("xmo2n", 1, 0.45, 1, "start", "pd", "vss"),
     ("xma1n", 4, 0.45, 1, "run_n", "sense_b", "nand_mid"),
     ("xma2n", 4, 0.45, 1, "nand_mid", "pd_n", "vss"),
@@ -400,7 +398,7 @@ RESISTORS = [
 DETECTOR_RESISTORS = {
     "xrdet": ("rhigh", 0.5, 55, "sense", "vss"),
     "xrvs": ("rppd", 0.5, 75, "vr", "vrs"),
-    "xrvd": ("rppd", 0.5, 135, "sok", "vfoot"),
+    "xrvd": ("rppd", 0.5, 135, "sok", "vss"),
 }
 NEAR_HEAD = 3.0
 
