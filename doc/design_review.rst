@@ -399,3 +399,11 @@ in the same work as the drawn bias and terminations.
      - Open. The driver simulates the bias from its schematic, and the item stands in
        signoff/pending.
      - bias_dc, vce_ramp and loops with the bias extracted.
+   * - F4b
+     - The supply detector starts from its tripped state, so the supply hold pulls the gate
+       line for 3 to 5 ns after every pd release, while the bias note says that it stays off
+       at a wake. Its charge adds to the kick's overshoot.
+     - minor
+     - Open. Holding the detector released in power-down removes it (design failures note,
+       "Start-up rework for the drawn bias"), but that rework is not adopted.
+     - A wake deck of the bias alone that counts the rises of vlow; no sign-off bench.

@@ -525,3 +525,28 @@ In a trial at ff_hot_low the first operating point ran at 750.3 uA, and both ac 
 their own operating points by gmin stepping into the zero state of the bias (MSB gain 1e-4
 against 0.62), while the deck had checked only the first. ac and s22 now read the reference
 current after each run, and ac refuses an LSB run more than 1% off the MSB run.
+
+Start-up rework for the drawn bias
+----------------------------------
+
+Three causes act together on the extracted bias. The supply detector starts from its tripped
+state, so vlow is high for 3 to 5 ns after every pd release and the supply hold pulls the gate
+line down together with the kick, although the bias note says that the hold stays off at a
+wake. The drawn cell's wiring on B leaves the mode of B and the gate line underdamped. start
+falls within 0.3 ns, so the gate line snaps back before Q4 carries the diode current, and the
+core lands just below its unstable point. On the schematic, 200 fF more on A alone still woke,
+while 200 fF more on B cycled. Three attempts were run on a copy of the driver's configuration
+with the bias extracted (signoff sim of bias_dc, startup, wake, vce, vce_ramp, loops and eye20):
+
+1. The detector held released in power-down and a kick that fades over 3 to 6 ns gave one kick
+   at every corner, but the loop bench gave 6.28 dB at tt and 5.04 dB at slow_hot against 2.3 dB.
+2. A 0.29 pF MIM from the gate line to A, with an 8/1 um kick, took the peaking to 1.96 dB, but
+   pulled A to -0.5 V at each wake, and the schematic with 100 fF more on A and B fell back once
+   at slow_cold.
+3. The same with a 6/1 um kick woke once at all four corners and held every row that was run,
+   but the wake took 7.0 to 16.35 ns (3.5 to 5.0 ns in run E, 20 ns limit), 13.35 ns at slow_hot
+   even on the schematic bias, A still fell to -0.4 to -0.6 V for about 2 ns at each wake, and
+   bias_dc gave no running figure at slow_hot.
+
+None of them is in the project. The driver keeps the schematic bias and the drawn cell as its
+own configuration signed it off (signoff/pending, bias_extracted_in_driver).
