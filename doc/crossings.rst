@@ -90,6 +90,82 @@ corner by dynamic gmin stepping.
 Results
 -------
 
+``make crossings JOBS=4`` on revision c396ac2, whose core and terminations are extracted and
+whose bias and lines are schematic, gave every bench's figure at every crossing but one. eye20
+at ff_hot_low found no operating point (dynamic gmin stepping, true gmin stepping and source
+stepping failed, and the transient operating point stopped with "timestep too small"), as it did
+with the layouts of revision 400b074 below. The MSB bandwidth, the group delay difference, the
+return loss, the outer swing and the eyes hold their rows wherever they have a figure.
+
+.. list-table:: Every bench at every crossing, revision c396ac2
+   :header-rows: 1
+
+   * - Crossing
+     - feed (uA)
+     - wake (ns)
+     - vce_max (V)
+     - MSB bandwidth (GHz)
+     - group delay difference (ps)
+     - return loss (dB)
+     - eye (mV)
+     - outer swing (mVppd)
+   * - ss_cold
+     - 701.36
+     - 4.6028
+     - 1.1335
+     - 45.754
+     - 1.09
+     - 15.298
+     - 128.88
+     - 444.35
+   * - ff_hot_low
+     - 760.59
+     - 4.3487
+     - 1.2324
+     - 48.789
+     - 0.317
+     - 16.358
+     - no operating point
+     - no operating point
+   * - ss_fastpass_cold
+     - 787.44
+     - 5.425
+     - 1.1396
+     - 47.236
+     - 0.639
+     - 16.463
+     - 137.16
+     - 462.87
+   * - ss_fastpass_hot
+     - 780.47
+     - 7.025
+     - 1.1347
+     - 47.177
+     - 0.623
+     - 16.511
+     - 125.17
+     - 427.46
+   * - ff_slowpass_cold
+     - 636.58
+     - 4.981
+     - 1.3874
+     - 44.612
+     - 1.431
+     - 14.197
+     - 121.25
+     - 429.58
+   * - ff_slowpass_hot
+     - 621.31
+     - 4.2057
+     - 1.382
+     - 45.104
+     - 1.298
+     - 14.18
+     - 115.29
+     - 404.32
+
+The runs of the revisions below came first and are kept for their comparisons.
+
 ``signoff sim crossings/cocpam.toml ac s22 -j 2 --out build/crossop/cross`` ran both benches at
 every crossing with the drawn blocks of revision 400b074, whose core and terminations are
 extracted (the bias and the lines are schematic). The 12 runs took 454 CPU seconds (4.0 minutes
@@ -222,7 +298,8 @@ Still open:
 - The plain Newton solve fails from nodesets on every node even at tt, where the nodesets are
   the DC solution itself, so the nodesets cannot make the sign-off decks faster.
 - eye20 fails its operating point at ff_hot_low with the layouts of revision 400b074 (see below).
-- bias_dc was not run again on these revisions. Its figures below are those of revision 63a7b24.
+- bias_dc ran again only on revision c396ac2 (the first table). Its fuller table below is that
+  of revision 63a7b24.
 
 Bias and eye
 ------------
