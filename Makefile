@@ -49,12 +49,12 @@ lock:
 eye: $(STREAMS) layout $(DEPS)
 	$(SIGNOFF) sim signoff/cocpam.toml eye20 --corner tt
 	SIGNOFF_DIR=$(EYE_DIR) $(PYTHON) scripts/eye.py --data eye20.dat --baud 20e9 --hold 0.5e-9 --lead 19 \
-	    --png doc/eye20_tt.png --label "extracted core, tt"
+	    --png doc/eye20_tt.png --label "extracted layouts, tt"
 
 # datasheet plots at the typical corner, committed with this generator
 plots: $(STREAMS) layout $(DEPS)
 	$(SIGNOFF) sim signoff/cocpam.toml ac s22 wake trim --corner tt --samples 0 $(if $(JOBS),-j $(JOBS)) --out $(PLOTS_DIR)
-	$(PYTHON) scripts/plots.py --runs $(PLOTS_DIR)/spec --corner tt --source "extracted core" --out doc
+	$(PYTHON) scripts/plots.py --runs $(PLOTS_DIR)/spec --corner tt --source "extracted core and terminations" --out doc
 
 test: pytest model-test signoff
 

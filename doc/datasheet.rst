@@ -171,26 +171,27 @@ Curves
 
 .. figure:: eye20_tt.png
 
-   PAM-4 eye at 20 GBaud on PRBS-7, codes 8 and 8, extracted core, tt (``make eye``).
+   PAM-4 eye at 20 GBaud on PRBS-7, codes 8 and 8, extracted core and terminations, tt (``make eye`` on revision c396ac2).
 
 .. figure:: response_tt.png
 
    Frequency response of the MSB and LSB paths and their group delay from 1 to 16 GHz,
-   extracted core, tt (``make plots``).
+   extracted core and terminations, tt (``make plots`` on revision c396ac2).
 
 .. figure:: levels_tt.png
 
    The four static output levels against each path's code with the other code at 8,
-   extracted core, tt (``make plots``, from the trim bench's DC sweep).
+   extracted core and terminations, tt (``make plots`` on revision c396ac2, from the trim bench's DC
+   sweep).
 
 .. figure:: wake_tt.png
 
    The four output levels after the pd release, with the 5% band about each final value,
-   extracted core, tt (``make plots``).
+   extracted core and terminations, tt (``make plots`` on revision c396ac2).
 
 .. figure:: s22_tt.png
 
-   Output return loss into a 100 ohm differential port, extracted core, tt (``make plots``).
+   Output return loss into a 100 ohm differential port, extracted core and terminations, tt (``make plots`` on revision c396ac2).
 
 .. figure:: layout.png
 

@@ -81,7 +81,7 @@ The core's rails are TopMetal1 straps sized for code 15 at fast_hot with the FFE
 
 The schematic was last run for the small-signal rows alone on an earlier revision with the same core and lines (`signoff sim signoff/cocpam.toml ac s22 --schematic`, four corners). The MSB bandwidth was 47.6 GHz at tt and 45.1 GHz at slow_hot on the schematic against 46.2 and 43.9 GHz extracted, the group delay difference 0.55 and 1.12 ps against 0.90 and 1.49 ps, and the return loss 15.3 and 14.3 dB against 15.1 and 14.1 dB. The group delay difference moves by more than 5%, because it is the small difference of two delays of 15 to 17 ps: the core's wiring adds about 0.35 ps to it, 2% of either path's delay.
 
-![PAM-4 eye at 20 GBaud, extracted core, tt, codes 8 and 8, from make eye](doc/eye20_tt.png)
+![PAM-4 eye at 20 GBaud, extracted core and terminations, tt, codes 8 and 8, from make eye on revision c396ac2](doc/eye20_tt.png)
 
 ![Layout of the drawn blocks: the core on top, then the bias generator, term_in and term_out, drawn by layout/picture.py](doc/layout.png)
 
