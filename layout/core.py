@@ -40,14 +40,15 @@ UNIT = {
     "l": dict(hbts=1, wr=1.0, w=8.0, ng=2),
     "r": dict(hbts=1, wr=1.0, w=8.0, ng=2),
     "d": dict(hbts=2, wr=2.2, w=16.8, ng=4),
-    "t": dict(hbts=1, wr=1.0, w=8.0, ng=2),
+    "t": dict(hbts=0, wr=1.0, w=8.0, ng=2),
 }
 GATE_NETS = ["en_m", "g0_m", "g1_m", "g2_m", "g3_m", "en_l", "g0_l", "g1_l", "g2_l", "g3_l", "vcc"]
 
 
 # The 15 "tap" slots of each half are reserved for the 30 half-size units of the FFE tap DACs.
-# Until those are drawn they hold dummies, so the rails are sized and the centroid laid out
-# for the final array.
+# Until those are drawn they hold a dummy resistor and switch, so the rails are sized and the
+# centroid laid out for the final array. They hold no HBT, because 30 more HBTs with every
+# terminal on vss stalled the trim sweep's DC solution at slow_hot.
 def centroid_row():
     # spread each segment over one half, then mirror it
     counts = {"en_m": 12, "en_l": 12, "g1_m": 1, "g1_l": 1, "g2_m": 2, "g2_l": 2,
@@ -76,6 +77,24 @@ STRAPS = {"vss": (-2.0, 15.0), "vb": (19.0, 22.0), "tail_l": (31.5, 34.5), "tail
           "vcc": (-26.0, -14.0)}
 STITCHES = []
 GATE_RAIL = {net: -2.0 - 1.4 * k for k, net in enumerate(GATE_NETS)}
+
+
+def hbt_column(xc, hbts, base, collector):
+    for y in HBT_Y[:hbts]:
+        place(npn, xc, y)
+        box(M1, xc - 2.35, y - 1.26, xc - 0.9, y - 1.02)
+        via1(xc - 2.15, y - 1.14)
+        box(M1, xc + 0.9, y + 1.01, xc + 2.35, y + 1.25)
+        via1(xc + 2.15, y + 1.13)
+    riser_top = max(TOP_RAILS[base], HBT_Y[hbts - 1] - 1.14)
+    box(M2, xc - 2.35, HBT_Y[0] - 1.34, xc - 1.95, riser_top + 0.2)
+    via2(xc - 2.15, TOP_RAILS[base])
+    box(M2, xc + 1.95, HBT_Y[0] + 0.93, xc + 2.35, TOP_RAILS[collector] + 0.2)
+    via2(xc + 2.15, TOP_RAILS[collector])
+    if base == "vb":
+        STITCHES.append((xc - 2.15, base))
+    if collector != "vss":
+        STITCHES.append((xc + 2.15, collector))
 
 
 def unit(xc, gate, emitter):
@@ -107,7 +126,7 @@ def unit(xc, gate, emitter):
     drawing.via(M1, xc, low, nx=head_vias)
     drawing.via(M1, xc, high, nx=head_vias)
     if idle:
-        box(M2, xc - 0.2, 0.4, xc + 0.2, HBT_Y[spec["hbts"] - 1])
+        box(M2, xc - 0.2, 0.4, xc + 0.2, HBT_Y[spec["hbts"] - 1] if spec["hbts"] else high + 0.2)
         via1(xc, 0.6)
     else:
         box(M2, xc - 0.4, mid, xc + 0.4, low)
@@ -115,22 +134,9 @@ def unit(xc, gate, emitter):
         if emitter:
             label(M2, xc, high + 1.0, emitter)
 
-    # single-emitter cells, stacked
-    for y in HBT_Y[:spec["hbts"]]:
-        place(npn, xc, y)
-        box(M1, xc - 2.35, y - 1.26, xc - 0.9, y - 1.02)
-        via1(xc - 2.15, y - 1.14)
-        box(M1, xc + 0.9, y + 1.01, xc + 2.35, y + 1.25)
-        via1(xc + 2.15, y + 1.13)
-    riser_top = max(TOP_RAILS[base], HBT_Y[spec["hbts"] - 1] - 1.14)
-    box(M2, xc - 2.35, HBT_Y[0] - 1.34, xc - 1.95, riser_top + 0.2)
-    via2(xc - 2.15, TOP_RAILS[base])
-    box(M2, xc + 1.95, HBT_Y[0] + 0.93, xc + 2.35, TOP_RAILS[collector] + 0.2)
-    via2(xc + 2.15, TOP_RAILS[collector])
-    if base == "vb":
-        STITCHES.append((xc - 2.15, base))
-    if collector != "vss":
-        STITCHES.append((xc + 2.15, collector))
+    # single-emitter cells, stacked, and their base and collector risers
+    if spec["hbts"]:
+        hbt_column(xc, spec["hbts"], base, collector)
 
     # substrate tie under the ground rail
     place(pcell("ptap1", w="1u", l="1u"), xc + 2.6, 0.1)
