@@ -19,8 +19,8 @@ Core
 All units of both tail DACs and the eight reference units stand in one row, in common
 centroid about its middle, with a dummy at each end. Each segment is spread over its half of
 the row and mirrored. Each half also holds 15 reserved slots for the units of the FFE tap,
-drawn as dummies until the tap is built, so the centroid and the rails already fit the final
-array. The MSB pair sits above the first quarter of the row and the LSB pair above the third.
+which hold a dummy resistor and switch but no HBT until the tap is built, so the centroid and
+the rails already fit the final array. The MSB pair sits above the first quarter of the row and the LSB pair above the third.
 
 The rails are TopMetal1 straps over the row, each with its pin at the middle:
 
