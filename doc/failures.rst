@@ -557,7 +557,6 @@ Fully grounded dummy HBTs
 The reserved slots of the FFE tap first held a whole dummy unit each, with an HBT whose four
 terminals all sat on vss, so the core carried 34 such HBTs against 4 before. In run G
 (``.ci/run`` on revision c396ac2 in a fresh clone, held to two cores), the trim's DC sweep at
-slow_hot then
-failed every stepping method, and the transient operating point stopped with "timestep too
-small" on one of those HBTs. The reserved slots now hold only a dummy resistor and
+slow_hot then failed every stepping method, and the transient operating point stopped with
+"timestep too small" on one of those HBTs. The reserved slots now hold only a dummy resistor and
 switch, and only the two end dummies keep their HBTs.
