@@ -88,20 +88,21 @@ Electrical characteristics
 --------------------------
 
 Each row of the specification is listed with its limit and its least, typical (tt) and
-greatest value, from run E, over the corners (tt; ss at 1.71 V and 0 C; ss at 1.71 V and 105 C; ff at
-1.89 V and 105 C) and, for RLM under mismatch, over 12 fixed-seed mismatch samples at tt. The
-core (gain cells, tail DACs and reference units) is simulated from its capacitance extraction,
-and the bias, terminations and lines from their schematics. The table is generated from the
-run it names, and the README shows the same table.
+greatest value, from run H, over the corners (tt; ss at 1.71 V and 0 C; ss at 1.71 V and 105 C;
+ff at 1.89 V and 105 C) and, for RLM under mismatch, over 12 fixed-seed mismatch samples at tt.
+The core (gain cells, tail DACs and reference units) is simulated from its capacitance
+extraction, and the bias, terminations and lines from their schematics. The table is generated
+from the run it names, and the README shows the same table.
 
 .. include:: characteristics.rst
 
-Run E is ``.ci/run`` on revision 861249e in a fresh clone with an empty HOME, held to two
-cores as on a two-core CI machine. It ended SIGNOFF PASS for the core and for the driver after
-51.7 minutes wall and 99.0 CPU minutes. In the row of the model, the real-number model is
-compared with the transistors, whose core is extracted. The model bench of the same run gave
-these figures at codes 8 and 8 on the 20 GBaud PRBS-7 stream (model, and transistors with the
-extracted core):
+Run H is ``.ci/run`` on revision b15ceca in a fresh clone with an empty HOME, on 8 cores. It
+ended SIGNOFF PASS for the drawn blocks' own configurations and for the driver after 11.3
+minutes wall and 59.4 CPU minutes. The stretch row eye_25g has no figure there, because its
+operating point at fast_hot failed; tt, slow_cold and slow_hot gave 106.7, 104.7 and 103.0 mV.
+In the row of the model, the real-number model is compared with the transistors, whose core is
+extracted. The model bench of the same run gave these figures at codes 8 and 8 on the 20 GBaud
+PRBS-7 stream (model, and transistors with the extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -112,57 +113,57 @@ extracted core):
      - slow_hot
      - fast_hot
    * - outer error (%)
-     - 4.273
-     - 3.591
-     - 2.36
-     - 3.828
+     - 3.524
+     - 2.29
+     - 2.04
+     - 3.021
    * - outer, model (mVppd)
      - 426
      - 402.3
      - 381.8
      - 442.3
    * - outer, transistors (mVppd)
-     - 445
-     - 417.3
-     - 391
-     - 459.9
+     - 441.5
+     - 411.7
+     - 389.7
+     - 456
    * - eye, model (mV)
      - 140.4
      - 132.4
      - 125.9
      - 143
    * - eye, transistors (mV)
-     - 129.9
-     - 122.1
-     - 112
-     - 132.2
+     - 127.9
+     - 118.4
+     - 109.5
+     - 130.6
    * - RLM, model
-     - 0.99
+     - 0.9899
      - 0.9782
      - 0.9838
      - 0.9995
    * - RLM, transistors
-     - 0.9593
-     - 0.9633
-     - 0.9453
-     - 0.9629
+     - 0.9668
+     - 0.9724
+     - 0.9354
+     - 0.9688
    * - MSB natural frequency (GHz)
      - 35.93
-     - 34.79
+     - 34.78
      - 34.9
-     - 36.58
+     - 36.57
    * - MSB damping
      - 0.482
      - 0.517
      - 0.523
-     - 0.433
+     - 0.434
    * - wake time, model (ns)
-     - 3.836
-     - 4.646
-     - 5.023
-     - 3.398
+     - 3.828
+     - 4.648
+     - 5.014
+     - 3.399
 
-The model's eye is 8 to 12% taller than the transistors' and its RLM is higher, because its
+The model's eye is 10 to 15% taller than the transistors' (run H) and its RLM is higher, because its
 second-order paths settle within 0.6 UI while the transistors' outer levels still ring. Use
 the model for levels, timing and power-down behaviour, and the transistors for eye margins.
 
@@ -268,7 +269,7 @@ Known limits
   50 mV of vcc - 0.25 V.
 - The model's eye sits close to the static levels, while the transistors' outer levels
   ring for more than half a unit interval after each edge. The model's outer eye amplitude
-  is therefore 2.4 to 4.3% below the transistors' (run E), and its eye height and RLM are
+  is therefore 2.0 to 3.5% below the transistors' (run H), and its eye height and RLM are
   optimistic.
 - The crossings of process, passives and temperature outside the sign-off corners are
   recorded in doc/crossings.rst, with the faults still open.
