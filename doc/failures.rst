@@ -556,7 +556,11 @@ Fully grounded dummy HBTs
 
 The reserved slots of the FFE tap first held a whole dummy unit each, with an HBT whose four
 terminals all sat on vss, so the core carried 34 such HBTs against 4 before. In run G
-(``.ci/run`` on revision c396ac2 in a fresh clone, held to two cores), the trim's DC sweep at
-slow_hot then failed every stepping method, and the transient operating point stopped with
-"timestep too small" on one of those HBTs. The reserved slots now hold only a dummy resistor and
-switch, and only the two end dummies keep their HBTs.
+(``.ci/run`` on revision c396ac2 in a fresh clone, held to two cores), with the terminations
+extracted in the driver, the trim's DC sweep at slow_hot failed every stepping method, and the
+transient operating point stopped with "timestep too small" on one of those HBTs. The reserved
+slots now hold only a dummy resistor and switch, and only the two end dummies keep their HBTs.
+That alone did not mend the sweep: without those HBTs it still failed, now on an MSB unit, while
+the same sweep with the terminations on the schematic converged (rlm 0.98178, signoff sim of
+trim at slow_hot on copies of the configuration). The driver therefore simulates the
+terminations from their schematics (signoff/pending, terms_extracted_in_driver).
