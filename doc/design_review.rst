@@ -234,8 +234,9 @@ below are its findings and the repairs now in the project.
        minutes wall; runs D and F took 110.4 and 100.6 CPU minutes and 19.8 and 19.2 minutes
        wall on 8 cores (README). With the driver's ac and s22 solving one operating point less,
        run G, held to two cores, took 53.1 minutes wall and 85.6 CPU minutes, and run H on 8
-       cores 11.3 minutes wall and 59.4 CPU minutes (README), within the plan's 75 minutes on
-       two cores and 25 on eight.
+       cores 11.3 minutes wall and 59.4 CPU minutes, and run I, held to two cores, 33.0
+       minutes wall and 63.4 CPU minutes (README), within the plan's 75 minutes on two cores
+       and 25 on eight.
      - Runs D, E and F of .ci/run; CI's time at each landing.
 
 Review of the bias start-up rework

@@ -50,7 +50,7 @@ Figures from run H (.ci/run on revision b15ceca in a fresh clone with an empty H
 | start-up device current once the bias runs, against the bias core current | at most 1 | 9.3e-10 | 3.9e-08 | 2.6e-05 | % | met | extracted core |
 <!-- end of characteristics -->
 
-Run H is `.ci/run` on revision b15ceca in a fresh clone with an empty HOME and CI=true, on all 8 cores. It ended SIGNOFF PASS for every configuration (core, bias, term_in, term_out and the driver) after 11.3 minutes wall and 59.4 CPU minutes. Run G, the same on revision c396ac2 held to two cores (`taskset -c 0,1`), in which the driver also simulated both terminations from their extraction, took 53.1 minutes wall and 85.6 CPU minutes and ended SIGNOFF FAIL: the trim's DC sweep at slow_hot and the ac bench under the planted fault lsb_line_short lost their operating points at slow_hot. Revision b15ceca takes the terminations back to the schematic in the driver and leaves the HBTs out of the core's reserved slots, and differs from c396ac2 in nothing else but docs and the labels of the plots. The stretch row eye_25g has no figure in run H, because its operating point at fast_hot failed every stepping method; the other corners gave 106.7 mV at tt, 104.7 mV at slow_cold and 103.0 mV at slow_hot. The benches that the drawn blocks' own configurations add are short DC runs: core_ratio with the core's wire resistance takes about 41 CPU seconds a corner with its extraction, bias_feed 6 seconds, and term_in_dc and term_out_dc 2 seconds each (`signoff sim` at tt).
+Run H is `.ci/run` on revision b15ceca in a fresh clone with an empty HOME and CI=true, on all 8 cores. It ended SIGNOFF PASS for every configuration (core, bias, term_in, term_out and the driver) after 11.3 minutes wall and 59.4 CPU minutes. Run I, the same on revision dcb7c77, which differs from b15ceca only in docs, held to two cores (`taskset -c 0,1`), ended SIGNOFF PASS for every configuration after 33.0 minutes wall and 63.4 CPU minutes. Run G, the same on revision c396ac2 held to two cores (`taskset -c 0,1`), in which the driver also simulated both terminations from their extraction, took 53.1 minutes wall and 85.6 CPU minutes and ended SIGNOFF FAIL: the trim's DC sweep at slow_hot and the ac bench under the planted fault lsb_line_short lost their operating points at slow_hot. Revision b15ceca takes the terminations back to the schematic in the driver and leaves the HBTs out of the core's reserved slots, and differs from c396ac2 in nothing else but docs and the labels of the plots. The stretch row eye_25g has no figure in run H, because its operating point at fast_hot failed every stepping method; the other corners gave 106.7 mV at tt, 104.7 mV at slow_cold and 103.0 mV at slow_hot. The benches that the drawn blocks' own configurations add are short DC runs: core_ratio with the core's wire resistance takes about 41 CPU seconds a corner with its extraction, bias_feed 6 seconds, and term_in_dc and term_out_dc 2 seconds each (`signoff sim` at tt).
 
 The model row compares the real-number model (model/cocpam.sv) with the transistors. Its bench gave these figures at codes 8 and 8 on the 20 GBaud PRBS-7 stream in run H, the model's beside the transistors' with the extracted core:
 
