@@ -79,20 +79,26 @@ def head_centres(drawing, cell, x, y):
     return sorted(set(heads))
 
 
+def line_ends(drawing, sizes, ends, bus_net):
+    """Equal line-end resistors side by side with their far heads on one strapped bus."""
+    width = float(sizes[ends[0][0]]["w"])
+    for k, (name, port) in enumerate(ends):
+        low, high = line_end(drawing, k * (width + GAP), sizes[name], port, BUS)
+    right = (len(ends) - 1) * (width + GAP) + width
+    centre = right / 2
+    strap(drawing, 0.02, low, right - 0.02, high, M1, TM1)
+    drawing.label(M1, centre, (low + high) / 2, bus_net)
+    return low, high, right
+
+
 def term_out():
     drawing = Drawing("term_out")
     box, label = drawing.box, drawing.label
     sizes = netlist_sizes("term_out")
 
     # resistors side by side, vcc heads on one bus
-    width = float(sizes["xrp"]["w"])
-    xs = [0.0, width + GAP]
-    for x, name, port in zip(xs, ("xrp", "xrn"), ("p", "n")):
-        low, high = line_end(drawing, x, sizes[name], port, BUS)
-    right = xs[-1] + width
+    low, high, right = line_ends(drawing, sizes, [("xrp", "p"), ("xrn", "n")], "vcc")
     centre = right / 2
-    strap(drawing, 0.02, low, right - 0.02, high, M1, TM1)
-    label(M1, centre, (low + high) / 2, "vcc")
 
     # bypass MIMs above, top plates on the vcc plane
     size = float(sizes["xcb1"]["w"])
@@ -122,14 +128,8 @@ def term_in():
 
     # line ends side by side, VTI heads on one bus
     ends = [("xrmp", "msb_p"), ("xrmn", "msb_n"), ("xrlp", "lsb_p"), ("xrln", "lsb_n")]
-    width = float(sizes["xrmp"]["w"])
-    xs = [k * (width + GAP) for k in range(len(ends))]
-    for x, (name, port) in zip(xs, ends):
-        low, high = line_end(drawing, x, sizes[name], port, BUS)
-    right = xs[-1] + width
+    low, high, right = line_ends(drawing, sizes, ends, "vti")
     centre = right / 2
-    strap(drawing, 0.02, low, right - 0.02, high, M1, TM1)
-    label(M1, centre, (low + high) / 2, "vti")
 
     # VTI bypass MIM, top plate on the VTI plane
     size = float(sizes["xcvti"]["w"])
