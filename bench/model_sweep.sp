@@ -33,7 +33,7 @@ set wr_vecnames
 
 * every request, with substeps between them; the first point is the bias's operating point, and
 * a separate op before it would solve that point twice
-dc vstep 0 {last} {step}
+{sweep}
 let vd = v(out_p) - v(out_n)
 let iref = {iref}
 * Take the macro's own supply current as the supply's less the loads' and the common-mode source's,

@@ -355,21 +355,33 @@ in the same work as the drawn bias and terminations.
      - minor
      - None yet. The row is met with 53 mV of margin. The VTI bypass to vcc (1.35 pF) could
        be enlarged to take it back.
-     - vce_ramp at every corner.
+     - vce_ramp at every corner, with both terminations extracted in the driver.
    * - T3
      - About 3 fF a side at term_out's line ends raised the group delay difference by 0.17 to
        0.20 ps at every corner.
      - minor
      - The line-end pads were shortened from 2.9 to 1.3 um, which took 0.05 ps back. The row
        keeps more than 1.3 ps of margin.
-     - ac at every corner.
+     - ac at every corner, with both terminations extracted in the driver.
+   * - T4
+     - With both terminations extracted in the driver, run G lost the trim's DC sweep at
+       slow_hot and, under the planted fault lsb_line_short, the operating point of ac at
+       slow_hot, so the fault ended in an error instead of a failing row.
+     - serious
+     - The trim and model sweeps take five points a step, none of which sets a code input to
+       half the supply, where the gate logic sits at its threshold. ac, s22 and eye25 take
+       their operating point from nodesets of a start-up transient from power-down. The trim
+       at slow_hot gives rlm 0.98178 and ac under the fault 8.323 ps (``signoff sim`` of each
+       bench, extracted core and terminations).
+     - trim and model at every corner, and the fault lsb_line_short, in CI.
    * - D2
      - ac and s22 gave no figure at the crossings ff_hot_low and ff_slowpass_hot, because their
        operating point failed every stepping method.
      - minor
      - The crossings run both benches from a nodeset on every node taken from a start-up
        transient at the same corner. All six crossings give figures, 44.6 to 48.8 GHz,
-       0.32 to 1.43 ps and 14.2 to 16.5 dB (extracted core and terminations).
+       0.32 to 1.43 ps and 14.2 to 16.5 dB (extracted core and terminations). eye20 takes its
+       operating point the same way in the crossings, which gives 130.04 mV at ff_hot_low.
      - ``make crossings``, recorded in the corner crossings note.
    * - D2a
      - ac and s22 checked only their first operating point, while each ac run solves its

@@ -564,3 +564,37 @@ That alone did not mend the sweep: without those HBTs it still failed, now on an
 the same sweep with the terminations on the schematic converged (rlm 0.98178, signoff sim of
 trim at slow_hot on copies of the configuration). The driver therefore simulates the
 terminations from their schematics (signoff/pending, terms_extracted_in_driver).
+
+Trim sweep at the logic threshold
+---------------------------------
+
+With both terminations extracted, the trim's DC sweep at slow_hot still failed every stepping
+method, at the points 21.5 and 7.5 of its 68 requests in two trials. Both are half steps, where
+the sweep sets a code input to half the supply. There the gate logic sits at its threshold, with
+every switch of the segment half on, and the emitters of those units move by tenths of a volt
+within one Newton step. Four points a step hold that midpoint, and so did two. On copies of the
+sweep deck at slow_hot (ngspice alone), a 1 Gohm shunt, Newton limits of 500 and 1000
+iterations, and a core without its four grounded dummy HBTs each still fell back to gmin
+stepping for minutes, and whole steps alone fell back 16 times. Five points a step (0.2, 0.4,
+0.6 and 0.8 of the way) finished in 31 CPU seconds with gmin stepping at the first point only,
+and the trim at slow_hot then took 2.7 CPU minutes with the same RLM as on the schematic
+terminations (0.98178). The model bench's sweep takes the same steps. Because 0.2 is not exact
+in binary, the summed steps first passed the last request and dropped it, so the sweep now ends
+half a step beyond it.
+
+Operating points from a start-up transient in the sign-off
+----------------------------------------------------------
+
+Under the planted fault lsb_line_short with both terminations extracted, the plain operating
+point of ac at slow_hot had not converged after 9 CPU minutes, and in run G it failed, so the
+fault gave an error instead of a failing row. The same plain operating point failed eye25 at
+fast_hot in run H, and eye20 at the crossing ff_hot_low. ac, s22 and eye25 in the sign-off, and
+ac, s22 and eye20 in the crossings, now take their operating point from the nodesets of a 15 ns
+start-up transient (scripts/running_point.py). That transient first began at the deck's own
+operating point, because ngspice gives a source with a DC value that value for a transient's
+operating point. The eye decks hold pd low there, and eye20 failed the same way at ff_hot_low.
+The start-up transient now replaces the pd source by one that asserts pd at its operating point
+and releases it at 0.15 ns. Then ac under the fault gave 8.323 ps at slow_hot, eye25 111.09 mV at
+fast_hot and eye20 130.04 mV at ff_hot_low (``signoff sim`` of each bench alone, 47, 160 and 124
+seconds). ac at tt takes 39 seconds that way, against 6.8 CPU seconds for ngspice alone on the
+plain deck (corner crossings note).

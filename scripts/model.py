@@ -22,8 +22,6 @@ LEAD = 19
 HOLD = 0.5e-9
 AC_STOP = 100e9
 MAX_REQUESTS = 130
-# Four DC points a step, since with two the sweep fell back to gmin stepping for minutes at 105 C
-SUBSTEPS = 4
 SUPPLY_CODES = ((0, 0), (8, 8), (15, 15))
 SUPPLY_STATE = (1, 1)
 RELEASE = 1e-9
@@ -118,8 +116,8 @@ def deck_text(name, **fields):
 
 
 def sweep_deck(requests, vdd):
-    return deck_text("model_sweep.sp", sources=trim.table_sources(requests, vdd), last=len(requests) - 1,
-                     step=1 / SUBSTEPS, iref=trim.IREF)
+    return deck_text("model_sweep.sp", sources=trim.table_sources(requests, vdd), sweep=trim.sweep_line(len(requests)),
+                     iref=trim.IREF)
 
 
 def run_deck(label, text):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Small-signal deck from the running point"""
+"""Deck from the running point"""
 
 import argparse
 import os
@@ -16,10 +16,9 @@ STATE = "running_point.ic"
 NODESETS = "running_point.ns"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+at\s*=.*)?\s*$")
 
-# The deck's pd source releases pd at 0.15 ns, from the power-down operating point. The end state
-# need not have settled, because the nodesets only lead gmin stepping to the running point and the
-# operating point is then solved at DC, so the truncation error is ten times the default, as in the
-# wake bench.
+# The start-up transient's end state need not have settled, because the nodesets only lead gmin
+# stepping to the running point and the operating point is then solved at DC, so the truncation
+# error is ten times the default, as in the wake bench.
 START_CONTROL = f"""\
 .control
 save v(vcc)
@@ -33,6 +32,12 @@ end
 wrnodev {STATE}
 .endc
 """
+
+# The start-up transient replaces the deck's pd source by one without a DC value, so that its
+# operating point is the power-down one. An eye deck's own, with pd low, failed at ff_hot_low, and
+# ngspice gives the small-signal decks' source its DC value of 0 for a transient's operating point.
+PD_SOURCE = re.compile(r"^vpd\s+pd\s+0\s+(?:0|dc\s+0\s+pwl\(0 \{vdd\} 0\.1n \{vdd\} 0\.15n 0\))\s*$", re.I | re.M)
+RELEASE_PD = "vpd pd 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)"
 
 # Skip the plain Newton solve, which failed from these nodesets at tt and at ff_hot_low, so that gmin
 # stepping starts at once (20 instead of 34 CPU seconds for the operating point at tt).
@@ -59,6 +64,13 @@ def compose(title, circuit, control, extra=""):
     """Return a deck of the circuit with the kit, the netlist and the extra lines ahead of it."""
     return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
             f"{extra}{circuit}{control}.end\n")
+
+
+def start_circuit(circuit):
+    """Return the circuit with pd asserted at its operating point and released at 0.15 ns."""
+    if len(PD_SOURCE.findall(circuit)) != 1:
+        raise MeasurementError("the deck holds no pd source that holds pd low or releases it at 0.15 ns")
+    return PD_SOURCE.sub(RELEASE_PD, circuit)
 
 
 def nodesets(state_path):
@@ -113,7 +125,7 @@ def figures(output):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Run a small-signal deck from nodesets that a start-up"
+    parser = argparse.ArgumentParser(description="Run a deck from nodesets that a start-up"
                                                  " transient at the same corner gives.")
     parser.add_argument("deck", help="plain deck under bench/")
     parser.add_argument("--post", help="command that measures the deck's tables, run from the project root")
@@ -125,7 +137,7 @@ def main():
     label = os.path.splitext(os.path.basename(args.deck))[0]
 
     # Start the bias from power-down and record every node
-    run_deck(f"{label}_start", compose(title, circuit, START_CONTROL))
+    run_deck(f"{label}_start", compose(title, start_circuit(circuit), START_CONTROL))
     found = nodesets(waveform.data_path(STATE))
     with open(waveform.data_path(NODESETS), "w") as handle:
         handle.write(found)

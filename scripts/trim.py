@@ -21,8 +21,10 @@ MAX_ROUNDS = 2
 RLM_TOLERANCE = 0.005
 BAUD = 20e9
 LEAD = 19
-# Four DC points a step, since with two the sweep fell back to gmin stepping for minutes at 105 C
-SUBSTEPS = 4
+# Five DC points a step, so that no point sets a code input to half the supply. There the
+# gate logic sits at its threshold with every switch of the segment half on, and at 105 C the
+# sweep fell back to gmin stepping (two and four points a step both hold that midpoint).
+SUBSTEPS = 5
 TAIL = 0.15e-9
 AMPLITUDE = 0.2
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -50,6 +52,15 @@ set wr_singlescale
 set wr_vecnames
 wrdata {name} vd iref
 """
+
+
+def sweep_line(count):
+    """DC sweep over count requests, SUBSTEPS points a request.
+
+    The sweep ends half a substep past the last request, because 1/SUBSTEPS is not exact in
+    binary and the summed steps would pass the last request and drop it.
+    """
+    return f"dc vstep 0 {count - 1 + 0.5 / SUBSTEPS:g} {1 / SUBSTEPS:g}"
 
 
 def table_sources(requests, vdd):
@@ -281,8 +292,7 @@ def main():
     requests = single_steps([(NOMINAL, NOMINAL, *first)] + sweep_requests())
     # The sweep's first point is the operating point of the first request; a separate op before it
     # solved the same point again, at up to 17 CPU seconds at slow_hot.
-    write_deck("trim_sweep", table_sources(requests, vdd), f"dc vstep 0 {len(requests) - 1} {1 / SUBSTEPS}",
-               "trim_sweep.dat")
+    write_deck("trim_sweep", table_sources(requests, vdd), sweep_line(len(requests)), "trim_sweep.dat")
     waveform.progress("trim", f"{len(requests)} operating points in one DC sweep")
     run_deck("trim_sweep")
 

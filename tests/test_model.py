@@ -395,7 +395,7 @@ def test_bench_on_stand_ins(stand_in, capsys):
     assert stand_in.params_text.startswith("msb_gain ")
     assert stand_in.bits.splitlines()[model.LEAD] == f"{prbs.prbs7()[0]} {prbs.lsb_bits()[0]}"
     assert "option method=trap trtol=70\ntran 1p 8.1n 0 2.5p" in stand_in.decks["model_eye"]
-    assert f"dc vstep 0 {len(model.sweep_requests(REQUESTS)) - 1} {1 / model.SUBSTEPS:g}" in stand_in.decks["model_sweep"]
+    assert f"dc vstep 0 {len(model.sweep_requests(REQUESTS)) - 0.9:g} 0.2" in stand_in.decks["model_sweep"]
 
 
 def test_bench_catches_a_halved_model(stand_in, capsys):
@@ -493,7 +493,7 @@ def test_decks_are_filled_from_bench(stand_in):
         assert save.endswith(" ".join(trim.IREF_PROBES)), label
         assert set(re.findall(r"\{\w+\}", "\n".join(lines))) == {"{vdd}"}, label
     points = model.sweep_requests(REQUESTS)
-    assert f"dc vstep 0 {len(points) - 1} 0.25" in decks["model_sweep"]
+    assert f"dc vstep 0 {len(points) - 0.9:g} 0.2" in decks["model_sweep"]
     assert decks["model_sweep"][decks["model_sweep"].index("vstep step 0 0") + 1].startswith("bmcode mcode 0 v = pwl(")
     assert "if abs(iref) < 0.00035" in decks["model_ac"]
     assert f"let iref = {trim.IREF}" in decks["model_wake"]

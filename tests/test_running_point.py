@@ -65,6 +65,21 @@ def test_start_up_replaces_the_control_and_records_every_node(command_bench, tmp
     assert "tran 10p 15n 0 100p" in text and f"wrnodev {running_point.STATE}" in text
 
 
+def test_start_up_begins_in_power_down():
+    release = "vpd pd 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)"
+    held = "vcc vcc 0 {vdd}\nvpd pd 0 0\nxdut vcc 0 pd cocpam\n"
+    assert running_point.start_circuit(held).splitlines() == ["vcc vcc 0 {vdd}", release, "xdut vcc 0 pd cocpam"]
+    small_signal = "vcc vcc 0 {vdd}\nvpd pd 0 dc 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)\n"
+    assert running_point.start_circuit(small_signal).splitlines() == ["vcc vcc 0 {vdd}", release]
+
+
+@pytest.mark.parametrize("circuit", ["vcc vcc 0 {vdd}\n", "vpd pd 0 {vdd}\n", "vpd pd 0 dc 0 pwl(0 0 1n {vdd})\n",
+                                     "vpd pd 0 0\nvpd pd 0 0\n"])
+def test_start_up_refuses_an_unknown_pd_source(circuit):
+    with pytest.raises(MeasurementError):
+        running_point.start_circuit(circuit)
+
+
 def test_nodesets_from_a_known_state(tmp_path):
     (tmp_path / "state.ic").write_text(STATE)
     assert running_point.nodesets(tmp_path / "state.ic").splitlines() == [

@@ -212,6 +212,19 @@ def test_single_steps_bridge_a_jump():
     assert path == [(8, 8, 1, 1), (9, 8, 1, 1), (11, 8, 1, 1), (15, 8, 1, 1), (7, 8, 1, 1), (7, 8, 0, 1)]
 
 
+def test_sweep_line_reaches_the_last_request_without_a_midpoint():
+    assert trim.sweep_line(68) == "dc vstep 0 67.1 0.2"
+
+    # Sum the steps as a sweep does, and keep every point off the logic threshold
+    points, value = [], 0.0
+    while value <= 67.1:
+        points.append(value)
+        value += 0.2
+    assert len(points) == 67 * trim.SUBSTEPS + 1
+    assert abs(points[-1] - 67) < 1e-9
+    assert all(abs(point % 1 - 0.5) > 0.05 for point in points)
+
+
 def test_gray_codes_start_at_nominal_and_cover_every_code():
     codes = trim.gray_codes()
     assert codes[0] == trim.NOMINAL and sorted(codes) == list(range(16))
