@@ -90,14 +90,15 @@ corner by dynamic gmin stepping.
 Results
 -------
 
-``make crossings JOBS=4`` on revision c396ac2, whose core and terminations are extracted and
-whose bias and lines are schematic, gave every bench's figure at every crossing but one. eye20
-at ff_hot_low found no operating point (dynamic gmin stepping, true gmin stepping and source
-stepping failed, and the transient operating point stopped with "timestep too small"), as it did
-with the layouts of revision 400b074 below. The MSB bandwidth, the group delay difference, the
-return loss, the outer swing and the eyes hold their rows wherever they have a figure.
+``make crossings JOBS=3`` on revision 3a49391, whose core and terminations are extracted and
+whose bias and lines are schematic, gave every bench's figure at every crossing in 12.3 minutes
+wall and 35.4 CPU minutes. ac, s22 and eye20 reach their operating point from the nodesets of a
+start-up transient from power-down, which also gives eye20 its figure at ff_hot_low, where the
+plain operating point fails. The MSB bandwidth, the group delay difference, the return loss, the
+outer swing and the eyes hold their rows at every crossing. At the other crossings eye20 agrees
+with the plain deck of revision c396ac2 within 0.02 mV and 0.02 mVppd.
 
-.. list-table:: Every bench at every crossing, revision c396ac2
+.. list-table:: Every bench at every crossing, revision 3a49391
    :header-rows: 1
 
    * - Crossing
@@ -111,22 +112,22 @@ return loss, the outer swing and the eyes hold their rows wherever they have a f
      - outer swing (mVppd)
    * - ss_cold
      - 701.36
-     - 4.6028
+     - 4.603
      - 1.1335
      - 45.754
      - 1.09
      - 15.298
      - 128.88
-     - 444.35
+     - 444.36
    * - ff_hot_low
      - 760.59
-     - 4.3487
+     - 4.3488
      - 1.2324
      - 48.789
      - 0.317
      - 16.358
-     - no operating point
-     - no operating point
+     - 130.04
+     - 451.49
    * - ss_fastpass_cold
      - 787.44
      - 5.425
@@ -135,16 +136,16 @@ return loss, the outer swing and the eyes hold their rows wherever they have a f
      - 0.639
      - 16.463
      - 137.16
-     - 462.87
+     - 462.88
    * - ss_fastpass_hot
      - 780.47
      - 7.025
-     - 1.1347
+     - 1.1348
      - 47.177
      - 0.623
      - 16.511
      - 125.17
-     - 427.46
+     - 427.47
    * - ff_slowpass_cold
      - 636.58
      - 4.981
@@ -152,8 +153,8 @@ return loss, the outer swing and the eyes hold their rows wherever they have a f
      - 44.612
      - 1.431
      - 14.197
-     - 121.25
-     - 429.58
+     - 121.24
+     - 429.6
    * - ff_slowpass_hot
      - 621.31
      - 4.2057
@@ -161,8 +162,8 @@ return loss, the outer swing and the eyes hold their rows wherever they have a f
      - 45.104
      - 1.298
      - 14.18
-     - 115.29
-     - 404.32
+     - 115.27
+     - 404.34
 
 The runs of the revisions below came first and are kept for their comparisons.
 
@@ -293,13 +294,14 @@ with the same figures. The host varies by up to half between repeats of the same
 Still open:
 
 - The plain operating point of ac and s22 still fails every stepping method at ff_hot_low and
-  ff_slowpass_hot, so the poor conditioning itself stays listed in signoff/pending. The sign-off
-  corners do not show it.
+  ff_slowpass_hot, and that of eye20 at ff_hot_low, so the poor conditioning itself stays listed
+  in signoff/pending. These decks take their operating point from a start-up transient instead.
+  At the sign-off corners the same holds for ac under the planted fault lsb_line_short at
+  slow_hot and for eye25 at fast_hot.
 - The plain Newton solve fails from nodesets on every node even at tt, where the nodesets are
   the DC solution itself, so the nodesets cannot make the sign-off decks faster.
-- eye20 fails its operating point at ff_hot_low with the layouts of revision 400b074 (see below).
-- bias_dc ran again only on revision c396ac2 (the first table). Its fuller table below is that
-  of revision 63a7b24.
+- bias_dc ran again on revision 3a49391 (the first table). Its fuller table below is that of
+  revision 63a7b24.
 
 Bias and eye
 ------------
