@@ -5,9 +5,9 @@ The core, the bias generator and both terminations are drawn by short klayout.db
 layout/ from the kit's PCells and its fixed npn13G2 cell, and ``make layout`` writes their GDS
 into build/gds. Each block has a configuration of its own in signoff/ that checks DRC in the
 kit's deck, LVS and the extraction, and simulates a row on the block alone from its
-extraction with wire resistance. The driver's configuration simulates the core from its
-capacitance extraction. The bias and the terminations stay schematic there for now (signoff/pending
-gives the reasons), and so do the lines.
+extraction with wire resistance. The driver's configuration simulates the core and both
+terminations from their capacitance extraction. The bias stays schematic there for now
+(signoff/pending gives the reason), and so do the lines.
 
 .. figure:: layout.png
 
