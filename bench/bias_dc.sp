@@ -31,33 +31,36 @@ cwrun run_n 0 10f
 iref 0 rref dc 1m
 xrref rref 0 0 rppd w=1u l=40u b=0
 
-* copies of the start-up devices xmkick and xmhold and of the branch PMOS xmpb, on copies of their nets
+* copies of the start-up devices xmfa, xmfb and xmhold and of the branch PMOS xmpb, on copies of their nets
 * The drawn bias renumbers its MOS devices, so their currents are read from these copies. A copied node
 * that the netlist lacks is created by the copy and stays at 0 V, which the control section refuses.
 bcopy_s copy_s 0 v = v(vcc_bias)
 bcopy_g copy_g 0 v = v(xbias.pgate)
-bcopy_k copy_k 0 v = v(xbias.start)
+bcopy_k copy_k 0 v = v(xbias.fade)
+bcopy_i copy_i 0 v = v(xbias.inja)
+bcopy_j copy_j 0 v = v(xbias.injb)
 bcopy_h copy_h 0 v = v(xbias.vlow)
 bcopy_b copy_b 0 v = v(xbias.b)
-xkick copy_g copy_k 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xkick copy_i copy_k copy_s copy_s sg13_hv_pmos w=16u l=1u ng=4 as=3.52p ad=3.04p ps=24.4u pd=19.52u
+xkickb copy_j copy_k copy_s copy_s sg13_hv_pmos w=8u l=1u ng=2 as=2.04p ad=1.52p ps=12.68u pd=9.52u
 xhold copy_g copy_h 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xbranch copy_b copy_g copy_s copy_s sg13_hv_pmos w=11.4u l=0.5u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u
 
 .control
-save all @n.xkick.nsg13_hv_nmos[ids] @n.xhold.nsg13_hv_nmos[ids] @n.xbranch.nsg13_hv_pmos[ids]
+save all @n.xkick.nsg13_hv_pmos[ids] @n.xkickb.nsg13_hv_pmos[ids] @n.xhold.nsg13_hv_nmos[ids] @n.xbranch.nsg13_hv_pmos[ids]
 
 * wake, run and power down at the corner
 tran 20p 60n
 let ifeed = i(vfeed)
 let isink = i(vsink)
 let ibias = i(vib)
-foreach node pgate start vlow b
+foreach node pgate fade inja injb vlow b
   if vecmax(abs(v(xbias.$node))) = 0
     echo "xbias.$node is not a net of the bias netlist, so no figure is given"
     quit 1
   end
 end
-let ikick = abs(@n.xkick.nsg13_hv_nmos[ids]) + abs(@n.xhold.nsg13_hv_nmos[ids])
+let ikick = abs(@n.xkick.nsg13_hv_pmos[ids]) + abs(@n.xkickb.nsg13_hv_pmos[ids]) + abs(@n.xhold.nsg13_hv_nmos[ids])
 let icore = abs(@n.xbranch.nsg13_hv_pmos[ids])
 meas tran feed_end avg ifeed from=25n to=30n
 meas tran feed_a avg ifeed from=25n to=26n

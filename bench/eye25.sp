@@ -21,13 +21,7 @@ ron out_n vcc 50
 cop out_p vcc 60f
 con out_n vcc 60f
 
-* copy of the feed PMOS xmpf on its own supply, its gate and drain driven by copies of pgate and VB
-* The drawn bias renumbers its MOS devices, so the feed current is read from this copy. A copied node
-* that the netlist lacks is created by the copy and stays at 0 V, which the control section refuses.
-vfeed_s feed_s 0 {vdd}
-bfeed_g feed_g 0 v = v(xdut.xbias.pgate)
-bfeed_d feed_d 0 v = v(xdut.vb)
-xfeed feed_d feed_g feed_s feed_s sg13_hv_pmos w=79.8u l=0.5u ng=42 as=15.73p ad=15.16p ps=100.2u pd=95.76u
+.include $ROOT/bench/feed_copy.inc
 
 .control
 save v(out_p) v(out_n) v(vcc) i(vcc) v(xdut.xbias.pgate) @n.xfeed.nsg13_hv_pmos[ids] @q.xdut.xbias.xq5_0.qnpn13g2[ic] @q.xdut.xbias.xq5_1.qnpn13g2[ic] @q.xdut.xbias.xq5_2.qnpn13g2[ic]

@@ -23,6 +23,8 @@ ron out_n vcc 50
 cop out_p vcc 60f
 con out_n vcc 60f
 
+.include {root}/bench/feed_copy.inc
+
 .control
 save v(out_p) v(out_n) {probes}
 

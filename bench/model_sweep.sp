@@ -26,6 +26,8 @@ ron out_n vcc 50
 cop out_p vcc 60f
 con out_n vcc 60f
 
+.include {root}/bench/feed_copy.inc
+
 .control
 save v(out_p) v(out_n) v(step) v(mcode) v(lcode) v(msel) v(lsel) i(vcc) i(vcm) v(vcc) {probes}
 set wr_singlescale

@@ -29,6 +29,8 @@ ron out_n vcc 50
 cop out_p vcc 60f
 con out_n vcc 60f
 
+.include {root}/bench/feed_copy.inc
+
 .control
 save v(out_p) v(out_n) v(pd) i(vcc) i(vcm) v(vcc) {probes}
 * ten times the default truncation error, as the wake bench uses

@@ -30,7 +30,7 @@ x2 vcc pd m3 l3 hi lo lo hi o2p o2n held
 x3 vcc pd m3 l3 hi lo hi lo o3p o3n held
 
 .control
-save v(o0p) v(o0n) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(pd)
+save v(o0p) v(o0n) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(pd) v(x0.xdut.xbias.a) v(x1.xdut.xbias.a) v(x2.xdut.xbias.a) v(x3.xdut.xbias.a)
 * ten times the default truncation error and at most 100 ps a step. With run C's deck at tt (ngspice
 * alone, extracted core) the wake time came out 3.908 ns against 3.859 ns with the defaults and
 * 50 ps, in 54 CPU seconds instead of 149
@@ -41,6 +41,14 @@ if stop_time < 25n*0.999
   echo "the transient stopped at $&stop_time, so no figure is given"
   quit 1
 end
+let amin = vecmin(v(x0.xdut.xbias.a))
+let next = vecmin(v(x1.xdut.xbias.a))
+let amin = (amin + next - abs(amin - next)) / 2
+let next = vecmin(v(x2.xdut.xbias.a))
+let amin = (amin + next - abs(amin - next)) / 2
+let next = vecmin(v(x3.xdut.xbias.a))
+let amin = (amin + next - abs(amin - next)) / 2
+echo "a_min_v = $&amin"
 let s0 = v(o0p) - v(o0n)
 let s1 = v(o1p) - v(o1n)
 let s2 = v(o2p) - v(o2n)

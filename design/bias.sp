@@ -70,15 +70,26 @@ xmno vti_sink ngate vss vss sg13_hv_nmos w=24u l=1u ng=15 as=4.8p ad=4.8p ps=31.
 
 * power-down clamps
 * The sink mirror waits for run_n, so the sink starts together with the VTI switch of the input termination.
-xmpu pgate pd_n vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds the PMOS gates at vcc
+xmpu pgate pd_n vcc vcc sg13_hv_pmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ holds the PMOS gates at vcc, wide enough to lift the gate line with its 2.1 pF of MIM within about 2 ns
 xmng ngate run_n vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds the NMOS gates at vss until the core runs, against the copy current of the start-up
 xmcl c4 pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps the Q4 collectors from floating while the cascode is open
 
-* start-up device
-* It sinks 0.17 to 0.41 mA from the gate line, twice or more the 61 to 82 uA that the core needs
-* anywhere below its unstable point. A 6/0.5 um device sank 0.5 to 1.2 mA and drove the reference
-* current to twice its value for several ns after each pd release.
-xmkick pgate start vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1 um long, limits the kick to the currents above
+* start-up injection
+* Instead of pulling the gate line, the start-up feeds bounded currents straight into A and B.
+* B is fed half as much as A, so B sits near its VBE before the mirror conducts and Q1 closes
+* the core loop without lag, and the core with the injection settles just above its running
+* point. The injection fades through an RC once the run detector sees the delta-VBE current,
+* slowly enough that the core follows its own balance down to the running point. A and B have
+* separate injectors, because with one shared node the two closed switches joined A and B
+* through a few kohm while the core runs.
+xmfa inja fade vcc vcc sg13_hv_pmos w=16u l=1u ng=4 as=3.52p ad=3.04p ps=24.4u pd=19.52u $ 80 to 140 uA into A at full gate drive, about the R2 current of A at one VBE
+xmfb injb fade vcc vcc sg13_hv_pmos w=8u l=1u ng=2 as=2.04p ad=1.52p ps=12.68u pd=9.52u $ half of xmfa, holds B near its VBE without turning Q1 on
+xmija a pd inja vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ switch into A, small, so that the pd edge couples little charge into A
+xmijb b pd injb vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch into B, as xmija
+xrfade sense fade vss rhigh w=0.5u l=7.5u b=0 $ 20 kohm, with the gates of xmfa and xmfb a fade of about 3 ns
+xmfl fade pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clears the fade in power-down, so a wake soon after gets the whole injection
+xck pgate pd cap_cmim w=26u l=26u $ 1.0 pF, the pd edge takes the gate line 0.65 V down, to about the mirror threshold
+xcs pgate vss cap_cmim w=22u l=22u $ 0.72 pF, with xck and xcg keeps the peaking of the Q2 and Q3 loops under 2 dB with the drawn wiring on A and B
 
 * supply hold
 * A second start-up device holds the core up while the supply detector sees too little supply.
@@ -119,12 +130,6 @@ xmv1p vlow_mid sok vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8
 xmv4p vlow pd vlow_mid vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xmv1p
 xmv1n vlow sok vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a quarter of the PMOS width, for the series pair
 xmv4n vlow pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the supply hold off in power-down
-
-* start = nor(sense_b, pd)
-xmo1p nor_mid sense_b vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ series pair sized for a 0.2 ns rise into the start-up gate
-xmo2p start pd nor_mid vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pd device at the output, since a floating nor_mid stalled the power-down operating point at ss and 27 C
-xmo1n start sense_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum pull-down
-xmo2n start pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum pull-down
 
 * run_n = nand(sense_b, pd_n)
 xma1p run_n sense_b vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the VTI switch gate

@@ -103,21 +103,47 @@ the unit current does not.
      - 114, 51
      - 138, 65
 
-The start-up device ``xmkick`` pulls pgate down with 0.17 to 0.41 mA while ``start`` is high,
-twice or more what the core needs below its unstable point. It is 1 um long to hold the kick to
-that: at 6/0.5 um it sank 0.5 to 1.2 mA, and after each pd release the reference current rose to
-twice its final value and the outputs to 1.93 times their final levels at tt. At 4/1 um the
-outputs peak at 1.20 times their final levels at tt and 1.14 at slow_hot
-(``signoff sim signoff/cocpam.toml wake``, extracted core). The run detector decides when it lets go,
-and a supply detector holds the core up on a slow supply ramp.
+The start-up does not pull the gate line. It feeds bounded currents straight into the
+core's sensing nodes: ``xmfa`` drives 80 to 140 uA into A through the switch ``xmija`` (DC
+sweep of the injector alone with A held at 0.8 V, schematic), and ``xmfb`` half as much into B
+through ``xmijb``. The current into A is about what R2 takes at one VBE, so together with the
+gate-line step of ``xck`` it turns Q3 and Q4 on, and the core climbs through its own positive
+feedback. The current
+into B holds B near its VBE before the mirror conducts, so Q1 closes the core loop as soon as
+the mirror current rises, instead of lagging behind it. With both currents on, the core
+settles at a point just above its running point, where Q1 carries the difference of the two
+injected currents more than Q2. The injection then fades, and the core follows its own
+balance down to the running point, so it wakes in one event.
+
+The fade is set by the run detector. The gates of ``xmfa`` and ``xmfb`` sit on ``fade``, which
+follows ``sense`` through 20 kohm of rhigh (``xrfade``). Once the core runs, ``sense`` is within
+about 0.2 V of vcc and both injectors are off, with at most 2 nA of leakage (kick_ua below).
+The RC of ``xrfade`` and the injector gates, about 3 ns, keeps the injection on while B overshoots
+during the climb, which is when the core is most likely to fall back. In power-down
+``xmfl`` clears ``fade``, so a wake that follows soon after a power-down gets the whole
+injection. The switches are 4 and 2 um wide, so the pd edge couples little charge into A
+and B: A stays above -0.08 V at every wake of the extracted cell and above -0.13 V on the
+schematic (wake bench, tables below).
+
+A and B have separate injectors. With one shared injector node, the two closed switches joined
+A and B through a few kohm while the core runs.
+
+The MIM ``xck`` (1.0 pF) from pgate to pd takes the gate line about 0.65 V down at the pd
+edge, to about the threshold of the mirror, which saves the few ns that the injection would
+need to discharge it. It moves a fixed charge, so it cannot overshoot. Together with ``xcg``
+(0.38 pF to vcc) and ``xcs`` (0.72 pF to vss) it also damps the Q2 and Q3 loops, whose peaking
+the drawn wiring on A and B raised to 6.8 dB with ``xcg`` alone (loops bench at tt, extracted
+bias). ``xcs`` goes to vss rather than vcc because a capacitor to vcc holds the mirror off
+while the supply ramps, which slowed the wake after a 10 ns ramp to 50 ns at slow_cold (cell
+alone, capacitance extraction).
 
 The run detector copies I\ :sub:`C` with Q7, a replica of Q1 on B. Its collector current
 flows through a cascode (gate pd_n, as on Q4) into the PMOS diode ``xmd7``, and half of it
 is mirrored into the 150 kohm rhigh resistor at ``sense``. The inverters trip at about 0.75 V,
-which is about 10 uA in Q7. That is three times the Q7 current at the unstable point and a third of
-it at the running point, so the start-up device is on wherever the core cannot hold itself.
-The start-up loop therefore has no balance point, and with pd low the running state is the only
-DC solution of the cell.
+which is about 10 uA in Q7, and give run_n. The injectors fall to a tenth of their full
+current at 0.82 to 1.14 V on ``fade`` and to a hundredth at 0.98 to 1.38 V over the four
+corners, which is 11 to 18 uA in Q7 (the same DC sweep). That is about four times the Q7
+current at the unstable point and about half of it at the running point.
 
 The supply detector holds the core up until the supply can carry it. The core holds itself
 from 1.2 to 1.3 V of supply, depending on the corner. The PMOS diode ``xmvr`` is a replica of a
@@ -127,13 +153,16 @@ and 1.331 V of supply at tt, slow_cold, slow_hot and fast_hot, and at 1.23 to 1.
 crossings of ss and ff devices with bcs and wcs passives at 0 and 105 C (schematic, DC sweep of
 the supply of the detector alone, outside the benches). Both resistors are rppd. With rhigh, whose
 resistance falls steeply with temperature, the trip point lay at 1.475 to 1.641 V at the corners
-and above 1.71 V at ss with bcs passives and 105 C, where the hold then stayed on. While ``vlow`` is high, the second start-up device
-``xmhold`` pulls pgate down as hard as ``xmkick``. On a slow supply ramp the core is therefore
-held in a forced state from about 0.6 V up, the run detector sees it running and turns
-``xmkick`` off, and ``xmhold`` lets go once, when the supply detector trips. Its gate follows
+and above 1.71 V at ss with bcs passives and 105 C, where the hold then stayed on. While ``vlow`` is high, the hold device
+``xmhold`` pulls pgate down with 0.17 to 0.41 mA. On a slow supply ramp the core is therefore
+held in a forced state from about 0.6 V up, the run detector sees it running and fades the
+injection, and ``xmhold`` lets go once, when the supply detector trips. Its gate follows
 ``vlow`` directly, without a buffer, so the release follows the slow rise of ``sok`` and the
-core settles into its own running point without a jump. In power-down the detector draws no current and ``vlow``
-is held low, so a wake waits only for the run detector.
+core settles into its own running point without a jump. In power-down the detector draws no
+current and ``vlow`` is held low. Note that the detector starts from its tripped state after
+every pd release, so ``vlow`` is high and ``xmhold`` pulls the gate line for 3 to 11 ns of each
+wake, until the replica has settled. With 2.1 pF on the gate line this adds to the climb but
+no longer drives the core past its running point.
 
 .. list-table:: Start-up logic
    :header-rows: 1
@@ -141,8 +170,8 @@ is held low, so a wake waits only for the run detector.
 
    * - Node
      - Function
-   * - start
-     - nor(sense_b, pd), the gate of ``xmkick``
+   * - fade
+     - ``sense`` through 20 kohm, cleared in power-down, the gate of ``xmfa`` and ``xmfb``
    * - vlow
      - nor(sok, pd), the gate of ``xmhold``, high while the supply is too low for the core
    * - run_n
@@ -196,7 +225,8 @@ all.
 Power-down
 ----------
 
-With pd high, pd_n turns off the cascodes, start and vlow are low, ``xmpu`` pulls pgate to vcc,
+With pd high, pd_n turns off the cascodes, vlow is low, the injector switches are open,
+``xmfl`` holds ``fade`` at vss, ``xmpu`` pulls pgate to vcc,
 ``xmu7`` and ``xmvu`` pull the other PMOS diode gates to vcc, run_n holds the NMOS gate line at vss, and ``xmcl``
 and ``xmcl7`` hold the Q4 and Q7 collectors at vss. A and B fall to vss through R2, so no HBT
 keeps its collector near vcc with its emitter at vss, and every static CMOS gate sits at a
@@ -209,11 +239,15 @@ The loops bench measures the loop gain T by Tian's double injection (a series vo
 and a shunt current source at one break, two AC runs) at seven breaks: in front of the cascode
 (the core loop), at the gates of the PMOS and NMOS diodes, at the bases of Q3 and Q2, and at
 the gates of the run detector's PMOS diode ``xmd7`` and the supply replica ``xmvr``. The
-start-up loop is open at the running point, because start sits at vss. The bench reports the
+start-up loop is open at the running point, because ``fade`` sits near vcc and both injectors
+are off. The bench reports the
 DC loop gain of each break for information and the largest closed-loop peaking
 ``peaking_max_db`` of all of them, which the specification bounds at 2.3 dB. The view from the
-bases of Q2 shows a mode near 0.6 GHz. The 0.38 pF MIM capacitor ``xcg`` from pgate to vcc
-damps it without slowing the wake.
+bases of Q2 shows a mode between the gate line and B. On the schematic the 0.38 pF MIM
+capacitor ``xcg`` from pgate to vcc held it near 0.6 GHz and under 1.5 dB of peaking. With the
+drawn wiring on A and B it rose to 6.8 dB at tt, so the gate line now carries 2.1 pF of MIM
+(``xcg``, ``xck`` and ``xcs``), which moves the mode to about 0.1 GHz and holds the peaking of
+the extracted cell under 2 dB (table under Results).
 
 The bench is a command bench, ``python3 scripts/loops.py``. It copies the subcircuit from the
 netlist that signoff supplies and makes one probed copy for each break. Each copy drives the
@@ -258,18 +292,32 @@ Sizes
    * - xmvr, xrvs, xmvo, xrvd
      - 0.5/0.5 um, 38 kohm rppd, 1/0.5 um, 69 kohm rppd
      - replica at the density of a mirror unit, trip between 1.33 and 1.48 V at the corners
-   * - xmkick, xmhold
-     - 4/1 um each
+   * - xmhold
+     - 4/1 um
      - 0.17 to 0.41 mA, against at most 82 uA that the core needs below its unstable point
+   * - xmfa, xmfb
+     - 16/1 um, 8/1 um
+     - 80 to 140 uA into A, about the R2 current at one VBE, and half of it into B, which
+       holds B near its VBE without turning Q1 on
+   * - xmija, xmijb
+     - 4/0.45 um, 2/0.45 um
+     - switches small enough that the pd edge pulls A and B less than 0.1 V below vss
+   * - xrfade, xmfl
+     - rhigh 0.5/7.5 um, 20 kohm, 1/0.45 um
+     - a fade of about 3 ns with the injector gates, cleared in power-down
+   * - xmpu
+     - 12/0.45 um, 2 fingers
+     - lifts the 2.1 pF of the gate line to vcc within about 2 ns of pd
    * - NMOS sink unit
      - 1.6/1 um, 14 in the diode and 15 at the output
      - 1 um long for the 0.5 V more Vds at the output
    * - xmng
      - 4/0.45 um
-     - holds the NMOS gate line low against the copy current that flows while the start-up device is on
-   * - xcg
-     - cap_cmim 16 x 16 um
-     - peaking of the Q2 break below 1.5 dB
+     - holds the NMOS gate line low against the copy current that flows while the start-up is on
+   * - xcg, xck, xcs
+     - cap_cmim 16, 26 and 22 um square, 0.38, 1.0 and 0.72 pF
+     - peaking of the Q2 and Q3 breaks under 2 dB with the drawn wiring, and a gate-line step
+       of about 0.65 V at the pd edge from ``xck``
 
 Layout
 ------
@@ -277,10 +325,11 @@ Layout
 The cell is drawn by layout/bias.py from the kit's PCells and its fixed npn13G2 cell, and you
 build it with ``$PYTHON_EXE layout/bias.py`` into build/gds/bias.gds. One channel of Metal3
 tracks, one track a net, runs along the cell. The row above the channel holds the PMOS mirror,
-the HBT block in the middle of it and the PMOS of the logic and detectors. The row below holds
-the cascode and clamps under the left half of the mirror, the R2 pair under the HBT block, the
-sink mirror under the right half, the NMOS of the logic with the detector resistors among them,
-and the MIM capacitor. The row above reaches its tracks on Metal4 and the row below on Metal2,
+the HBT block in the middle of it and the PMOS of the start-up, logic and detectors, with the
+injectors nearest to the mirror to keep A and B short. The row below holds the cascode and
+clamps under the left half of the mirror, the R2 pair under the HBT block, the sink mirror
+under the right half, the NMOS of the logic with the detector resistors among them, and the
+three MIM capacitors of the gate line. The row above reaches its tracks on Metal4 and the row below on Metal2,
 so risers of the two rows never meet.
 
 .. list-table::
@@ -382,7 +431,7 @@ signoff/bias.toml bias_feed --schematic``). The feed and the delta-VBE current m
    * - ptat_spread_pct
      - 0.538, 0.526
      - 0.610, 0.564
-     - 0.585, 0.613
+     - 0.585, 0.611
 
 Nets that the benches read
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -403,8 +452,8 @@ all their nets (the Q2 units) lose their names. The benches therefore read:
      - a copy of ``xmpf`` on its own supply, driven by copies of pgate and VB, less the
        collector currents of the three Q5 units
    * - startup, bias_dc
-     - currents of ``xmkick``, ``xmhold`` and ``xmpb``
-     - copies of the three devices driven by copies of pgate, start, vlow, B and vcc
+     - currents of ``xmfa``, ``xmfb``, ``xmhold`` and ``xmpb``
+     - copies of the four devices driven by copies of fade, inja, injb, pgate, vlow, B and vcc
    * - vce, vce_ramp
      - a, b, c4, ngate, c7 and every emitter net
      - the labelled nets
@@ -424,89 +473,144 @@ either way round, so it breaks all seven loops in the extracted netlist: 8 finge
 Start-up with wiring capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The extracted cell does not wake reliably from a pd release, although its running point is the
-schematic's: started from the schematic's running state, its capacitance extraction stays at a
-feed of 699.7 uA at tt.
-The kick overshoots while the detector chain, slowed by 10 to 30 fF of wiring on each of its
-nodes, holds start high for about 4 ns. pgate falls to 0.3 V and the Q4 units saturate. When
-start falls, the core drops into a slowly decaying state with Q1 and Q2 off and A held by Q3
-and Q4, the detector kicks again, and the cycle repeats for more than 100 ns at tt. The
-schematic with 100 fF more on A and on B does the same, and with 50 fF it wakes normally. The
-schematic with every named capacitance of the extraction overshoots in the same way and
-settles in about 15 ns.
+The drawn cell adds about 88 fF of wiring to A and to B and about 200 fF to the gate line. The
+first start-up, a 4/1 um NMOS that pulled the gate line while a digital ``start`` was high,
+did not wake the extracted cell in one event. The detector chain, slowed by its wiring, held
+``start`` high for about 4 ns while the supply hold pulled the gate line as well, so pgate fell
+to 0.3 V, Q4 saturated and B rose to 1.0 V. When ``start`` fell, B was still high and Q1 pulled
+A down, the mirror current dropped below its unstable point, and the core decayed and was
+kicked again, for more than 100 ns at tt. The unstable point lies at 53 to 71% of the running
+mirror current, so any start-up that lets go before the mirror is well past it, while B still
+lags, lands the core on the wrong side.
 
-.. list-table:: Wake of the cell alone on its capacitance extraction, tt (``signoff sim`` of a
-   wake deck, pd released at 1 ns, VB held at 0.95 V)
+The injection into A and B removes both causes. B is fed from the start, so it no longer lags
+the mirror, and the fade takes about 3 ns, so the injection is still there when B overshoots.
+The table gives the wake of the cell alone from a pd release and from a 10 ns supply ramp with
+pd low (``signoff sim`` of a deck of the cell with VB held at 0.95 V and VTI at 1.45 V, the
+feed within 1% of its final value, capacitance extraction).
+
+.. list-table:: Wake of the cell alone, feed within 1% of final (ns), ``signoff sim build/wake4/v3/cellp.toml BENCH --corner CORNER``
    :header-rows: 1
-   :widths: 50 50
+   :widths: 40 15 15 15 15
 
-   * - Variant
-     - Feed
-   * - as drawn
-     - relaxes for more than 100 ns
-   * - 100 fF more on sense
-     - one more cycle, settles by 40 ns
-   * - 250 fF more on sense
-     - settles by 20 ns
-   * - ``xmkick`` 2/1 um
-     - one more cycle, settles by 40 ns
-   * - ``xmkick`` 2/2 um
-     - stays at the start-up balance point, 252 uA
-   * - ``xmkick`` 2/1 um and 100 fF more on sense
-     - settles by 15 ns
+   * - Case
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - pd release, extracted
+     - 9.38
+     - 11.65
+     - 11.05
+     - 7.71
+   * - pd release, extracted, 100 fF more on A and on B
+     - 13.55
+     - 17.05
+     - 14.92
+     - 10.15
+   * - 10 ns supply ramp with pd low, extracted, after the end of the ramp
+     - 3.44
+     - 3.25
+     - 5.35
+     - 2.95
+   * - pd release, schematic, 100 fF more on A and on B
+     - 8.97
+     - not run
+     - 11.35
+     - not run
 
-Until the start-up is made robust against this capacitance, the driver keeps the schematic bias.
-The table compares the driver with the bias on its schematic and on its capacitance extraction,
-core and terminations extracted in both, at tt (``signoff sim signoff/cocpam.toml BENCH --corner
-tt``, and the same on a copy of that configuration with the bias's layout key and
-``parasitics = "c"``). The benches that start from an operating point or from a slow ramp agree.
-Every bench that wakes the bias from a pd release or a 10 ns ramp does not, and loops stops
-with "the feed current has not settled 29 ns after the pd release (541.3 uA)".
+In every run the run detector trips once and run_n falls once. On the way the feed falls back
+by at most 7% on the extraction. With 100 fF more on A and on B it dips to 52% of its final
+value at tt and to 61% at slow_cold on the extraction, and to 44% at tt on the schematic, before
+it rises again while the injection is still on. That dip is the margin that is left: the B
+overshoot of the climb still pulls the core back toward its unstable point, and the held
+injection carries it through.
 
-.. list-table:: Driver at tt, schematic against extracted bias
+The driver's benches run with the bias extracted on a copy of signoff/cocpam.toml that adds the
+bias's layout key with ``parasitics = "c"`` (build/wake4/v3/cocpam.toml, with the benches that
+read the start-up devices changed to read ``xmfa`` and ``xmfb``). Every figure that the
+specification bounds holds at all four corners. The same benches with the bias on its schematic
+gave the second table, with 100 fF more on A and on B of every bias in the wake bench's copy.
+
+.. list-table:: driver benches, extracted bias, ``signoff sim build/wake4/v3/cocpam.toml BENCH --corner CORNER``
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 16 16 16 18
 
    * - Figure
-     - schematic bias
-     - extracted bias
-   * - eye20: eye_min_mv, outer_mvppd
-     - 128.12, 440.55
-     - 127.73, 439.45
-   * - eye20: power_mw, iref at start and end (uA)
-     - 19.114, 701.52 and 701.95
-     - 19.114, 701.45 and 701.95
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - wake: wake_ns
+     - 7.86
+     - 10.10
+     - 10.20
+     - 6.53
+   * - wake: lowest A during the wake (V)
+     - -0.072
+     - -0.066
+     - -0.069
+     - -0.078
    * - startup: swing_mvppd, kick_pct
-     - 425.06, 3.9e-08
-     - 425.06, 3.9e-08
-   * - bias_dc: feed_ua, wake_ns
-     - 702.2, 4.32
-     - none, the feed is 224 uA 25 ns after the release
-   * - bias_dc: ramp_slow_feed_ua, ramp_fast_feed_ua
-     - 702.0, 702.1
-     - 702.0, 633.1
-   * - bias_dc: vce_max_v, vce_ramp_v
-     - 1.261, 1.076
-     - 1.577, 1.579
+     - 425.1, 2e-06
+     - 402.0, 4e-08
+     - 381.6, 0.0001
+     - 438.0, 0.001
+   * - vce: vce_max_v
+     - 1.223
+     - 1.201
+     - 1.327
+     - 1.298
    * - vce_ramp: vce_ramp_max_v, iterm_max_ma
-     - 1.422, 6.83
-     - 1.677 on Q7, 8.89
+     - 1.334, 7.26
+     - 1.385, 7.47
+     - 1.263, 6.45
+     - 1.200, 6.67
+   * - eye20: eye_min_mv, outer_mvppd
+     - 127.5, 440.4
+     - 117.8, 410.0
+     - 109.0, 389.0
+     - 130.2, 455.0
+   * - eye20: iref at start and end (uA)
+     - 701.6 and 702.0
+     - 642.5 and 642.9
+     - 635.0 and 635.4
+     - 763.8 and 764.2
+
+.. list-table:: driver benches, schematic bias, ``signoff sim build/wake4/v3/cocpam_sch.toml BENCH --corner CORNER``
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - tt
+     - slow_hot
+   * - startup: swing_mvppd
+     - 425.1
+     - 381.6
+   * - wake: wake_ns, lowest A (V)
+     - 5.87, -0.129
+     - 8.26, -0.114
+   * - wake, 100 fF more on A and on B: wake_ns, lowest A (V)
+     - 7.28, -0.044
+     - 9.54, -0.042
+   * - vce_ramp: vce_ramp_max_v
+     - 1.251
+     - 1.206
    * - loops: peaking_max_db
-     - 1.699
-     - none
+     - 0.59
+     - 0.05
 
 Results
 -------
 
-The loops table comes from the whole CI run with the extracted core. Every other table comes
-from the schematic, run once at each corner (CORNER is tt, slow_cold, slow_hot or fast_hot)
-by the command that it names, on the bias of this revision before the core was drawn, the
-gain cell's keeper raised to 0.39 Mohm and the VTI bypass tied to vcc. In bias_dc the cell drives the
-real ``core`` and ``term_in``. It wakes at 5 ns from a pd edge of 50 ps, runs, and is powered
-down again at 30 ns. It also starts from a 10 us and a 10 ns supply ramp with pd low, and wakes
-again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
+Every table here comes from the capacitance extraction of the drawn cell in the driver, with the
+core extracted and the lines and terminations on their schematics, run once at each corner
+(CORNER is tt, slow_cold, slow_hot or fast_hot) by the command that it names. In bias_dc the
+cell drives the real ``core`` and ``term_in``. It wakes at 5 ns from a pd edge of 50 ps, runs,
+and is powered down again at 30 ns. It also starts from a 10 us and a 10 ns supply ramp with pd
+low, and wakes again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
 
-.. list-table:: bias_dc, schematic, ``signoff sim signoff/cocpam.toml bias_dc --corner CORNER``
+.. list-table:: bias_dc, extracted bias, ``signoff sim build/wake4/v3/cocpam.toml bias_dc --corner CORNER``
    :header-rows: 1
    :widths: 34 16 16 16 18
 
@@ -516,82 +620,81 @@ again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
      - slow_hot
      - fast_hot
    * - feed_ua
-     - 701.8
-     - 642.7
-     - 635.3
-     - 764.1
+     - 701.9
+     - 642.8
+     - 635.4
+     - 764.2
    * - sink_ua
      - 255.2
-     - 231.7
-     - 223.4
-     - 277.3
+     - 231.8
+     - 223.5
+     - 277.5
    * - vb_v
      - 0.906
      - 0.936
-     - 0.839
+     - 0.840
      - 0.827
    * - vti_v, vti_dip_mv (largest dip during the wake)
-     - 1.532, 75.1
-     - 1.437, 45.1
-     - 1.420, 36.3
-     - 1.624, 71.4
+     - 1.532, -0.1
+     - 1.437, -0.4
+     - 1.421, 0.0
+     - 1.624, 9.5
    * - run_n_on_v, run_n_pd_v
      - -0.000, 1.800
      - -0.000, 1.710
      - -0.000, 1.710
-     - 0.000, 1.890
+     - -0.000, 1.890
    * - core_branch_ua
-     - 118.7
-     - 106.3
+     - 118.8
+     - 106.4
      - 113.0
      - 136.9
-   * - kick_ua (both start-up devices once running)
-     - 1e-07
-     - 2e-09
-     - 1e-05
-     - 0.0004
+   * - kick_ua (injectors and hold once running)
+     - 2e-06
+     - 5e-08
+     - 0.0001
+     - 0.002
    * - wake_ns (feed within 1% of final)
-     - 4.71
-     - 5.87
-     - 7.12
-     - 4.20
-   * - ipd_ua (bias supply in power-down)
-     - 0.031
-     - 0.027
-     - 0.039
-     - 0.051
+     - 9.98
+     - 12.46
+     - 11.77
+     - 8.21
+   * - ipd_ua (bias supply 25 ns after pd)
+     - 0.159
+     - 0.167
+     - 0.292
+     - 0.212
    * - feed_pd_ua, sink_pd_ua
-     - 0.038, -0.002
-     - 0.036, -0.000
-     - 0.052, -0.000
-     - 0.052, -0.005
+     - 0.220, -0.008
+     - 0.207, -0.005
+     - 0.296, -0.007
+     - 0.281, -0.016
    * - vce_max_v (pd, wake, run, pd)
-     - 1.20
+     - 1.03
+     - 1.06
+     - 1.07
      - 1.09
-     - 1.08
-     - 1.29
    * - ramp_slow_feed_ua, ramp_fast_feed_ua
      - 702.0, 702.0
      - 642.9, 642.9
      - 635.4, 635.4
      - 764.2, 764.2
    * - vce_ramp_v (10 ns ramp)
-     - 1.01
-     - 1.04
      - 1.05
-     - 0.98
+     - 1.09
+     - 1.07
+     - 0.99
    * - feed_r_spread_pct (0 to 105 C)
-     - 0.16
-     - 0.76
-     - 0.76
-     - 0.20
-   * - CPU time (user)
-     - 178 s
-     - 179 s
-     - 187 s
-     - 172 s
+     - 0.15
+     - 0.79
+     - 0.79
+     - 0.22
 
-.. list-table:: loops, extracted core, whole CI run of ``.ci/run`` (one deck a break)
+ipd_ua and feed_pd_ua are read 25 ns after pd. The power-down current of the driver, from a
+transient that starts in power-down, is 7.159 uA at fast_hot (``signoff sim
+build/wake4/v3/cocpam.toml pdcur --corner fast_hot``).
+
+.. list-table:: loops, extracted bias, ``signoff sim build/wake4/v3/cocpam.toml loops --corner CORNER``
    :header-rows: 1
    :widths: 34 16 16 16 18
 
@@ -601,98 +704,43 @@ again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
      - slow_hot
      - fast_hot
    * - core_t0
-     - 0.243
-     - 0.137
-     - 0.234
-     - 0.365
+     - 0.241
+     - 0.134
+     - 0.232
+     - 0.363
    * - pmos_diode_t0, nmos_diode_t0
-     - 3.94, 28.7
-     - 6.87, 25.6
-     - 4.04, 14.4
-     - 2.61, 24.1
+     - 3.98, 28.6
+     - 7.01, 25.5
+     - 4.07, 14.4
+     - 2.62, 24.1
    * - q3_diode_t0, q2_diode_t0
-     - 2.86, -0.52
-     - 4.26, -0.53
-     - 2.73, -0.50
-     - 2.03, -0.50
+     - 2.88, -0.52
+     - 4.32, -0.53
+     - 2.74, -0.50
+     - 2.03, -0.49
    * - q7_diode_t0, supply_diode_t0
-     - 139, 1.64
-     - 166, 1.82
-     - 102, 1.29
-     - 85.3, 1.15
+     - 138, 1.06
+     - 164, 1.04
+     - 102, 0.88
+     - 85, 0.97
    * - q2_diode_peaking_db, q3_diode_peaking_db
-     - 1.69, 1.08
-     - 1.92, 1.25
-     - 1.39, 0.80
-     - 1.35, 0.75
+     - 1.52, 1.42
+     - 1.53, 1.41
+     - 0.84, 0.87
+     - 1.36, 1.21
    * - peaking_max_db
-     - 1.69
-     - 1.92
-     - 1.39
-     - 1.35
-   * - CPU time, about
-     - 150 s
-     - 140 s
-     - 180 s
-     - 300 s
+     - 1.52
+     - 1.53
+     - 0.87
+     - 1.36
 
-.. list-table:: driver benches, schematic, ``signoff sim signoff/cocpam.toml BENCH --corner CORNER``
-   :header-rows: 1
-   :widths: 34 16 16 16 18
+The plain operating point of the driver still lands on the running state: ac gave an
+``iref_ua`` of 607.2 uA at slow_hot and 753.7 uA at fast_hot, as on the schematic, with an MSB
+bandwidth of 43.9 and 49.1 GHz and a group delay difference of 1.46 and 0.19 ps (``signoff sim
+build/wake4/v3/cocpam.toml ac --corner CORNER``).
 
-   * - Figure
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_hot
-   * - ac: iref_ua
-     - 690.3
-     - 627.8
-     - 607.2
-     - 753.7
-   * - ac: msb_bw_ghz, gd_diff_ps
-     - 46.5, 0.82
-     - 44.2, 1.40
-     - 44.1, 1.37
-     - 49.3, 0.23
-   * - ac: CPU time
-     - 10 s
-     - 12 s
-     - 22 s
-     - 14 s
-   * - s22: iref_ua, rl_min_db
-     - 690.4, 15.0
-     - 627.8, 13.9
-     - 607.2, 13.9
-     - 753.7, 15.9
-   * - s22: CPU time
-     - 7 s
-     - 9 s
-     - 16 s
-     - 10 s
-   * - startup: swing_mvppd, kick_pct
-     - 425.1, 1e-07
-     - 402.0, 2e-09
-     - 381.7, 1e-05
-     - 438.1, 0.0003
-   * - startup: CPU time
-     - 22 s
-     - 21 s
-     - 25 s
-     - 27 s
-   * - wake: wake_ns
-     - 4.20
-     - 4.47
-     - 6.23
-     - 3.69
-   * - wake: CPU time
-     - 152 s
-     - 144 s
-     - 154 s
-     - 174 s
-
-kick_ua is the sum of the drain currents of ``xmkick`` and ``xmhold`` (taken from copies of the
-two devices on copies of their nets, see Layout), averaged over the last
+kick_ua is the sum of the drain currents of ``xmfa``, ``xmfb`` and ``xmhold`` (taken from copies
+of the three devices on copies of their nets, see Layout), averaged over the last
 5 ns of the run in bias_dc and over 10.3 to 10.5 us in startup, where kick_pct relates it to the
 core branch current.
 

@@ -411,14 +411,45 @@ in the same work as the drawn bias and terminations.
      - On its extraction the bias does not wake in one clean event after the pd release:
        vce_ramp gave 1.677 V on Q7 and the loop bench no figure at tt.
      - serious
-     - Open. The driver simulates the bias from its schematic, and the item stands in
-       signoff/pending.
-     - bias_dc, vce_ramp and loops with the bias extracted.
+     - The kick that pulled the gate line is gone. Bounded currents from vcc feed A and B (B at
+       half of A) until the run detector trips, and fade over about 3 ns through a 20 kohm
+       resistor; the pd edge steps the gate line down through 1.0 pF. The cell wakes in one
+       event at every corner, also with 100 fF more on A and on B, and the driver simulates the
+       bias from its extraction.
+     - wake, startup, vce, vce_ramp, loops, bias_dc and eye20 at every corner in CI.
    * - F4b
-     - The supply detector starts from its tripped state, so the supply hold pulls the gate
-       line for 3 to 5 ns after every pd release, while the bias note says that it stays off
-       at a wake. Its charge adds to the kick's overshoot.
+     - The supply detector starts from its tripped state, so vlow is high for 3 to 11 ns of
+       every wake and the supply hold acts at every wake, while the bias note said that it
+       stays off at a wake.
      - minor
-     - Open. Holding the detector released in power-down removes it (design failures note,
-       "Start-up rework for the drawn bias"), but that rework is not adopted.
-     - A wake deck of the bias alone that counts the rises of vlow; no sign-off bench.
+     - The new start-up tolerates the hold, and the bias note now says that it acts at a wake.
+       The detector is not held released in power-down, because that changes the lines that
+       the planted fault detector_switch_tied_high patches.
+     - wake and bias_dc at every corner in CI.
+   * - F4c
+     - With the drawn wiring the Q2 and Q3 loops of the bias peaked at 6.8 dB at tt on the
+       extraction, while the schematic gave 1.7 dB, so the schematic hid the peaking.
+     - serious
+     - 2.1 pF of MIM on the gate line (``xcg``, ``xck`` to pd and ``xcs`` to vss) gives 0.87 to
+       1.53 dB on the extraction.
+     - loops at every corner in CI, bias extracted.
+   * - F4d
+     - The trim and model decks read the feed current from ``xmpf``, which the extraction
+       renumbers, so with the bias extracted trim stopped on a missing vector.
+     - serious
+     - Every deck that reads the feed includes one copy of the feed PMOS on copies of pgate and
+       VB (bench/feed_copy.inc), as the eye decks did.
+     - trim and model at every corner in CI, bias extracted.
+   * - F4e
+     - With 100 fF more on A and on B the feed dips to 52 to 61% of its final value during the
+       climb on the extraction, and to 44% on the schematic at tt, before the held injection
+       carries it through.
+     - minor
+     - None. One wake event at every corner with that load is the margin that is kept.
+     - One-time wake runs of the cell alone with the added load (bias note).
+   * - F4f
+     - The fast supply ramp now overshoots the feed by up to 1.47 times, and the current in a
+       back-termination resistor rose from 6.83 to 7.47 mA, and pd carries about 1.1 pF more.
+     - minor
+     - None. The resistor is sized for 9.6 mA, and the wake row holds.
+     - vce_ramp (``iterm_max_ma``) and wake at every corner in CI.

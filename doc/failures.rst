@@ -502,8 +502,8 @@ the slower detector chain holds start high for about 4 ns, so pgate and c4 fall 
 and Q4 saturates. Once start drops, the core sits in a slowly decaying state (Q1 and Q2 off, A
 held by Q3 and Q4), is kicked again, and cycles for more than 100 ns. At tt, vce_ramp then gave
 1.677 V on Q7 and the loop bench no figure. The schematic with 100 fF more on A and B behaves
-the same, and the layout already cut their wiring from 163 to 77 fF. The driver simulates the
-bias from its schematic until the start-up is mended (signoff/pending).
+the same, and the layout already cut their wiring from 163 to 77 fF. The start-up was rebuilt
+(see below).
 
 Small-signal operating point at two crossings
 ---------------------------------------------
@@ -548,8 +548,9 @@ with the bias extracted (signoff sim of bias_dc, startup, wake, vce, vce_ramp, l
    even on the schematic bias, A still fell to -0.4 to -0.6 V for about 2 ns at each wake, and
    bias_dc gave no running figure at slow_hot.
 
-None of them is in the project. The driver keeps the schematic bias and the drawn cell as its
-own configuration signed it off (signoff/pending, bias_extracted_in_driver).
+None of them is in the project. A fourth start-up, which feeds bounded currents into A and B
+instead of pulling the gate line (bias note, "Start-up with wiring capacitance"), replaced them,
+and the driver now simulates the bias from its extraction.
 
 Fully grounded dummy HBTs
 -------------------------
@@ -598,3 +599,55 @@ and releases it at 0.15 ns. Then ac under the fault gave 8.323 ps at slow_hot, e
 fast_hot and eye20 130.04 mV at ff_hot_low (``signoff sim`` of each bench alone, 47, 160 and 124
 seconds). ac at tt takes 39 seconds that way, against 6.8 CPU seconds for ngspice alone on the
 plain deck (corner crossings note).
+
+Start-up injection into A alone
+-------------------------------
+
+A bounded current into A that fades after the run detector trips woke the schematic bias but
+not its extraction. The core's own regeneration took pgate to 0.15 V and B to 1.06 V before Q1
+followed, and B then held Q1 on while the mirror current fell below its unstable point. B now
+has an injector of its own, at half the current into A.
+
+Injector gates on the detector node
+-----------------------------------
+
+With the injector gates straight on ``sense``, their capacitance held ``sense`` at 0.5 V after
+the release, decaying over about 15 ns. When it tripped it cut the injection at B's overshoot,
+and the core fell back to a feed of 528 uA at tt and 475 uA at slow_cold. The gates now sit on
+``fade`` behind a 20 kohm resistor.
+
+Start-up balance with a strong injection into B
+-----------------------------------------------
+
+With A and B fed 1.5 to 1 through one shared node and no step on the gate line, the extracted
+cell settled at a feed of 164 uA at tt and 41 uA at slow_cold, because the current into B alone
+raised Q7 to the fade point while the mirror was still off. B now gets half of A's current, the
+fade is slow, and the pd edge steps the gate line down through ``xck``.
+
+pd-gated injectors pulled A below vss
+-------------------------------------
+
+16/1 and 8/1 um injectors switched at their gates by pd coupled the pd edge into A, which fell to
+-0.18 V at tt and -0.20 V at fast_hot on the schematic. The current is now set at vcc, and only
+small switches sit at A and B. A stays above -0.13 V at every wake.
+
+Gate line underdamped with the drawn wiring
+-------------------------------------------
+
+On the extraction the Q2 and Q3 loops peaked at 6.8 dB at tt with ``xcg`` alone, and at 2.6 dB
+with 1 pF more, against 1.8 dB on the schematic. The gate line now carries 2.1 pF of MIM in all
+(``xcg``, ``xck`` and ``xcs``), which gives 0.87 to 1.53 dB at the four corners.
+
+Gate-line capacitor to vcc slowed the fast ramp
+-----------------------------------------------
+
+A 0.7 pF capacitor from pgate to vcc held the mirror off during the 10 ns supply ramp, and the
+cell woke 50 ns after the ramp at slow_cold. The capacitor (``xcs``) now goes to vss, and the
+cell wakes 3 to 5 ns after the ramp.
+
+Slow power-down entry
+---------------------
+
+The 4/0.45 um ``xmpu`` lifted the enlarged gate line with a time constant of about 9 ns, so the
+bias still drew 2 to 7 uA 25 ns after pd (bias_dc ``ipd_ua``). ``xmpu`` is now 12/0.45 um, and
+the figure is 0.16 to 0.29 uA.

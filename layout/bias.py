@@ -14,9 +14,9 @@ npn = drawing.fixed("npn13G2")
 # Channel of horizontal Metal3 tracks, one a net; the rails are wide
 # A and B run next to the HBT and PMOS rows with a free track on each side: with 150 fF more on
 # each, the core collapsed again after every kick of the start-up device (schematic, tt).
-SIGNALS = ["vti_sink", "c4", "start", "vlow", "sense", "sense_n", "sense_b", "vr", "vrs", "sok", "vlow_mid",
-           "nor_mid", "nand_mid", "d7", "c7", "run_n", "pd", "pd_n", "ngate", "pgate", "feed", "", "a", "", "b",
-           ""]
+SIGNALS = ["vti_sink", "c4", "inja", "vlow", "sense", "sense_n", "sense_b", "vr", "vrs", "sok", "vlow_mid",
+           "fade", "nand_mid", "d7", "c7", "run_n", "pd", "pd_n", "ngate", "pgate", "feed", "", "a", "", "b",
+           "", "injb"]
 RAIL_WIDTH = 4.0
 TRACK_PITCH = 0.8
 TRACK = {"vss": RAIL_WIDTH / 2}
@@ -148,8 +148,12 @@ def mos_block(row, kind, x, devices):
 
 # Logic, detectors, start-up and the sink mirror, from design/bias.sp
 PMOS = [
+    ("xmija", 4, 0.45, 1, "a", "pd", "inja"),
+    ("xmfa", 16, 1, 4, "inja", "fade", "vcc"),
+    ("xmijb", 2, 0.45, 1, "b", "pd", "injb"),
+    ("xmfb", 8, 1, 2, "injb", "fade", "vcc"),
     ("xmi1p", 12, 0.45, 2, "pd_n", "pd", "vcc"),
-    ("xmpu", 4, 0.45, 1, "pgate", "pd_n", "vcc"),
+    ("xmpu", 12, 0.45, 2, "pgate", "pd_n", "vcc"),
     ("xmd7", 6, 0.5, 1, "d7", "d7", "vcc"),
     ("xmu7", 1, 0.45, 1, "d7", "pd_n", "vcc"),
     ("xmpr", 3, 0.5, 1, "sense", "d7", "vcc"),
@@ -160,8 +164,6 @@ PMOS = [
     ("xmvo", 1, 0.5, 1, "sok", "vr", "vcc"),
     ("xmv1p", 4, 0.45, 1, "vlow_mid", "sok", "vcc"),
     ("xmv4p", 4, 0.45, 1, "vlow", "pd", "vlow_mid"),
-    ("xmo1p", 4, 0.45, 1, "nor_mid", "sense_b", "vcc"),
-    ("xmo2p", 4, 0.45, 1, "start", "pd", "nor_mid"),
     ("xma1p", 4, 0.45, 1, "run_n", "sense_b", "vcc"),
     ("xma2p", 4, 0.45, 1, "run_n", "pd_n", "vcc"),
 ]
@@ -178,11 +180,12 @@ CORE_NMOS = [
 # under the PMOS logic, with the detector resistors among them to keep their nets short
 LOGIC_NMOS = [
     ("xmi1n", 6, 0.45, 1, "pd_n", "pd", "vss"),
-    ("xmkick", 4, 1, 1, "pgate", "start", "vss"),
     ("xmhold", 4, 1, 1, "pgate", "vlow", "vss"),
     ("xmq7", 2, 0.45, 1, "d7", "pd_n", "c7"),
     ("xmcl7", 1, 0.45, 1, "c7", "pd", "vss"),
     ("xrdet",),
+    ("xrfade",),
+    ("xmfl", 1, 0.45, 1, "fade", "pd", "vss"),
     ("xms1n", 2, 0.45, 1, "sense_n", "sense", "vss"),
     ("xms2n", 2, 0.45, 1, "sense_b", "sense_n", "vss"),
     ("xmvs", 1, 0.45, 1, "vrs", "pd_n", "vss"),
@@ -190,8 +193,6 @@ LOGIC_NMOS = [
     ("xrvd",),
     ("xmv1n", 1, 0.45, 1, "vlow", "sok", "vss"),
     ("xmv4n", 1, 0.45, 1, "vlow", "pd", "vss"),
-    ("xmo1n", 1, 0.45, 1, "start", "sense_b", "vss"),
-    ("xmo2n", 1, 0.45, 1, "start", "pd", "vss"),
     ("xma1n", 4, 0.45, 1, "run_n", "sense_b", "nand_mid"),
     ("xma2n", 4, 0.45, 1, "nand_mid", "pd_n", "vss"),
 ]
@@ -397,6 +398,7 @@ RESISTORS = [
 ]
 DETECTOR_RESISTORS = {
     "xrdet": ("rhigh", 0.5, 55, "sense", "vss"),
+    "xrfade": ("rhigh", 0.5, 7.5, "sense", "fade"),
     "xrvs": ("rppd", 0.5, 75, "vr", "vrs"),
     "xrvd": ("rppd", 0.5, 135, "sok", "vss"),
 }
@@ -422,18 +424,18 @@ def resistor_block(x):
     return x
 
 
-# MIM on the gate line, its bottom plate on vcc
-def mim(x):
-    cell = pcell("cmim", w="16u", l="16u")
-    ROW_B.place(cell, x, 4.0, 16.0)
+# MIMs with the top plate on the gate line: xcg to vcc, xck to pd and xcs to vss
+def mim(x, size, bottom):
+    cell = pcell("cmim", w="%gu" % size, l="%gu" % size)
+    ROW_B.place(cell, x, 4.0, size)
     ROW_B.box(M5, x + 2.0, 1.6, x + 6.0, 3.4 + 0.2)
     stack(x + 4.0, ROW_B.y(2.3), M2, M5)
-    ROW_B.rise("vcc", x + 4.0, 2.3, layer=M2)
-    ROW_B.box(TM1, x + 15.0, 10.0, x + 21.0, 14.0)
-    via(M5, x + 19.5, ROW_B.y(12.0))
-    stack(x + 19.5, ROW_B.y(12.0), M2, M5)
-    ROW_B.rise("pgate", x + 19.5, 12.0, layer=M2)
-    return x + 22.0
+    ROW_B.rise(bottom, x + 4.0, 2.3, layer=M2)
+    ROW_B.box(TM1, x + size - 1.0, 10.0, x + size + 5.0, 14.0)
+    via(M5, x + size + 3.5, ROW_B.y(12.0))
+    stack(x + size + 3.5, ROW_B.y(12.0), M2, M5)
+    ROW_B.rise("pgate", x + size + 3.5, 12.0, layer=M2)
+    return x + size + 8.0
 
 
 # Rows
@@ -448,7 +450,7 @@ mos_block(ROW_A, "pmos", logic_start, PMOS)
 assert mos_block(ROW_B, "nmos", 5.0, CORE_NMOS) < hbt_x0 - 6.0
 resistor_block(hbt_x0 + 20.0)
 assert mos_block(ROW_B, "nmos", right_start + 3.0, SINK_NMOS) < logic_start
-mim(mos_block(ROW_B, "nmos", logic_start, LOGIC_NMOS))
+mim(mim(mim(mos_block(ROW_B, "nmos", logic_start, LOGIC_NMOS), 16, "vcc"), 26, "pd"), 22, "vss")
 
 # Tracks, each as long as its pins, labelled with its net
 PORTS = {"vss", "pd", "feed", "vti_sink", "run_n"}

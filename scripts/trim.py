@@ -32,7 +32,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPICE_PARAMETERS = ("vdd",)
 
 # Take the current into VB as the bias feed less its three PTAT replicas, which stay outside the core
-IREF_PROBES = ("@n.xdut.xbias.xmpf.nsg13_hv_pmos[ids]", "@q.xdut.xbias.xq5_0.qnpn13g2[ic]",
+IREF_PROBES = ("@n.xfeed.nsg13_hv_pmos[ids]", "@q.xdut.xbias.xq5_0.qnpn13g2[ic]",
                "@q.xdut.xbias.xq5_1.qnpn13g2[ic]", "@q.xdut.xbias.xq5_2.qnpn13g2[ic]")
 IREF = f"{IREF_PROBES[0]} - {IREF_PROBES[1]} - {IREF_PROBES[2]} - {IREF_PROBES[3]}"
 
