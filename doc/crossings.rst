@@ -11,8 +11,8 @@ once, outside continuous integration. They are defined in crossings/cocpam.toml 
    make crossings JOBS=2
 
 which writes build/crossings.log and a run folder for each bench and crossing under
-build/crossings/spec. The core and the terminations are extracted layouts, every other block
-is the schematic.
+build/crossings/spec. The core, the terminations and the bias are extracted layouts, and the
+lines are schematic.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -90,15 +90,17 @@ corner by dynamic gmin stepping.
 Results
 -------
 
-``make crossings JOBS=3`` on revision 3a49391, whose core and terminations are extracted and
-whose bias and lines are schematic, gave every bench's figure at every crossing in 12.3 minutes
-wall and 35.4 CPU minutes. ac, s22 and eye20 reach their operating point from the nodesets of a
+``make crossings JOBS=3`` on revision e75f3c0, whose core, terminations and bias are extracted
+and whose lines are schematic, gave every bench's figure at every crossing in 15.1 minutes wall
+and 42.9 CPU minutes. ac, s22 and eye20 reach their operating point from the nodesets of a
 start-up transient from power-down, which also gives eye20 its figure at ff_hot_low, where the
 plain operating point fails. The MSB bandwidth, the group delay difference, the return loss, the
-outer swing and the eyes hold their rows at every crossing. At the other crossings eye20 agrees
-with the plain deck of revision c396ac2 within 0.02 mV and 0.02 mVppd.
+outer swing and the eyes hold their rows at every crossing. The bias wakes in one event at every
+crossing. Its start-up now feeds bounded currents into A and B, so the feed takes 9.3 to 16.0 ns
+to settle within 1% (bias_dc), against 4.2 to 7.0 ns with the earlier kick on the schematic bias
+of revision 3a49391, and the eyes are 0.3 to 0.8 mV smaller than there.
 
-.. list-table:: Every bench at every crossing, revision 3a49391
+.. list-table:: Every bench at every crossing, revision e75f3c0
    :header-rows: 1
 
    * - Crossing
@@ -111,59 +113,59 @@ with the plain deck of revision c396ac2 within 0.02 mV and 0.02 mVppd.
      - eye (mV)
      - outer swing (mVppd)
    * - ss_cold
-     - 701.36
-     - 4.603
-     - 1.1335
+     - 701.1
+     - 10.905
+     - 1.0763
      - 45.754
      - 1.09
      - 15.298
-     - 128.88
-     - 444.36
+     - 128.46
+     - 443.11
    * - ff_hot_low
-     - 760.59
-     - 4.3488
-     - 1.2324
+     - 760.44
+     - 9.305
+     - 0.99859
      - 48.789
      - 0.317
      - 16.358
-     - 130.04
-     - 451.49
+     - 129.65
+     - 450.48
    * - ss_fastpass_cold
-     - 787.44
-     - 5.425
-     - 1.1396
+     - 787.13
+     - 12.045
+     - 1.0988
      - 47.236
      - 0.639
      - 16.463
-     - 137.16
-     - 462.88
+     - 136.82
+     - 461.89
    * - ss_fastpass_hot
-     - 780.47
-     - 7.025
-     - 1.1348
+     - 780.25
+     - 16.025
+     - 1.1161
      - 47.177
      - 0.623
      - 16.511
-     - 125.17
-     - 427.47
+     - 124.69
+     - 426.46
    * - ff_slowpass_cold
-     - 636.58
-     - 4.981
-     - 1.3874
+     - 636.22
+     - 11.761
+     - 1.1162
      - 44.612
      - 1.431
      - 14.197
-     - 121.24
-     - 429.6
+     - 120.73
+     - 428.19
    * - ff_slowpass_hot
-     - 621.31
-     - 4.2057
-     - 1.382
+     - 621.02
+     - 9.565
+     - 1.12
      - 45.104
      - 1.298
      - 14.18
-     - 115.27
-     - 404.34
+     - 114.49
+     - 403.4
 
 The runs of the revisions below came first and are kept for their comparisons.
 
@@ -300,8 +302,8 @@ Still open:
   slow_hot and for eye25 at fast_hot.
 - The plain Newton solve fails from nodesets on every node even at tt, where the nodesets are
   the DC solution itself, so the nodesets cannot make the sign-off decks faster.
-- bias_dc ran again on revision 3a49391 (the first table). Its fuller table below is that of
-  revision 63a7b24.
+- bias_dc ran again on revision e75f3c0 (the first table). Its fuller table below is that of
+  revision 63a7b24, with the earlier start-up.
 
 Bias and eye
 ------------

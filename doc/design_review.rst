@@ -381,7 +381,8 @@ in the same work as the drawn bias and terminations.
      - The crossings run both benches from a nodeset on every node taken from a start-up
        transient at the same corner. All six crossings give figures, 44.6 to 48.8 GHz,
        0.32 to 1.43 ps and 14.2 to 16.5 dB (extracted core and terminations). eye20 takes its
-       operating point the same way in the crossings, which gives 130.04 mV at ff_hot_low.
+       operating point the same way in the crossings, which gives 129.65 mV at ff_hot_low
+       (``make crossings`` on revision e75f3c0).
      - ``make crossings``, recorded in the corner crossings note.
    * - D2a
      - ac and s22 checked only their first operating point, while each ac run solves its
