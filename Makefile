@@ -23,7 +23,7 @@ tests/cases/stream_25g.inc: scripts/prbs.py
 tests/cases/stream_model.inc: scripts/prbs.py
 	$(PYTHON) scripts/prbs.py --baud 20e9 --hold 0.5e-9 --lead 19 --periods 1 --name stream_model --out $@
 tests/cases/stream_vce.inc: scripts/prbs.py
-	$(PYTHON) scripts/prbs.py --baud 20e9 --hold 4e-9 --periods 1 --name stream_vce --out $@
+	$(PYTHON) scripts/prbs.py --baud 20e9 --hold 12e-9 --periods 1 --name stream_vce --out $@
 
 # Python packages of the measurements, tests and plots
 $(DEPS): requirements.txt

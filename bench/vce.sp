@@ -5,10 +5,10 @@ vce testbench, largest collector-emitter voltage of every HBT
 * input common mode vcc - 0.25 V + dcm, inputs joined through rlink
 .param dcm=0.05 rlink=1m
 
-* pd held, released at 1 ns, the stream from 4 ns, pd again at 5.6 ns while the stream plays on
+* pd held, released at 1 ns, the stream from 12 ns once the bias has woken, pd again at 13.6 ns while the stream plays on
 vcca vcca 0 {vdd}
 vcma cma vcca {-0.25+dcm}
-vpda pda 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 5.6n 0 5.65n {vdd})
+vpda pda 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 13.6n 0 13.65n {vdd})
 xsrc smp smn slp sln cma stream_vce
 rlmp smp msb_p {rlink}
 rlmn smn msb_n {rlink}
@@ -44,16 +44,15 @@ foreach case 1 2 3
     alterparam rlink=1e12
     reset
   end
-  * trapezoidal rule with ten times the default truncation error, as eye20 does. With run C's deck at
-  * tt (ngspice alone, extracted core) the first case's largest Vce moved by 0.1 mV against gear with
-  * the defaults, and that case took 66 CPU seconds; all three cases had taken 311 with the defaults
-  option method=trap trtol=70
+  * gear with ten times the default truncation error. The trapezoidal rule stopped with "timestep
+  * too small" on a bias HBT during the wake at tt with the bias extracted.
+  option method=gear trtol=70
   if $case = 3
-    tran 2p 6n 0 10p
-    let stop = 6n
+    tran 2p 14n 0 10p
+    let stop = 14n
   else
-    tran 2p 7.6n 0 10p
-    let stop = 7.6n
+    tran 2p 15.6n 0 10p
+    let stop = 15.6n
   end
   let stop_time = time[length(time) - 1]
   if stop_time < stop*0.999
