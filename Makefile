@@ -54,7 +54,7 @@ eye: $(STREAMS) layout $(DEPS)
 # datasheet plots at the typical corner, committed with this generator
 plots: $(STREAMS) layout $(DEPS)
 	$(SIGNOFF) sim signoff/cocpam.toml ac s22 wake trim --corner tt --samples 0 $(if $(JOBS),-j $(JOBS)) --out $(PLOTS_DIR)
-	$(PYTHON) scripts/plots.py --runs $(PLOTS_DIR)/spec --corner tt --source "extracted core and terminations" --out doc
+	$(PYTHON) scripts/plots.py --runs $(PLOTS_DIR)/spec --corner tt --source "extracted core, terminations and bias" --out doc
 
 test: pytest model-test signoff
 

@@ -486,10 +486,11 @@ lags, lands the core on the wrong side.
 The injection into A and B removes both causes. B is fed from the start, so it no longer lags
 the mirror, and the fade takes about 3 ns, so the injection is still there when B overshoots.
 The table gives the wake of the cell alone from a pd release and from a 10 ns supply ramp with
-pd low (``signoff sim`` of a deck of the cell with VB held at 0.95 V and VTI at 1.45 V, the
-feed within 1% of its final value, capacitance extraction).
+pd low (one-time ``signoff sim`` runs of a deck of the cell with VB held at 0.95 V and VTI at
+1.45 V, which the project does not keep, the feed within 1% of its final value, capacitance
+extraction).
 
-.. list-table:: Wake of the cell alone, feed within 1% of final (ns), ``signoff sim build/wake4/v3/cellp.toml BENCH --corner CORNER``
+.. list-table:: Wake of the cell alone, feed within 1% of final (ns), one-time runs
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -526,13 +527,16 @@ it rises again while the injection is still on. That dip is the margin that is l
 overshoot of the climb still pulls the core back toward its unstable point, and the held
 injection carries it through.
 
-The driver's benches run with the bias extracted on a copy of signoff/cocpam.toml that adds the
-bias's layout key with ``parasitics = "c"`` (build/wake4/v3/cocpam.toml, with the benches that
-read the start-up devices changed to read ``xmfa`` and ``xmfb``). Every figure that the
-specification bounds holds at all four corners. The same benches with the bias on its schematic
-gave the second table, with 100 fF more on A and on B of every bias in the wake bench's copy.
+The driver's configuration (signoff/cocpam.toml) simulates the bias from its capacitance
+extraction, and the benches that read the start-up devices take ``xmfa`` and ``xmfb`` from
+copies on copies of their nets. Every figure that the specification bounds holds at all four
+corners. The first table gives the driver's benches in run K of the README (``.ci/run`` on
+revision e45c99e, core, terminations and bias extracted). The second gives one-time runs with
+this bias on its schematic, on the driver's configuration of revision c1f9d08 (core extracted,
+terminations schematic), with 100 fF more on A and on B of every bias in a copy of the wake
+bench.
 
-.. list-table:: driver benches, extracted bias, ``signoff sim build/wake4/v3/cocpam.toml BENCH --corner CORNER``
+.. list-table:: driver benches, extracted bias, run K
    :header-rows: 1
    :widths: 34 16 16 16 18
 
@@ -542,10 +546,10 @@ gave the second table, with 100 fF more on A and on B of every bias in the wake 
      - slow_hot
      - fast_hot
    * - wake: wake_ns
-     - 7.86
-     - 10.10
-     - 10.20
-     - 6.53
+     - 7.851
+     - 10.086
+     - 10.191
+     - 6.517
    * - wake: lowest A during the wake (V)
      - -0.072
      - -0.066
@@ -562,22 +566,22 @@ gave the second table, with 100 fF more on A and on B of every bias in the wake 
      - 1.327
      - 1.298
    * - vce_ramp: vce_ramp_max_v, iterm_max_ma
-     - 1.334, 7.26
-     - 1.385, 7.47
-     - 1.263, 6.45
-     - 1.200, 6.67
+     - 1.323, 7.26
+     - 1.379, 7.47
+     - 1.244, 6.45
+     - 1.179, 6.67
    * - eye20: eye_min_mv, outer_mvppd
-     - 127.5, 440.4
-     - 117.8, 410.0
-     - 109.0, 389.0
-     - 130.2, 455.0
+     - 127.7, 439.4
+     - 117.4, 413.8
+     - 112.7, 378.8
+     - 130.6, 453.8
    * - eye20: iref at start and end (uA)
      - 701.6 and 702.0
      - 642.5 and 642.9
      - 635.0 and 635.4
      - 763.8 and 764.2
 
-.. list-table:: driver benches, schematic bias, ``signoff sim build/wake4/v3/cocpam_sch.toml BENCH --corner CORNER``
+.. list-table:: driver benches, schematic bias, one-time runs
    :header-rows: 1
    :widths: 50 25 25
 
@@ -604,13 +608,13 @@ Results
 -------
 
 Every table here comes from the capacitance extraction of the drawn cell in the driver, with the
-core extracted and the lines and terminations on their schematics, run once at each corner
-(CORNER is tt, slow_cold, slow_hot or fast_hot) by the command that it names. In bias_dc the
-cell drives the real ``core`` and ``term_in``. It wakes at 5 ns from a pd edge of 50 ps, runs,
-and is powered down again at 30 ns. It also starts from a 10 us and a 10 ns supply ramp with pd
-low, and wakes again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
+core and both terminations extracted and the lines on their schematics, at each corner (CORNER
+is tt, slow_cold, slow_hot or fast_hot). In bias_dc the cell drives the real ``core`` and
+``term_in``. It wakes at 5 ns from a pd edge of 50 ps, runs, and is powered down again at 30 ns.
+It also starts from a 10 us and a 10 ns supply ramp with pd low, and wakes again at 0, 27, 55, 80
+and 105 C for the temperature coefficient. No row uses bias_dc, so the sign-off does not run it.
 
-.. list-table:: bias_dc, extracted bias, ``signoff sim build/wake4/v3/cocpam.toml bias_dc --corner CORNER``
+.. list-table:: bias_dc, extracted bias, ``signoff sim signoff/cocpam.toml bias_dc`` on revision e45c99e
    :header-rows: 1
    :widths: 34 16 16 16 18
 
@@ -625,7 +629,7 @@ low, and wakes again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
      - 635.4
      - 764.2
    * - sink_ua
-     - 255.2
+     - 255.3
      - 231.8
      - 223.5
      - 277.5
@@ -636,9 +640,9 @@ low, and wakes again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
      - 0.827
    * - vti_v, vti_dip_mv (largest dip during the wake)
      - 1.532, -0.1
-     - 1.437, -0.4
-     - 1.421, 0.0
-     - 1.624, 9.5
+     - 1.438, -0.5
+     - 1.421, -0.5
+     - 1.624, 5.1
    * - run_n_on_v, run_n_pd_v
      - -0.000, 1.800
      - -0.000, 1.710
@@ -655,20 +659,20 @@ low, and wakes again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
      - 0.0001
      - 0.002
    * - wake_ns (feed within 1% of final)
-     - 9.98
-     - 12.46
-     - 11.77
-     - 8.21
+     - 9.95
+     - 12.43
+     - 11.73
+     - 8.19
    * - ipd_ua (bias supply 25 ns after pd)
-     - 0.159
-     - 0.167
-     - 0.292
-     - 0.212
+     - 0.152
+     - 0.162
+     - 0.286
+     - 0.198
    * - feed_pd_ua, sink_pd_ua
-     - 0.220, -0.008
-     - 0.207, -0.005
-     - 0.296, -0.007
-     - 0.281, -0.016
+     - 0.217, -0.007
+     - 0.205, -0.004
+     - 0.293, -0.006
+     - 0.276, -0.013
    * - vce_max_v (pd, wake, run, pd)
      - 1.03
      - 1.06
@@ -691,10 +695,9 @@ low, and wakes again at 0, 27, 55, 80 and 105 C for the temperature coefficient.
      - 0.22
 
 ipd_ua and feed_pd_ua are read 25 ns after pd. The power-down current of the driver, from a
-transient that starts in power-down, is 7.159 uA at fast_hot (``signoff sim
-build/wake4/v3/cocpam.toml pdcur --corner fast_hot``).
+transient that starts in power-down, is 7.159 uA at fast_hot (pdcur in run K).
 
-.. list-table:: loops, extracted bias, ``signoff sim build/wake4/v3/cocpam.toml loops --corner CORNER``
+.. list-table:: loops, extracted bias, run K
    :header-rows: 1
    :widths: 34 16 16 16 18
 
@@ -734,10 +737,9 @@ build/wake4/v3/cocpam.toml pdcur --corner fast_hot``).
      - 0.87
      - 1.36
 
-The plain operating point of the driver still lands on the running state: ac gave an
-``iref_ua`` of 607.2 uA at slow_hot and 753.7 uA at fast_hot, as on the schematic, with an MSB
-bandwidth of 43.9 and 49.1 GHz and a group delay difference of 1.46 and 0.19 ps (``signoff sim
-build/wake4/v3/cocpam.toml ac --corner CORNER``).
+ac, which takes its operating point from a start-up transient, reads an ``iref_ua`` of 607.2
+uA at slow_hot and 753.7 uA at fast_hot, with an MSB bandwidth of 43.3 and 48.8 GHz and a group
+delay difference of 1.65 and 0.32 ps (run K).
 
 kick_ua is the sum of the drain currents of ``xmfa``, ``xmfb`` and ``xmhold`` (taken from copies
 of the three devices on copies of their nets, see Layout), averaged over the last

@@ -88,21 +88,20 @@ Electrical characteristics
 --------------------------
 
 Each row of the specification is listed with its limit and its least, typical (tt) and
-greatest value, from run H, over the corners (tt; ss at 1.71 V and 0 C; ss at 1.71 V and 105 C;
+greatest value, from run K, over the corners (tt; ss at 1.71 V and 0 C; ss at 1.71 V and 105 C;
 ff at 1.89 V and 105 C) and, for RLM under mismatch, over 12 fixed-seed mismatch samples at tt.
-The core (gain cells, tail DACs and reference units) is simulated from its capacitance
-extraction, and the bias, terminations and lines from their schematics. The table is generated
-from the run it names, and the README shows the same table.
+The core (gain cells, tail DACs and reference units), the bias generator and both terminations
+are simulated from their capacitance extraction, and the lines from their schematics. The table
+is generated from the run it names, and the README shows the same table.
 
 .. include:: characteristics.rst
 
-Run H is ``.ci/run`` on revision b15ceca in a fresh clone with an empty HOME, on 8 cores. It
-ended SIGNOFF PASS for the drawn blocks' own configurations and for the driver after 11.3
-minutes wall and 59.4 CPU minutes. The stretch row eye_25g has no figure there, because its
-operating point at fast_hot failed; tt, slow_cold and slow_hot gave 106.7, 104.7 and 103.0 mV.
-In the row of the model, the real-number model is compared with the transistors, whose core is
-extracted. The model bench of the same run gave these figures at codes 8 and 8 on the 20 GBaud
-PRBS-7 stream (model, and transistors with the extracted core):
+Run K is ``.ci/run`` on revision e45c99e in a fresh clone with an empty HOME, held to two
+cores. It ended SIGNOFF PASS for the drawn blocks' own configurations and for the driver after
+KWALL minutes wall and KCPU CPU minutes. In the row of the model, the real-number model is
+compared with the transistors, whose drawn blocks are extracted. The model bench of the same run
+gave these figures at codes 8 and 8 on the 20 GBaud PRBS-7 stream (model, and transistors with
+the core, terminations and bias extracted):
 
 .. list-table::
    :header-rows: 1
@@ -113,57 +112,57 @@ PRBS-7 stream (model, and transistors with the extracted core):
      - slow_hot
      - fast_hot
    * - outer error (%)
-     - 3.524
-     - 2.29
-     - 2.04
-     - 3.021
+     - 3.085
+     - 2.784
+     - 0.794
+     - 2.657
    * - outer, model (mVppd)
-     - 426
+     - 425.8
      - 402.3
      - 381.8
-     - 442.3
+     - 441.8
    * - outer, transistors (mVppd)
-     - 441.5
-     - 411.7
-     - 389.7
-     - 456
+     - 439.4
+     - 413.8
+     - 378.8
+     - 453.8
    * - eye, model (mV)
      - 140.4
      - 132.4
-     - 125.9
-     - 143
+     - 126
+     - 143.4
    * - eye, transistors (mV)
-     - 127.9
-     - 118.4
-     - 109.5
+     - 127.7
+     - 117.4
+     - 112.7
      - 130.6
    * - RLM, model
-     - 0.9899
-     - 0.9782
-     - 0.9838
-     - 0.9995
+     - 0.9887
+     - 0.9779
+     - 0.9835
+     - 0.9996
    * - RLM, transistors
-     - 0.9668
-     - 0.9724
-     - 0.9354
-     - 0.9688
+     - 0.972
+     - 0.9469
+     - 0.9545
+     - 0.973
    * - MSB natural frequency (GHz)
-     - 35.93
-     - 34.78
-     - 34.9
-     - 36.57
+     - 35.92
+     - 35.49
+     - 35.64
+     - 36.61
    * - MSB damping
-     - 0.482
-     - 0.517
-     - 0.523
-     - 0.434
+     - 0.496
+     - 0.539
+     - 0.545
+     - 0.446
    * - wake time, model (ns)
-     - 3.828
-     - 4.648
-     - 5.014
-     - 3.399
+     - 7.759
+     - 9.961
+     - 10.1
+     - 6.453
 
-The model's eye is 10 to 15% taller than the transistors' (run H) and its RLM is higher, because its
+The model's eye is 10 to 13% taller than the transistors' (run K) and its RLM is higher, because its
 second-order paths settle within 0.6 UI while the transistors' outer levels still ring. Use
 the model for levels, timing and power-down behaviour, and the transistors for eye margins.
 
@@ -172,27 +171,27 @@ Curves
 
 .. figure:: eye20_tt.png
 
-   PAM-4 eye at 20 GBaud on PRBS-7, codes 8 and 8, extracted core and terminations, tt (``make eye`` on revision c396ac2).
+   PAM-4 eye at 20 GBaud on PRBS-7, codes 8 and 8, extracted core, terminations and bias, tt (``make eye`` on revision e45c99e).
 
 .. figure:: response_tt.png
 
    Frequency response of the MSB and LSB paths and their group delay from 1 to 16 GHz,
-   extracted core and terminations, tt (``make plots`` on revision c396ac2).
+   extracted core, terminations and bias, tt (``make plots`` on revision e45c99e).
 
 .. figure:: levels_tt.png
 
    The four static output levels against each path's code with the other code at 8,
-   extracted core and terminations, tt (``make plots`` on revision c396ac2, from the trim bench's DC
+   extracted core, terminations and bias, tt (``make plots`` on revision e45c99e, from the trim bench's DC
    sweep).
 
 .. figure:: wake_tt.png
 
    The four output levels after the pd release, with the 5% band about each final value,
-   extracted core and terminations, tt (``make plots`` on revision c396ac2).
+   extracted core, terminations and bias, tt (``make plots`` on revision e45c99e).
 
 .. figure:: s22_tt.png
 
-   Output return loss into a 100 ohm differential port, extracted core and terminations, tt (``make plots`` on revision c396ac2).
+   Output return loss into a 100 ohm differential port, extracted core, terminations and bias, tt (``make plots`` on revision e45c99e).
 
 .. figure:: layout.png
 
@@ -203,17 +202,17 @@ Power-up and power-down
 -----------------------
 
 The bias starts by itself as the supply rises. A supply detector holds the bias core up
-until the supply can carry it, and a run detector turns the start-up device off once the core
-runs, so a supply ramp of any speed gives one clean start. You may ramp the supply with pd
-high or low.
+until the supply can carry it, and small start-up currents into the core fade out once a run
+detector sees the core running, so a supply ramp of any speed gives one clean start. You may
+ramp the supply with pd high or low.
 
-Assert pd to park the driver. The output starts to fall 0.34 to 0.43 ns after pd rises and
-decays with a time constant of 0.29 to 0.41 ns (model bench of run E, fitted to the extracted
-core), and the supply current drops to 7.16 uA at fast_hot (run E, extracted core). The streams may keep toggling or stay idle while pd is
+Assert pd to park the driver. The output decays with a time constant of 0.23 to 0.33 ns after
+pd rises (model bench of run K, fitted to the extracted blocks), and the supply current drops to
+7.16 uA at fast_hot (run K, extracted blocks). The streams may keep toggling or stay idle while pd is
 high. After you release pd, every output level settles within 5% of its final value within
-the wake-up time of the table. The outputs overshoot their final levels by about a fifth
-(1.20 times at tt, ``make plots``, extracted core)
-for a nanosecond on the way, so a receiver that must not see more than the outer swing
+the wake-up time of the table. The levels rise in two steps, to about three fifths of their
+final values within 1 ns of leaving zero and then to their final values as the start-up
+currents fade, without overshoot (wake plot, ``make plots`` on revision e45c99e). A receiver
 should wait for the wake-up time before it samples.
 
 Choosing the trim codes
@@ -269,7 +268,7 @@ Known limits
   50 mV of vcc - 0.25 V.
 - The model's eye sits close to the static levels, while the transistors' outer levels
   ring for more than half a unit interval after each edge. The model's outer eye amplitude
-  is therefore 2.0 to 3.5% below the transistors' (run H), and its eye height and RLM are
-  optimistic.
+  is therefore up to 3.1% below the transistors' (0.8% above at slow_hot, run K), and its eye
+  height and RLM are optimistic.
 - The crossings of process, passives and temperature outside the sign-off corners are
   recorded in doc/crossings.rst, with the faults still open.

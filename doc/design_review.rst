@@ -198,9 +198,10 @@ below are its findings and the repairs now in the project.
        while its resistors were sized for 4.2 mA.
      - minor
      - The 8 um rppd carries 9.6 mA at the kit's 1.2 mA/um rule (SG13G2 Process
-       Specification, section Rppd). vce_ramp measured 5.54 to 6.86 mA at code 15 in the
-       outer state over the four corners at 1.89 V (``iterm_max_ma``, run E of the README,
-       extracted core), and the netlist's comment gives the same figures.
+       Specification, section Rppd). vce_ramp measured 6.45 to 7.47 mA at code 15 in the
+       outer state over the four corners at 1.89 V (``iterm_max_ma``, run K of the README,
+       extracted core, terminations and bias), and the netlist's comment gives the same
+       figures.
      - vce_ramp prints ``iterm_max_ma``, held to 9.6 mA by the project row
        ``term_current``.
    * - C7

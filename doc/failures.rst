@@ -651,3 +651,32 @@ Slow power-down entry
 The 4/0.45 um ``xmpu`` lifted the enlarged gate line with a time constant of about 9 ns, so the
 bias still drew 2 to 7 uA 25 ns after pd (bias_dc ``ipd_ua``). ``xmpu`` is now 12/0.45 um, and
 the figure is 0.16 to 0.29 uA.
+
+Detector fault on the schematic alone
+-------------------------------------
+
+Once the driver simulated the bias from its extraction, the planted fault
+detector_switch_tied_high, a patch of design/bias.sp alone, changed nothing that the driver
+simulated, and the CI run on revision e75f3c0 reported it as not caught. The patch now ties the
+switch gate high in layout/bias.py as well, and the fault rebuilds the layouts before its run.
+pdcur at fast_hot then gave 39.8 uA (``signoff sim`` on a patched copy).
+
+vce window and integration after the slower wake
+------------------------------------------------
+
+The vce bench released pd at 1 ns, started the stream at 4 ns and asserted pd again at 5.6 ns,
+which the bias's first start-up reached running. With the injection start-up the wake takes 7 to
+11 ns, so that window held the driver still waking. In the same CI run the bench stopped at tt
+with "timestep too small" on the bias HBT xq6_0 at 5.2 ns, in the middle of the wake, under the
+trapezoidal rule. The stream now starts at 12 ns and pd is asserted at 13.6 ns, and the bench
+integrates with gear at the same truncation error. It gave 1.2226 V at tt and 1.298 V at fast_hot
+in 135 and 144 seconds (``signoff sim signoff/cocpam.toml vce``). At tt the earlier window gave
+1.2226 V under gear and 1.2227 V with a 5 ps step under the trapezoidal rule.
+
+Typical figure of a row with several cases
+------------------------------------------
+
+The characteristics table took the first value at tt as the typical figure. The vce and vce_ramp
+rows run three input cases at each corner, so the table of run K first gave 1.055 V as the tt
+figure of hbt_vce_ramp, the least of the three cases, while the worst at tt was 1.323 V. The
+table now takes the worst of a row's tt values against its limit.

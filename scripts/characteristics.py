@@ -64,10 +64,20 @@ def row_names(config_path):
     return names
 
 
-def summary(points):
-    """Return the least, the typical (tt) and the greatest of a row's values."""
+def summary(points, limit):
+    """Return the least, the typical (tt) and the greatest of a row's values.
+
+    A row that runs several cases at tt (vce's three input cases, for example) gives the worst
+    of them against its limit as the typical figure.
+    """
     numbers = [value for _, value, _ in points]
     typical = [value for where, value, _ in points if where.split()[0] == "tt" and "sample" not in where]
+    if len(typical) > 1:
+        if limit.startswith("at least"):
+            return min(numbers), min(typical), max(numbers)
+        if limit.startswith("at most"):
+            return min(numbers), max(typical), max(numbers)
+        raise MeasurementError(f"the limit '{limit}' does not say which of {len(typical)} tt values is the worst")
     return min(numbers), typical[0] if typical else None, max(numbers)
 
 
@@ -86,7 +96,7 @@ def table(names, rows, values, source):
         if text not in names:
             raise MeasurementError(f"no row of the configuration is about '{text}'")
         points = values.get(names[text])
-        least, typical, greatest = summary(points) if points else (None, None, None)
+        least, typical, greatest = summary(points, limit) if points else (None, None, None)
         status = status.replace(" on the schematic", "")
         lines.append([text, limit, number(least), number(typical), number(greatest), unit, status,
                       source if points else ""])

@@ -47,7 +47,19 @@ def test_samples_give_no_typical(tmp_path):
     write(tmp_path, values="row,where,value,unit,netlist\neye,tt sample 1,0.98,,schematic\n"
                            "eye,tt sample 2,0.97,,schematic\n")
     values = characteristics.read_values(str(tmp_path / "values.csv"))
-    assert characteristics.summary(values["eye"]) == (0.97, None, 0.98)
+    assert characteristics.summary(values["eye"], "at least 0.95") == (0.97, None, 0.98)
+
+
+@pytest.mark.parametrize("first, second", [(1.06, 1.32), (1.32, 1.06)])
+def test_several_cases_at_tt_give_the_worst(first, second):
+    points = [("tt vdd=1.89", first, "V"), ("tt vdd=1.89", second, "V"), ("fast_hot vdd=1.89", 1.2, "V")]
+    assert characteristics.summary(points, "at most 1.5") == (1.06, 1.32, 1.32)
+    assert characteristics.summary(points, "at least 1") == (1.06, 1.06, 1.32)
+
+
+def test_several_cases_at_tt_need_a_limit():
+    with pytest.raises(MeasurementError):
+        characteristics.summary([("tt", 1.0, "V"), ("tt", 2.0, "V")], "")
 
 
 def test_readme_block_is_replaced_once():
