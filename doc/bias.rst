@@ -401,12 +401,16 @@ the operating point of the cell alone on its resistance extraction, with the loa
 bias_feed. What matters is the spread within a group, which is 1 mV over the mirror and
 0.4 mV over the emitter resistors. The cell's own configuration,
 signoff/bias.toml, judges the spread of the delta-VBE current over Q1 and its five replicas on
-that extraction.
+that extraction. The table was measured on the drawing of revision c1f9d08. The start-up
+devices drawn since then carry no current once the core runs, so the rail currents are the same,
+but the cell grew from 372.8 to 429.7 um in width and its drops were not measured again.
 
 The cell alone gives these figures at its operating point, with VB held at 0.95 V and VTI at
-1.45 V (``signoff run signoff/bias.toml``, resistance extraction, and ``signoff sim
-signoff/bias.toml bias_feed --schematic``). The feed and the delta-VBE current move by less than
-0.75% from the schematic.
+1.45 V. The extracted figures (second of each pair) come from ``signoff run signoff/bias.toml``
+in run K, with the resistance extraction. The schematic figures come from ``signoff sim
+signoff/bias.toml bias_feed --schematic`` on revision c1f9d08, before the start-up was rebuilt;
+the devices added since then are off once the core runs. The feed and the delta-VBE current move
+by less than 0.75% from the schematic.
 
 .. list-table:: bias_feed, schematic against resistance extraction
    :header-rows: 1
@@ -421,9 +425,9 @@ signoff/bias.toml bias_feed --schematic``). The feed and the delta-VBE current m
      - 642.1, 638.4
      - 757.5, 752.1
    * - sink_ua
-     - 254.1, 252.3
-     - 231.9, 230.4
-     - 275.3, 273.3
+     - 254.1, 253.2
+     - 231.9, 231.1
+     - 275.3, 274.2
    * - ptat_ua
      - 41.41, 41.26
      - 32.00, 31.91
