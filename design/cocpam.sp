@@ -32,7 +32,7 @@ xcore mbp mbn lbp lbn mcp mcn lcp lcn vb pd
 * bias, 0.7 mA into VB and 250 uA out of VTI
 xbias vcc vss pd vb vti run_n bias
 
-* estimated wire loads outside the drawn core
+* estimated loads of the routes between the blocks, which are not drawn
 cwvti vti vss 20f
 cwrun run_n vss 10f
 .ends cocpam
