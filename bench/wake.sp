@@ -41,6 +41,11 @@ if stop_time < 25n*0.999
   echo "the transient stopped at $&stop_time, so no figure is given"
   quit 1
 end
+* lowest A of any copy, against the collector-substrate junction of the bias HBTs
+if vecmax(abs(v(x0.xdut.xbias.a))) = 0
+  echo "xdut.xbias.a is not a net of the bias netlist, so no figure is given"
+  quit 1
+end
 let amin = vecmin(v(x0.xdut.xbias.a))
 let next = vecmin(v(x1.xdut.xbias.a))
 let amin = (amin + next - abs(amin - next)) / 2
