@@ -75,13 +75,9 @@ xmng ngate run_n vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.6
 xmcl c4 pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps the Q4 collectors from floating while the cascode is open
 
 * start-up injection
-* Instead of pulling the gate line, the start-up feeds bounded currents straight into A and B.
-* B is fed half as much as A, so B sits near its VBE before the mirror conducts and Q1 closes
-* the core loop without lag, and the core with the injection settles just above its running
-* point. The injection fades through an RC once the run detector sees the delta-VBE current,
-* slowly enough that the core follows its own balance down to the running point. A and B have
-* separate injectors, because with one shared node the two closed switches joined A and B
-* through a few kohm while the core runs.
+* Bounded currents into A and B replace a kick on the gate line, which overshot with the drawn
+* wiring. They fade through an RC once the run detector trips, slowly enough that the core settles
+* on its own. A and B have separate injectors, since one shared node joined them while running.
 xmfa inja fade vcc vcc sg13_hv_pmos w=16u l=1u ng=4 as=3.52p ad=3.04p ps=24.4u pd=19.52u $ 80 to 140 uA into A at full gate drive, about the R2 current of A at one VBE
 xmfb injb fade vcc vcc sg13_hv_pmos w=8u l=1u ng=2 as=2.04p ad=1.52p ps=12.68u pd=9.52u $ half of xmfa, holds B near its VBE without turning Q1 on
 xmija a pd inja vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ switch into A, small, so that the pd edge couples little charge into A
