@@ -50,7 +50,7 @@ Figures from run K (.ci/run on revision e45c99e in a fresh clone with an empty H
 | start-up device current once the bias runs, against the bias core current | at most 1 | 3.7e-08 | 1.8e-06 | 0.0013 | % | met | extracted blocks |
 <!-- end of characteristics -->
 
-Run K is `.ci/run` on revision e45c99e in a fresh clone with an empty HOME and CI=true, held to two cores (`taskset -c 0,1`). It ended SIGNOFF PASS for every configuration (core, bias, term_in, term_out and the driver, 19 of 19 rows, all four planted faults caught) after 31.7 minutes wall and 59.3 CPU minutes. Run L, the same at the same time in a second clone held to the other six cores (`taskset -c 2-7`), ended SIGNOFF PASS with the same figures after 12.5 minutes wall and 62.0 CPU minutes. The longest benches of run K were trim with its 12 mismatch samples (9.6 minutes over the corners), eye25 (8.0) and vce (7.9), summed from the time of each single-threaded run's log. ac, s22 and eye25 take their operating point from the nodesets of a start-up transient from power-down (scripts/running_point.py), because a plain operating point failed for ac under the planted fault lsb_line_short at slow_hot and for eye25 at fast_hot. The benches that the drawn blocks' own configurations add are short DC runs: core_ratio with the core's wire resistance takes about 41 CPU seconds a corner with its extraction, bias_feed 6 seconds, and term_in_dc and term_out_dc 2 seconds each (`signoff sim` at tt).
+Run K is `.ci/run` on revision e45c99e in a fresh clone with an empty HOME and CI=true, held to two cores (`taskset -c 0,1`). It ended SIGNOFF PASS for every configuration (core, bias, term_in, term_out and the driver, 19 of 19 rows, all four planted faults caught) after 31.7 minutes wall and 59.3 CPU minutes. Run L, the same at the same time in a second clone held to the other six cores (`taskset -c 2-7`), ended SIGNOFF PASS with the same figures after 12.5 minutes wall and 62.0 CPU minutes. Run M, `.ci/run` on revision 643fbd0 in a fresh clone on all 8 cores, ended SIGNOFF PASS with the same figures after 10.4 minutes wall and 61.0 CPU minutes; that revision differs from e45c99e in docs, comments, the characteristics generator and a check in the wake bench that node A exists. The longest benches of run K were trim with its 12 mismatch samples (9.6 minutes over the corners), eye25 (8.0) and vce (7.9), summed from the time of each single-threaded run's log. ac, s22 and eye25 take their operating point from the nodesets of a start-up transient from power-down (scripts/running_point.py), because a plain operating point failed for ac under the planted fault lsb_line_short at slow_hot and for eye25 at fast_hot. The benches that the drawn blocks' own configurations add are short DC runs: core_ratio with the core's wire resistance takes about 41 CPU seconds a corner with its extraction, bias_feed 6 seconds, and term_in_dc and term_out_dc 2 seconds each (`signoff sim` at tt).
 
 The model row compares the real-number model (model/cocpam.sv) with the transistors. Its bench gave these figures at codes 8 and 8 on the 20 GBaud PRBS-7 stream in run K, the model's beside the transistors' with all four drawn blocks extracted:
 
