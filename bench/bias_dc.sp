@@ -41,13 +41,13 @@ bcopy_i copy_i 0 v = v(xbias.inja)
 bcopy_j copy_j 0 v = v(xbias.injb)
 bcopy_h copy_h 0 v = v(xbias.vlow)
 bcopy_b copy_b 0 v = v(xbias.b)
-xkick copy_i copy_k copy_s copy_s sg13_hv_pmos w=16u l=1u ng=4 as=3.52p ad=3.04p ps=24.4u pd=19.52u
-xkickb copy_j copy_k copy_s copy_s sg13_hv_pmos w=8u l=1u ng=2 as=2.04p ad=1.52p ps=12.68u pd=9.52u
+xfa copy_i copy_k copy_s copy_s sg13_hv_pmos w=16u l=1u ng=4 as=3.52p ad=3.04p ps=24.4u pd=19.52u
+xfb copy_j copy_k copy_s copy_s sg13_hv_pmos w=8u l=1u ng=2 as=2.04p ad=1.52p ps=12.68u pd=9.52u
 xhold copy_g copy_h 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xbranch copy_b copy_g copy_s copy_s sg13_hv_pmos w=11.4u l=0.5u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u
 
 .control
-save all @n.xkick.nsg13_hv_pmos[ids] @n.xkickb.nsg13_hv_pmos[ids] @n.xhold.nsg13_hv_nmos[ids] @n.xbranch.nsg13_hv_pmos[ids]
+save all @n.xfa.nsg13_hv_pmos[ids] @n.xfb.nsg13_hv_pmos[ids] @n.xhold.nsg13_hv_nmos[ids] @n.xbranch.nsg13_hv_pmos[ids]
 
 * wake, run and power down at the corner
 tran 20p 60n
@@ -60,7 +60,7 @@ foreach node pgate fade inja injb vlow b
     quit 1
   end
 end
-let ikick = abs(@n.xkick.nsg13_hv_pmos[ids]) + abs(@n.xkickb.nsg13_hv_pmos[ids]) + abs(@n.xhold.nsg13_hv_nmos[ids])
+let ikick = abs(@n.xfa.nsg13_hv_pmos[ids]) + abs(@n.xfb.nsg13_hv_pmos[ids]) + abs(@n.xhold.nsg13_hv_nmos[ids])
 let icore = abs(@n.xbranch.nsg13_hv_pmos[ids])
 meas tran feed_end avg ifeed from=25n to=30n
 meas tran feed_a avg ifeed from=25n to=26n

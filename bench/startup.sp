@@ -32,14 +32,14 @@ bcopy_i copy_i 0 v = v(xdut.xbias.inja)
 bcopy_j copy_j 0 v = v(xdut.xbias.injb)
 bcopy_h copy_h 0 v = v(xdut.xbias.vlow)
 bcopy_b copy_b 0 v = v(xdut.xbias.b)
-xkick copy_i copy_k copy_s copy_s sg13_hv_pmos w=16u l=1u ng=4 as=3.52p ad=3.04p ps=24.4u pd=19.52u
-xkickb copy_j copy_k copy_s copy_s sg13_hv_pmos w=8u l=1u ng=2 as=2.04p ad=1.52p ps=12.68u pd=9.52u
+xfa copy_i copy_k copy_s copy_s sg13_hv_pmos w=16u l=1u ng=4 as=3.52p ad=3.04p ps=24.4u pd=19.52u
+xfb copy_j copy_k copy_s copy_s sg13_hv_pmos w=8u l=1u ng=2 as=2.04p ad=1.52p ps=12.68u pd=9.52u
 xhold copy_g copy_h 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xbranch copy_b copy_g copy_s copy_s sg13_hv_pmos w=11.4u l=0.5u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u
 
 .control
 save v(out_p) v(out_n) v(vcc) v(xdut.xbias.pgate) v(xdut.xbias.fade) v(xdut.xbias.inja) v(xdut.xbias.injb) v(xdut.xbias.vlow) v(xdut.xbias.b)
-save @n.xkick.nsg13_hv_pmos[ids] @n.xkickb.nsg13_hv_pmos[ids] @n.xhold.nsg13_hv_nmos[ids] @n.xbranch.nsg13_hv_pmos[ids]
+save @n.xfa.nsg13_hv_pmos[ids] @n.xfb.nsg13_hv_pmos[ids] @n.xhold.nsg13_hv_nmos[ids] @n.xbranch.nsg13_hv_pmos[ids]
 * At most 4 ns a step: with run C's decks (ngspice alone, extracted core) this gave the same swing
 * and kick as 2 ns at every corner, in about 90 CPU seconds instead of 165. Raising reltol to 1e-3
 * as well stalled the run at fast_hot.
@@ -62,7 +62,7 @@ foreach node pgate fade inja injb vlow b
     quit 1
   end
 end
-let ik = abs(@n.xkick.nsg13_hv_pmos[ids]) + abs(@n.xkickb.nsg13_hv_pmos[ids]) + abs(@n.xhold.nsg13_hv_nmos[ids])
+let ik = abs(@n.xfa.nsg13_hv_pmos[ids]) + abs(@n.xfb.nsg13_hv_pmos[ids]) + abs(@n.xhold.nsg13_hv_nmos[ids])
 let ib = @n.xbranch.nsg13_hv_pmos[ids]
 meas tran ikick avg ik from=10.3u to=10.5u
 meas tran ibranch avg ib from=10.3u to=10.5u

@@ -91,7 +91,7 @@ xcs pgate vss cap_cmim w=22u l=22u $ 0.72 pF, with xck and xcg keeps the peaking
 * A second start-up device holds the core up while the supply detector sees too little supply.
 * Its gate follows vlow without a buffer, so it lets go gradually on a slow ramp. A fast release
 * there stalled ngspice in the self-heating of the core HBTs.
-xmhold pgate vlow vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xmkick
+xmhold pgate vlow vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1 um long, sinks 0.17 to 0.41 mA, twice or more what the core needs below its unstable point
 
 * run detector
 * Q7 copies the delta-VBE current, which is below 3 uA at the unstable point of the core and 34 to 65 uA

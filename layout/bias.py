@@ -12,8 +12,8 @@ box, square, label, place, pcell, via, stack = (drawing.box, drawing.square, dra
 npn = drawing.fixed("npn13G2")
 
 # Channel of horizontal Metal3 tracks, one a net; the rails are wide
-# A and B run next to the HBT and PMOS rows with a free track on each side: with 150 fF more on
-# each, the core collapsed again after every kick of the start-up device (schematic, tt).
+# A and B run next to the HBT and PMOS rows with a free track on each side, because the start-up
+# margin shrinks with their wiring (bias note, "Start-up with wiring capacitance").
 SIGNALS = ["vti_sink", "c4", "inja", "vlow", "sense", "sense_n", "sense_b", "vr", "vrs", "sok", "vlow_mid",
            "fade", "nand_mid", "d7", "c7", "run_n", "pd", "pd_n", "ngate", "pgate", "feed", "", "a", "", "b",
            "", "injb"]
