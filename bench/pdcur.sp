@@ -2,6 +2,8 @@ pdcur testbench, supply current in power-down
 .include $ROOT/design/cocpam.sp
 
 * supply through an ammeter, pd held, codes 8 and 8
+* The load's terminations hang on the ammetered supply too, so the figure counts every
+* ampere that the supply delivers, the share that enters through out_p and out_n included.
 vcc vcc 0 {vdd}
 vamm vcc dvcc 0
 vcm cm vcc -0.25
@@ -19,8 +21,8 @@ rmn smn msb_n 50
 rlp slp lsb_p 50
 rln sln lsb_n 50
 xdut dvcc 0 msb_p msb_n lsb_p lsb_n out_p out_n pd 0 0 0 m3 0 0 0 l3 cocpam
-rop out_p vcc 50
-ron out_n vcc 50
+rop out_p dvcc 50 ; the load, 50 ohm per side to the same supply
+ron out_n dvcc 50
 
 * settle from the power-down state, then average
 .control
