@@ -38,9 +38,9 @@ set wr_vecnames
 {sweep}
 let vd = v(out_p) - v(out_n)
 let iref = {iref}
-* Take the macro's own supply current as the supply's less the loads' and the common-mode source's,
-* since a 0 V ammeter in the macro's supply pin broke the operating point at fast_hot.
-let isupply = -i(vcc) + i(vcm) - (v(vcc) - v(out_p))/50 - (v(vcc) - v(out_n))/50
+* The supply current counts the load's terminations on the same supply, as the power and
+* power-down rows do, and leaves out the common-mode source's, which the serializer carries.
+let isupply = -i(vcc) + i(vcm)
 wrdata model_sweep.dat v(step) v(mcode) v(lcode) v(msel) v(lsel) vd iref isupply
 .endc
 .end

@@ -103,8 +103,8 @@ the part itself would fail, and "minor" where a margin or a budget was wrong.
    * - R14
      - The power-down budget assumed keepers of exactly 0.2 uA.
      - minor
-     - Keepers of about 0.5 uA each at fast_hot are in the budget (2.72 uA in all at
-       fast_hot, schematic).
+     - The keepers carry 1.25 uA each at fast_hot, and the power-down current, the load's
+       share included, is 4.67 uA there (extracted blocks, C11).
      - pdcur.
    * - R15
      - The sign-off CPU time was underpriced.
@@ -239,6 +239,12 @@ below are its findings and the repairs now in the project.
        minutes wall and 63.4 CPU minutes (README), within the plan's 75 minutes on two cores
        and 25 on eight.
      - Runs D, E and F of .ci/run; CI's time at each landing.
+   * - C11
+     - pdcur read only the macro's vcc pin, so the keepers' current entering through the load
+       went uncounted: 11.73 uA at fast_hot.
+     - serious
+     - The load hangs on the ammetered supply; keepers are 1.6 Mohm, giving 4.67 uA.
+     - pdcur at fast_hot in CI.
 
 Review of the bias start-up rework
 ----------------------------------

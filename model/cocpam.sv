@@ -14,7 +14,7 @@ module cocpam #(
     input  logic [3:0] msb_code,
     input  logic [3:0] lsb_code,
     output real        vd,
-    output real        ivcc
+    output real        ivcc  // supply current of the macro and of its load's terminations on the same supply
 );
 
     localparam int WAKE_POINTS = 256;

@@ -30,9 +30,9 @@ PARAMETERS = (
     ("wake_time_s", "s", "time from the pd release until the output stays within 5% of its final value"),
     ("fall_delay_s", "s", "time from the pd assertion until the output starts to fall"),
     ("fall_tau_s", "s", "time constant of the fall to the power-down value"),
-    ("supply_base", "A", "active supply current at zero output amplitude"),
+    ("supply_base", "A", "active supply current at zero output amplitude, the load's terminations included"),
     ("supply_slope", "A/V", "supply current per volt of MSB plus LSB amplitude"),
-    ("supply_pd", "A", "supply current in power-down"),
+    ("supply_pd", "A", "supply current in power-down, the load's terminations included"),
 )
 ARRAY_SIZES = {"msb_segment": 4, "lsb_segment": 4, "wake_form": 256}
 
