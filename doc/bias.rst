@@ -699,7 +699,8 @@ and 105 C for the temperature coefficient. No row uses bias_dc, so the sign-off 
      - 0.22
 
 ipd_ua and feed_pd_ua are read 25 ns after pd. The power-down current of the driver, from a
-transient that starts in power-down, is 7.159 uA at fast_hot (pdcur in run K).
+transient that starts in power-down and with the load on the same supply, is 4.668 uA at
+fast_hot (pdcur in run N of the README).
 
 .. list-table:: loops, extracted bias, run K
    :header-rows: 1

@@ -88,7 +88,7 @@ Electrical characteristics
 --------------------------
 
 Each row of the specification is listed with its limit and its least, typical (tt) and
-greatest value, from run K, over the corners (tt; ss at 1.71 V and 0 C; ss at 1.71 V and 105 C;
+greatest value, from run N, over the corners (tt; ss at 1.71 V and 0 C; ss at 1.71 V and 105 C;
 ff at 1.89 V and 105 C) and, for RLM under mismatch, over 12 fixed-seed mismatch samples at tt.
 The core (gain cells, tail DACs and reference units), the bias generator and both terminations
 are simulated from their capacitance extraction, and the lines from their schematics. The table
@@ -96,9 +96,9 @@ is generated from the run it names, and the README shows the same table.
 
 .. include:: characteristics.rst
 
-Run K is ``.ci/run`` on revision e45c99e in a fresh clone with an empty HOME, held to two
+Run N is ``.ci/run`` on revision db9f2cc in a fresh clone with an empty HOME, held to two
 cores. It ended SIGNOFF PASS for the drawn blocks' own configurations and for the driver after
-KWALL minutes wall and KCPU CPU minutes. In the row of the model, the real-number model is
+61.8 minutes wall and 116.4 CPU minutes. In the row of the model, the real-number model is
 compared with the transistors, whose drawn blocks are extracted. The model bench of the same run
 gave these figures at codes 8 and 8 on the 20 GBaud PRBS-7 stream (model, and transistors with
 the core, terminations and bias extracted):
@@ -112,40 +112,40 @@ the core, terminations and bias extracted):
      - slow_hot
      - fast_hot
    * - outer error (%)
-     - 3.085
-     - 2.784
-     - 0.794
-     - 2.657
+     - 2.978
+     - 2.776
+     - 0.796
+     - 2.496
    * - outer, model (mVppd)
-     - 425.8
-     - 402.3
-     - 381.8
-     - 441.8
+     - 425.7
+     - 402.2
+     - 381.7
+     - 441.5
    * - outer, transistors (mVppd)
-     - 439.4
-     - 413.8
-     - 378.8
-     - 453.8
+     - 438.8
+     - 413.6
+     - 378.6
+     - 452.8
    * - eye, model (mV)
-     - 140.4
-     - 132.4
-     - 126
-     - 143.4
+     - 140.3
+     - 132.3
+     - 125.9
+     - 143.3
    * - eye, transistors (mV)
-     - 127.7
-     - 117.4
-     - 112.7
+     - 127.5
+     - 117
+     - 112.5
      - 130.6
    * - RLM, model
-     - 0.9887
-     - 0.9779
-     - 0.9835
+     - 0.9883
+     - 0.9777
+     - 0.9831
      - 0.9996
    * - RLM, transistors
-     - 0.972
-     - 0.9469
-     - 0.9545
-     - 0.973
+     - 0.9726
+     - 0.9463
+     - 0.9531
+     - 0.9731
    * - MSB natural frequency (GHz)
      - 35.92
      - 35.49
@@ -157,12 +157,17 @@ the core, terminations and bias extracted):
      - 0.545
      - 0.446
    * - wake time, model (ns)
-     - 7.759
-     - 9.961
+     - 7.761
+     - 9.963
      - 10.1
-     - 6.453
+     - 6.454
+   * - power-down supply current, model (uA)
+     - 2.656
+     - 1.879
+     - 2.585
+     - 4.668
 
-The model's eye is 10 to 13% taller than the transistors' (run K) and its RLM is higher, because its
+The model's eye is 10 to 13% taller than the transistors' (run N) and its RLM is higher, because its
 second-order paths settle within 0.6 UI while the transistors' outer levels still ring. Use
 the model for levels, timing and power-down behaviour, and the transistors for eye margins.
 
@@ -195,7 +200,7 @@ Curves
 
 .. figure:: layout.png
 
-   Layout of the drawn blocks: the core (888.8 x 137.6 um) on top, then the bias generator,
+   Layout of the drawn blocks: the core (888.8 x 137.3 um) on top, then the bias generator,
    term_in and term_out (``make picture``).
 
 Power-up and power-down
@@ -207,8 +212,11 @@ detector sees the core running, so a supply ramp of any speed gives one clean st
 ramp the supply with pd high or low.
 
 Assert pd to park the driver. The output decays with a time constant of 0.23 to 0.33 ns after
-pd rises (model bench of run K, fitted to the extracted blocks), and the supply current drops to
-7.16 uA at fast_hot (run K, extracted blocks). The streams may keep toggling or stay idle while pd is
+pd rises (model bench of run N, fitted to the extracted blocks), and the supply current drops to
+4.67 uA at fast_hot (run N, extracted blocks). That figure counts the load's 50 ohm per side on
+the same supply: the tail keepers hold both pairs conducting at about 1.25 uA each there (pdcur,
+schematic), and
+half of that current enters through out_p and out_n. The streams may keep toggling or stay idle while pd is
 high. After you release pd, every output level settles within 5% of its final value within
 the wake-up time of the table. The levels rise in two steps, to about three fifths of their
 final values within 1 ns of leaving zero and then to their final values as the start-up
@@ -237,7 +245,7 @@ The real-number model
 
 model/cocpam.sv models the whole macro for chip simulation. It has the macro's pins, with
 the streams as logic, pd, both codes, and the differential output and the supply current as
-reals, and it runs at a fixed time step of 1 ps. Its static levels follow the DAC's unit
+reals; the supply current counts the load's terminations on the same supply, as the power rows do, and it runs at a fixed time step of 1 ps. Its static levels follow the DAC's unit
 amplitudes with a second- and third-order term, which carry the split of each path's
 current in the line and the compression of the outer levels. Each path then has a
 low-frequency gain, a second-order response and a delay. After pd rises the output decays
@@ -268,7 +276,7 @@ Known limits
   50 mV of vcc - 0.25 V.
 - The model's eye sits close to the static levels, while the transistors' outer levels
   ring for more than half a unit interval after each edge. The model's outer eye amplitude
-  is therefore up to 3.1% below the transistors' (0.8% above at slow_hot, run K), and its eye
+  is therefore up to 3.0% below the transistors' (0.8% above at slow_hot, run N), and its eye
   height and RLM are optimistic.
 - The crossings of process, passives and temperature outside the sign-off corners are
   recorded in doc/crossings.rst, with the faults still open.

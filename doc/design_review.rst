@@ -190,8 +190,9 @@ below are its findings and the repairs now in the project.
      - hbt_vce is 1.42 V at slow_hot, 1.471 V with the input common mode 50 mV high, set by
        VB coupling into the idle MSB tail at the pd release.
      - minor
-     - The tail keeper is 0.39 Mohm, about 3 uA. Both vce benches run at both ends of the
-       common-mode range and print the device and the moment of their largest figure.
+     - The tail keeper is 1.6 Mohm (C11), and hbt_vce is 1.375 V at slow_hot (run N of the
+       README, extracted blocks). Both vce benches run at both ends of the common-mode range and
+       print the device and the moment of their largest figure.
      - vce and vce_ramp at every corner.
    * - C6
      - The back termination carries about 5.9 mA a side at codes 15 and 15 at fast_hot,

@@ -692,11 +692,11 @@ fast_hot (``signoff sim signoff/cocpam.toml pdcur --corner fast_hot``, extracted
 against 10 uA, while the bench had printed 7.16 uA. pdcur now feeds the load from its
 ammetered supply, and the model bench counts the load's share the same way.
 
-The keepers are now 1.6 Mohm, twelve 40 um legs, which gives 4.67 uA at fast_hot (same run, extracted blocks).
-On the schematic core, pdcur at fast_hot gave 7.09, 5.50 and 4.70 uA with keepers two, three and
-four times as long, and hbt_vce at slow_hot rose from 1.390 V to 1.416, 1.428 and 1.436 V,
-since a lower keeper current leaves the idle tail higher when VB couples into it at the pd
-release. A 0.39 Mohm keeper switched on with the DAC beside a fourfold one gave 1.416 V, no
-better than the twofold keeper, because the idle tail's level before the release sets most of
-the figure, so it was not kept. With the extracted core, hbt_vce at slow_hot is 1.375 V
-against 1.327 V before.
+The keepers are now 1.6 Mohm, twelve 40 um legs, which gives 4.67 uA at fast_hot (same
+command, extracted blocks). On the schematic core, pdcur at fast_hot gave 7.09, 5.50 and
+4.70 uA with keepers two, three and four times as long, and hbt_vce at slow_hot rose from
+1.390 V to 1.416, 1.428 and 1.436 V, since a lower keeper current leaves the idle tail higher
+when VB couples into it at the pd release. A 0.39 Mohm keeper switched on with the DAC beside
+a fourfold one gave 1.416 V, no better than the twofold keeper, because the idle tail's level
+before the release sets most of the figure, so it was not kept. With the extracted blocks,
+hbt_vce at slow_hot is 1.375 V against 1.327 V before (run N of the README).

@@ -11,7 +11,7 @@ terminations from their capacitance extraction. The bias stays schematic there f
 
 .. figure:: layout.png
 
-   The core (top, 888.8 x 137.6 um) and, below it from the left, the bias generator, term_in
+   The core (top, 888.8 x 137.3 um) and, below it from the left, the bias generator, term_in
    and term_out (``make picture``).
 
 Core
