@@ -214,8 +214,8 @@ ramp the supply with pd high or low.
 Assert pd to park the driver. The output decays with a time constant of 0.23 to 0.33 ns after
 pd rises (model bench of run N, fitted to the extracted blocks), and the supply current drops to
 4.67 uA at fast_hot (run N, extracted blocks). That figure counts the load's 50 ohm per side on
-the same supply: the tail keepers hold both pairs conducting at about 1.25 uA each there (pdcur,
-schematic), and
+the same supply: the tail keepers hold both pairs conducting at about 1.25 uA each there (a copy of pdcur with an
+ammeter in each keeper, schematic core, revision 060581d), and
 half of that current enters through out_p and out_n. The streams may keep toggling or stay idle while pd is
 high. After you release pd, every output level settles within 5% of its final value within
 the wake-up time of the table. The levels rise in two steps, to about three fifths of their

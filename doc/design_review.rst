@@ -103,8 +103,7 @@ the part itself would fail, and "minor" where a margin or a budget was wrong.
    * - R14
      - The power-down budget assumed keepers of exactly 0.2 uA.
      - minor
-     - The keepers carry 1.25 uA each at fast_hot, and the power-down current, the load's
-       share included, is 4.67 uA there (extracted blocks, C11).
+     - The keepers are 1.6 Mohm; see C11.
      - pdcur.
    * - R15
      - The sign-off CPU time was underpriced.

@@ -688,12 +688,13 @@ pdcur read the macro's vcc pin only and tied the load's terminations straight to
 In power-down the two 0.39 Mohm tail keepers held both pairs conducting from their bases at
 VTI, and half of that collector current entered through out_p and out_n, so the bench missed
 it. Counted with the load on the ammetered supply, the power-down current was 11.73 uA at
-fast_hot (``signoff sim signoff/cocpam.toml pdcur --corner fast_hot``, extracted blocks)
-against 10 uA, while the bench had printed 7.16 uA. pdcur now feeds the load from its
+fast_hot (``signoff sim signoff/cocpam.toml pdcur --corner fast_hot`` on revision 597cf65,
+extracted blocks) against 10 uA, while the bench had printed 7.16 uA. pdcur now feeds the load from its
 ammetered supply, and the model bench counts the load's share the same way.
 
-The keepers are now 1.6 Mohm, twelve 40 um legs, which gives 4.67 uA at fast_hot (same
-command, extracted blocks). On the schematic core, pdcur at fast_hot gave 7.09, 5.50 and
+The keepers are now 1.6 Mohm, twelve 40 um legs, which gives 4.67 uA at fast_hot (run N of
+the README, extracted blocks). With ``signoff sim`` on copies of the driver's configuration
+that take the core from its schematic, pdcur at fast_hot gave 7.09, 5.50 and
 4.70 uA with keepers two, three and four times as long, and hbt_vce at slow_hot rose from
 1.390 V to 1.416, 1.428 and 1.436 V, since a lower keeper current leaves the idle tail higher
 when VB couples into it at the pd release. A 0.39 Mohm keeper switched on with the DAC beside
