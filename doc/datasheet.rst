@@ -92,7 +92,9 @@ greatest value, from run N, over the corners (tt; ss at 1.71 V and 0 C; ss at 1.
 ff at 1.89 V and 105 C) and, for RLM under mismatch, over 12 fixed-seed mismatch samples at tt.
 The core (gain cells, tail DACs and reference units), the bias generator and both terminations
 are simulated from their capacitance extraction, and the lines from their schematics. The table
-is generated from the run it names, and the README shows the same table.
+is generated from the run it names, and the README shows the same table. RLM is computed from
+the four static output levels, which IEEE 802.3 Annex 120D, section 120D.3.1.2, takes from long
+runs of one symbol. On the 20 GBaud PRBS-7 eye it is lower (see the model table).
 
 .. include:: characteristics.rst
 
@@ -217,7 +219,9 @@ pd rises (model bench of run N, fitted to the extracted blocks), and the supply 
 the same supply: the tail keepers hold both pairs conducting at about 1.25 uA each there (a copy of pdcur with an
 ammeter in each keeper, schematic core, revision 060581d), and
 half of that current enters through out_p and out_n. The streams may keep toggling or stay idle while pd is
-high. After you release pd, every output level settles within 5% of its final value within
+high. Keep both streams within the input common-mode range whenever vcc is up, while it ramps
+and while pd is high. A stream pulled toward vss, as by a serializer that is not yet powered,
+puts more than 1.5 V across the gain-cell HBTs. After you release pd, every output level settles within 5% of its final value within
 the wake-up time of the table. The levels rise in two steps, to about three fifths of their
 final values within 1 ns of leaving zero and then to their final values as the start-up
 currents fade, without overshoot (wake plot, ``make plots`` on revision e45c99e). A receiver
