@@ -105,6 +105,8 @@ def table(names, rows, values, source):
 
 def rst(lines, run):
     header = ["Characteristic", "Limit", "Min", "Typ (tt)", "Max", "Unit", "Status", "Source"]
+    # A bar in a cell would open an rst substitution reference, so it is escaped.
+    lines = [[str(cell).replace("|", "\\|") for cell in row] for row in lines]
     widths = [max(len(str(row[k])) for row in [header] + lines) for k in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
     body = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]

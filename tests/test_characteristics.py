@@ -62,6 +62,14 @@ def test_several_cases_at_tt_need_a_limit():
         characteristics.summary([("tt", 1.0, "V"), ("tt", 2.0, "V")], "")
 
 
+def test_rst_escapes_bars(tmp_path):
+    write(tmp_path)
+    rows = characteristics.read_rows(str(tmp_path / "table.md"))
+    lines = characteristics.table(NAMES, rows, characteristics.read_values(str(tmp_path / "values.csv")), "x")
+    text = characteristics.rst(lines, "run Z")
+    assert "peaking \\|T/(1+T)\\|" in text and "peaking |T" not in text
+
+
 def test_readme_block_is_replaced_once():
     text = f"before\n{characteristics.BEGIN}\nold\n{characteristics.END}\nafter\n"
     new = characteristics.replace_block(text, f"{characteristics.BEGIN}\nnew\n{characteristics.END}")
