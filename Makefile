@@ -11,7 +11,7 @@ EYE_DIR = build/signoff/cocpam.sim.eye20/spec/eye20/tt
 PLOTS_DIR = build/plots
 DEPS = build/python-deps.stamp
 
-.PHONY: all lock layout picture eye plots test pytest model-test signoff crossings rc-check clean
+.PHONY: all lock layout latchup picture eye plots test pytest model-test signoff crossings rc-check clean
 
 all: $(STREAMS) lock
 
@@ -37,6 +37,11 @@ layout:
 	$(KLAYOUT_PYTHON) layout/bias.py
 	$(KLAYOUT_PYTHON) layout/term.py
 
+# latch-up tie distances (LU.a, LU.b) of every drawn block, as the layout rules write them
+latchup: layout
+	$(KLAYOUT_PYTHON) scripts/latchup.py build/gds/core.gds build/gds/bias.gds build/gds/term_in.gds \
+	    build/gds/term_out.gds
+
 # layout picture of the docs, committed with this generator
 picture: layout
 	$(KLAYOUT_PYTHON) layout/picture.py doc/layout.png
@@ -56,7 +61,7 @@ plots: $(STREAMS) layout $(DEPS)
 	$(SIGNOFF) sim signoff/cocpam.toml ac s22 wake trim --corner tt --samples 0 $(if $(JOBS),-j $(JOBS)) --out $(PLOTS_DIR)
 	$(PYTHON) scripts/plots.py --runs $(PLOTS_DIR)/spec --corner tt --source "extracted core, terminations and bias" --out doc
 
-test: pytest model-test signoff
+test: pytest model-test latchup signoff
 
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests

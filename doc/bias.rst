@@ -351,7 +351,8 @@ so risers of the two rows never meet.
    * - R2a, R2b
      - side by side under the HBT block
    * - sink mirror
-     - ``xmnd`` and ``xmno`` side by side, their sources on a Metal1 and Metal2 bar
+     - ``xmnd`` and ``xmno`` side by side, their sources on a Metal1 and Metal2 bar, each with a
+       substrate tie on both sides, since each is wider than 16 um (doc/layout.rst, "Latch-up ties")
    * - detectors
      - each high-impedance resistor next to the gates that it drives
 

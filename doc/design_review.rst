@@ -461,3 +461,27 @@ in the same work as the drawn bias and terminations.
      - minor
      - None. The resistor is sized for 9.6 mA, and the wake row holds.
      - vce_ramp (``iterm_max_ma``) and wake at every corner in CI.
+
+Latch-up ties of the drawn blocks
+---------------------------------
+
+The drawn blocks were held against the latch-up rules of the SG13G2 layout rules, section
+7.2, as written, which the kit's deck in the blocks' sign-off does not report in full
+(doc/layout.rst, "Latch-up ties").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The far end of the bias's sink-mirror NMOS ``xmno`` lay up to 22.8 um from a substrate
+       tie, against 20 um (rule LU.b, at 218.92, -3.3 um in the bias).
+     - serious
+     - A second body tie on the right of every MOS in the bias wider than 16 um.
+     - ``make latchup`` on every drawn block in CI, and the planted fault
+       tests/faults/bias_right_tie.patch in tests/test_latchup.py.

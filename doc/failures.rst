@@ -701,3 +701,16 @@ when VB couples into it at the pd release. A 0.39 Mohm keeper switched on with t
 a fourfold one gave 1.416 V, no better than the twofold keeper, because the idle tail's level
 before the release sets most of the figure, so it was not kept. With the extracted blocks,
 hbt_vce at slow_hot is 1.375 V against 1.327 V before (run N of the README).
+
+Latch-up tie distance in the bias
+---------------------------------
+
+The sink mirror's ``xmno`` in the bias has 21.0 um of active area in one row of 15 fingers,
+and its only body tie stood on its left, so its far 2.8 um lay up to 22.8 um from a
+substrate tie, beyond the 20 um of rule LU.b (SG13G2 layout rules, section 7.2). The kit's
+deck in the blocks' sign-off passed it, because it keeps a whole N+Activ shape that reaches
+a tie anywhere. Every MOS of the bias wider than 16 um now has a second tie on its right,
+and ``make latchup`` checks the rule as written on every drawn block (doc/layout.rst). The
+bias's ``ptat_spread`` is 0.526 to 0.611% with the added ties (``signoff run
+signoff/bias.toml``, resistance extraction), as before.
+

@@ -5,9 +5,8 @@ The core, the bias generator and both terminations are drawn by short klayout.db
 layout/ from the kit's PCells and its fixed npn13G2 cell, and ``make layout`` writes their GDS
 into build/gds. Each block has a configuration of its own in signoff/ that checks DRC in the
 kit's deck, LVS and the extraction, and simulates a row on the block alone from its
-extraction with wire resistance. The driver's configuration simulates the core and both
-terminations from their capacitance extraction. The bias stays schematic there for now
-(signoff/pending gives the reason), and so do the lines.
+extraction with wire resistance. The driver's configuration simulates the core, the bias
+and both terminations from their capacitance extraction, and the lines from their schematic.
 
 .. figure:: layout.png
 
@@ -171,3 +170,24 @@ resistive core found no operating point ("Transient op failed"), and an eye20 ru
 takes about 15 CPU minutes against 2. The driver's configuration therefore keeps "c", which
 gives the lower eye and swing at both corners, and the open item stands in signoff/pending
 (``core_rc_in_driver``).
+
+Latch-up ties
+-------------
+
+The SG13G2 layout rules, section 7.2 Latch-up, allow at most 20 um from any part of N+Activ
+inside PWell to a substrate tie (LU.b), and from any part of P+Activ inside NWell to an NWell
+tie (LU.a, one of the kit's extra rules). The kit's KLayout deck, which the blocks' sign-off
+runs, keeps a whole N+Activ shape that reaches a grown tie anywhere, so it passes a long
+shape whose far end lies beyond 20 um, and it does not run LU.a. ``make latchup``, which
+``make test`` runs before the sign-off, takes both rules as written with scripts/latchup.py:
+it grows every tie by 20 um with a 64-sided polygon inside the circle and reports each part
+of Activ left outside, and it fails on any. Its tests (tests/test_latchup.py) place single
+shapes at 19.6 and 20.4 um in four directions, a long strip whose far 10 um must be reported,
+and the bias with the planted fault tests/faults/bias_right_tie.patch, which takes away the
+right-hand ties of the sink mirror and must be reported under LU.b.
+
+Each MOS in the bias has a body tie on its left, and one on its right as well where its
+active area is wider than 16 um, which are the sink mirror's ``xmnd`` (19.6 um) and ``xmno``
+(21.0 um). ``make latchup`` on the GDS drawn by this revision's layout scripts reports no
+part under either rule in the core, the bias, term_in and term_out.
+

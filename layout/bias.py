@@ -128,8 +128,15 @@ def mos(row, kind, x, w, l, ng, drain, gate, source):
 
     # body tie on the left
     tie = "ntap1" if kind == "pmos" else "ptap1"
+    body = "vcc" if kind == "pmos" else "vss"
     row.place(pcell(tie, w="1u", l="1u"), x - 2.8, middle - 0.5, 1.0)
-    row.rise("vcc" if kind == "pmos" else "vss", x - 2.3, middle)
+    row.rise(body, x - 2.3, middle)
+    # and one on the right of a device wider than 16 um, so that no part of its active area lies
+    # more than 20 um from a tie (latch-up rules LU.a and LU.b) whatever is drawn beside it
+    if width > 16.0:
+        row.place(pcell(tie, w="1u", l="1u"), x + width + 2.0, middle - 0.5, 1.0)
+        row.rise(body, x + width + 2.5, middle)
+        return x + width + 8.0, finger
     return x + width + 5.0, finger
 
 

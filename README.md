@@ -105,7 +105,7 @@ Level k of the output is symbol 2 msb + lsb, and level 3 is the most positive ou
 
 ## Use
 
-You build the stimulus and check the project's copy of the locked limits with `make`, and the drawn blocks' GDS with `make layout` (into build/gds, never committed). `make eye` runs the 20 GBaud eye at the typical corner, prints its figures and draws doc/eye20_tt.png. `make plots JOBS=2` runs ac, s22, wake and trim at the typical corner and draws the datasheet's curves into doc/. `make model-test` lints the real-number model in Verilator and runs its self-checking testbench in Icarus. `make test` runs the measurement tests, the model's tests and then `signoff run` on every configuration in signoff/, the drawn blocks' own first. `make crossings JOBS=2` runs the block benches at the corner crossings, outside continuous integration (see doc/crossings.rst), `make rc-check JOBS=2` runs the driver once with the core's wire resistance beside its capacitance extraction (see doc/layout.rst), and `make picture` draws the layout picture. Each target that runs Python installs the packages of requirements.txt first. Continuous integration runs `.ci/run`, which calls `make test`.
+You build the stimulus and check the project's copy of the locked limits with `make`, and the drawn blocks' GDS with `make layout` (into build/gds, never committed). `make eye` runs the 20 GBaud eye at the typical corner, prints its figures and draws doc/eye20_tt.png. `make plots JOBS=2` runs ac, s22, wake and trim at the typical corner and draws the datasheet's curves into doc/. `make model-test` lints the real-number model in Verilator and runs its self-checking testbench in Icarus. `make test` runs the measurement tests, the model's tests, `make latchup` and then `signoff run` on every configuration in signoff/, the drawn blocks' own first. `make latchup` checks the latch-up tie distances of every drawn block (rules LU.a and LU.b of the SG13G2 layout rules, section 7.2) as the rules write them, which the kit's deck in the sign-off does not (doc/layout.rst). `make crossings JOBS=2` runs the block benches at the corner crossings, outside continuous integration (see doc/crossings.rst), `make rc-check JOBS=2` runs the driver once with the core's wire resistance beside its capacitance extraction (see doc/layout.rst), and `make picture` draws the layout picture. Each target that runs Python installs the packages of requirements.txt first. Continuous integration runs `.ci/run`, which calls `make test`.
 
 While you design, run one bench at one corner:
 
@@ -135,7 +135,7 @@ signoff sim signoff/cocpam.toml eye20 --corner tt
 | layout/ | the layout scripts of the core, the bias generator and the terminations, their shared drawing helpers and the picture |
 | model/ | the real-number SystemVerilog model and its stream player |
 | bench/ | ngspice testbenches, one per figure group |
-| scripts/ | PRBS-7 stimulus generator, eye, group delay, RLM, wake time, loop gain, trim search, the running point from a start-up transient for the benches whose plain operating point fails, the model bench and its fit, the datasheet plots and the table of characteristics |
+| scripts/ | PRBS-7 stimulus generator, eye, group delay, RLM, wake time, loop gain, trim search, the running point from a start-up transient for the benches whose plain operating point fails, the model bench and its fit, the datasheet plots, the table of characteristics and the latch-up tie check of the drawn blocks |
 | tests/ | pytest tests of the scripts and the model's testbench (tests/model); tests/cases holds the generated stimulus and a hand-made model parameter file, tests/faults the planted faults |
 | signoff/ | sign-off configurations of the driver and of the core, the copy of the locked limits, and the pending list |
 | crossings/ | the configuration of the corner crossings, outside sign-off |
