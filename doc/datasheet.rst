@@ -88,7 +88,7 @@ Electrical characteristics
 --------------------------
 
 Each row of the specification is listed with its limit and its least, typical (tt) and
-greatest value, from run N, over the corners (tt; ss at 1.71 V and 0 C; ss at 1.71 V and 105 C;
+greatest value, from run P of the README, over the corners (tt; ss at 1.71 V and 0 C; ss at 1.71 V and 105 C;
 ff at 1.89 V and 105 C) and, for RLM under mismatch, over 12 fixed-seed mismatch samples at tt.
 The core (gain cells, tail DACs and reference units), the bias generator and both terminations
 are simulated from their capacitance extraction, and the lines from their schematics. The table

@@ -712,5 +712,5 @@ deck in the blocks' sign-off passed it, because it keeps a whole N+Activ shape t
 a tie anywhere. Every MOS of the bias wider than 16 um now has a second tie on its right,
 and ``make latchup`` checks the rule as written on every drawn block (doc/layout.rst). The
 bias's ``ptat_spread`` is 0.526 to 0.611% with the added ties (``signoff run
-signoff/bias.toml``, resistance extraction), as before.
+signoff/bias.toml`` in run P of the README, extracted bias with wire resistance), as before.
 

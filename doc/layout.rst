@@ -188,6 +188,6 @@ right-hand ties of the sink mirror and must be reported under LU.b.
 
 Each MOS in the bias has a body tie on its left, and one on its right as well where its
 active area is wider than 16 um, which are the sink mirror's ``xmnd`` (19.6 um) and ``xmno``
-(21.0 um). ``make latchup`` on the GDS drawn by this revision's layout scripts reports no
-part under either rule in the core, the bias, term_in and term_out.
+(21.0 um). In run P of the README (.ci/run on revision dfd40bd), ``make latchup`` reported no
+part under either rule in the drawn core, bias, term_in and term_out.
 
