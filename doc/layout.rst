@@ -178,8 +178,9 @@ The SG13G2 layout rules, section 7.2 Latch-up, allow at most 20 um from any part
 inside PWell to a substrate tie (LU.b), and from any part of P+Activ inside NWell to an NWell
 tie (LU.a, one of the kit's extra rules). The kit's KLayout deck, which the blocks' sign-off
 runs, keeps a whole N+Activ shape that reaches a grown tie anywhere, so it passes a long
-shape whose far end lies beyond 20 um, and it does not run LU.a. ``make latchup``, which
-``make test`` runs before the sign-off, takes both rules as written with scripts/latchup.py:
+shape whose far end lies beyond 20 um, and its LU.a stands behind a latch-up switch of the
+extra rules. ``make latchup``, which ``make test`` runs before the sign-off, takes both rules
+as written with scripts/latchup.py:
 it grows every tie by 20 um with a 64-sided polygon inside the circle and reports each part
 of Activ left outside, and it fails on any. Its tests (tests/test_latchup.py) place single
 shapes at 19.6 and 20.4 um in four directions, a long strip whose far 10 um must be reported,

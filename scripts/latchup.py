@@ -39,7 +39,7 @@ def region(layout, cell, layer):
 
 def grow(shapes, distance_um, dbu):
     """Grow by the distance: the sum with a 64-sided polygon whose corners lie on the circle, so that
-    a point reaches no further than the distance and at least 0.12% short of it in any direction."""
+    a point reaches no further than the distance, and at most 0.12% short of it, in any direction."""
     radius = distance_um / dbu
     circle = db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / 64)),
                                   round(radius * math.sin(2 * math.pi * k / 64))) for k in range(64)])
@@ -62,8 +62,8 @@ def far_parts(path, distance_um):
         raise ValueError(f"{path}: no Activ shapes")
     chip = db.Region(top.bbox())
     digisub = region(layout, top, DIGISUB)
-    pwell = chip - region(layout, top, NWELL) - region(layout, top, PWELL_BLOCK) - (digisub - digisub.sized(-1))
     nwell = region(layout, top, NWELL)
+    pwell = chip - nwell - region(layout, top, PWELL_BLOCK) - (digisub - digisub.sized(-1))
     psd = region(layout, top, PSD)
     nactiv = activ - (psd + region(layout, top, NSD_BLOCK))
     pactiv = activ & psd
