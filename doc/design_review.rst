@@ -480,7 +480,7 @@ The drawn blocks were held against the latch-up rules of the SG13G2 layout rules
      - Covered by
    * - L1
      - The far end of the bias's sink-mirror NMOS ``xmno`` lay up to 22.8 um from a substrate
-       tie, against 20 um (rule LU.b, at 218.92, -3.3 um in the bias).
+       tie, against 20 um (rule LU.b, at 218.92, -3.3 um in the bias as drawn in revision 01fed25).
      - serious
      - A second body tie on the right of every MOS in the bias wider than 16 um.
      - ``make latchup`` on every drawn block in CI, and the planted fault

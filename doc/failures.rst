@@ -706,8 +706,8 @@ Latch-up tie distance in the bias
 ---------------------------------
 
 The sink mirror's ``xmno`` in the bias has 21.0 um of active area in one row of 15 fingers,
-and its only body tie stood on its left, so its far 2.8 um lay up to 22.8 um from a
-substrate tie, beyond the 20 um of rule LU.b (SG13G2 layout rules, section 7.2). The kit's
+and its only body tie stood on its left, so in the drawing of revision 01fed25 its far 2.8 um
+lay up to 22.8 um from a substrate tie, beyond the 20 um of rule LU.b (SG13G2 layout rules, section 7.2). The kit's
 deck in the blocks' sign-off passed it, because it keeps a whole N+Activ shape that reaches
 a tie anywhere. Every MOS of the bias wider than 16 um now has a second tie on its right,
 and ``make latchup`` checks the rule as written on every drawn block (doc/layout.rst). The

@@ -132,7 +132,8 @@ def mos(row, kind, x, w, l, ng, drain, gate, source):
     row.place(pcell(tie, w="1u", l="1u"), x - 2.8, middle - 0.5, 1.0)
     row.rise(body, x - 2.3, middle)
     # and one on the right of a device wider than 16 um, so that no part of its active area lies
-    # more than 20 um from a tie (latch-up rules LU.a and LU.b) whatever is drawn beside it
+    # more than 20 um from a tie (latch-up rules LU.a and LU.b) whatever is drawn beside it; the
+    # left tie alone reaches 18.2 um of active, so 16 um keeps 2 um in hand
     if width > 16.0:
         row.place(pcell(tie, w="1u", l="1u"), x + width + 2.0, middle - 0.5, 1.0)
         row.rise(body, x + width + 2.5, middle)

@@ -76,7 +76,7 @@ def far_parts(path, distance_um):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--distance", type=float, default=20.0, help="largest distance to a tie, um (LU.b)")
+    parser.add_argument("--distance", type=float, default=20.0, help="largest distance to a tie, um, for both rules")
     parser.add_argument("gds", nargs="+")
     args = parser.parse_args(argv)
     if not args.distance > 0:

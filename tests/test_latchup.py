@@ -67,7 +67,8 @@ def test_distance_option_scales(tmp_path):
 
 
 def test_far_end_of_a_long_shape(tmp_path):
-    # a strip from 5 um to 30 um: the kit's deck keeps it whole, the rule wants its far 10 um
+    # a strip from 5 to 30 um beyond the tie's edge: the kit's deck keeps it whole, the rule wants
+    # its far 10 um reported
     path = write_gds(tmp_path / "cut.gds", ptap() + [(ACTIV, (6.0, 0.0, 31.0, 1.0))])
     result = run(path)
     assert result.returncode == 1
